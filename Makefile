@@ -1,0 +1,79 @@
+# LEIRA-DRIVE build, simulation and sign-off
+
+CELLS := input_stage mid_limiter xshift_pair output_stage bias_cell
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+CHAIN_INSTANCE := xdut vcc 0 inp inn outp outn xcp xcn iswing iref leira_drive
+
+SCHEMATICS := $(CELLS:%=cells/%.sch)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
+PROBES := build/probes/leira_drive_npn.inc build/probes/bias_cell_npn.inc
+BIAS_INSTANCE := xbias vcccell 0 iref nb nb vbn vbn vcas vbt bias_cell
+
+.PHONY: all netlists sim test pytest signoff pending ladder clean
+.DELETE_ON_ERROR:
+
+all: netlists $(PROBES) benches/prbs7_source.inc
+
+netlists: $(NETLISTS) $(LVS_NETLISTS)
+
+# schematics are drawn from the cell netlists
+cells/%.sch cells/%.sym: cells/%.cir tools/spice2sch.py
+	$(PYTHON) tools/spice2sch.py $< --outdir cells
+
+# xschem netlists: wire loads kept for simulation, dropped for LVS
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) $(abspath $<) > $(@D)/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
+
+build/lvs/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
+	  -o $(abspath $(@D)) $(abspath $<) > $(@D)/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
+
+build/probes/leira_drive_npn.inc: spice/leira_drive.spice $(NETLISTS) tools/probes.py
+	$(PYTHON) tools/probes.py --instance '$(CHAIN_INSTANCE)' --save $@ \
+	  --list $(@D)/leira_drive_npn.txt spice/leira_drive.spice $(NETLISTS)
+
+build/probes/bias_cell_npn.inc: build/netlist/bias_cell.spice tools/probes.py
+	$(PYTHON) tools/probes.py --instance '$(BIAS_INSTANCE)' --save $@ \
+	  --list $(@D)/bias_cell_npn.txt $<
+
+benches/prbs7_source.inc: benches/prbs7.py measure/prbs.py
+	$(PYTHON) benches/prbs7.py
+
+# the prbs bench at the typical corner
+sim: all
+	signoff sim signoff/leira_drive.toml prbs --corner tt
+
+# first-cut level ladder and pole budget, results in doc/ladder.md
+ladder: all
+	$(PYTHON) tools/ladder.py --out doc/ladder.md
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
+	  cat build/$$(basename $$config .toml).signoff.log; \
+	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending: rows not yet met and parts not yet built"
+	@cat signoff/pending
+
+test: all pytest signoff pending
+
+clean:
+	rm -rf build

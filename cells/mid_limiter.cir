@@ -1,0 +1,63 @@
+* LEIRA-DRIVE middle limiter
+.subckt mid_limiter VCC VSS INP INN OUTP OUTN VBN NB VCAS
+
+* input followers
+* 2 units, about 0.8 mA per stripe, fT near 280 GHz
+XQFP VCC INP FP VSS npn13G2 Nx=2
+* 2 units, about 0.8 mA per stripe, fT near 280 GHz
+XQFN VCC INN FN VSS npn13G2 Nx=2
+
+* follower sinks
+* The sink collectors sit 0.15 V below the follower outputs. Without the shift the
+* sink Vce reaches about 1.65 V at fast_hot, where the follower Vbe is smallest.
+* 100 ohm level shift, 0.15 V at 1.5 mA
+XRSFP FP SP VSS rppd w=4e-6 l=1.27e-6 b=0 m=1
+* 100 ohm level shift, 0.15 V at 1.5 mA
+XRSFN FN SN VSS rppd w=4e-6 l=1.27e-6 b=0 m=1
+* 1.5 mA sink, Nx=3 for three VBN units
+XQSP SP VBN ESP VSS npn13G2 Nx=3
+* 1.5 mA sink, Nx=3 for three VBN units
+XQSN SN VBN ESN VSS npn13G2 Nx=3
+* 400/3 ohm emitter resistor
+XRESP ESP VSS VSS rppd w=6e-6 l=2.8e-6 b=0 m=1
+* 400/3 ohm emitter resistor
+XRESN ESN VSS VSS rppd w=6e-6 l=2.8e-6 b=0 m=1
+
+* follower bleeds
+* 10 kohm, holds the follower outputs down while VBN is still low
+XRBP FP VSS VSS rppd w=0.5e-6 l=19.4e-6 b=0 m=1
+* 10 kohm, holds the follower outputs down while VBN is still low
+XRBN FN VSS VSS rppd w=0.5e-6 l=19.4e-6 b=0 m=1
+
+* switching pair
+* 4 units, 1 mA per stripe fully switched, 0.5 mA at the crossing
+XQ1 CN FP TAIL VSS npn13G2 Nx=4
+* 4 units, 1 mA per stripe fully switched, 0.5 mA at the crossing
+XQ2 CP FN TAIL VSS npn13G2 Nx=4
+
+* cascodes
+* 4 units, same density as the pair
+XQ3 OUTN VCAS CN VSS npn13G2 Nx=4
+* 4 units, same density as the pair
+XQ4 OUTP VCAS CP VSS npn13G2 Nx=4
+
+* loads
+* 62.5 ohm, 4 mA gives 0.25 V per side
+XRLP VCC OUTP VSS rppd w=10e-6 l=2.13e-6 b=0 m=1
+* 62.5 ohm, 4 mA gives 0.25 V per side
+XRLN VCC OUTN VSS rppd w=10e-6 l=2.13e-6 b=0 m=1
+
+* tail
+* 70 NB units, about 4 mA at the 0.6 V tail drain (80 units give 4.6 mA there)
+XMT TAIL NB VSS VSS sg13_lv_nmos w=14u l=0.5u ng=7 m=10
+* 5 kohm, holds the tail drain under 1.32 V while NB and VBN are still low
+XRBT TAIL VSS VSS rppd w=0.5e-6 l=9.6e-6 b=0 m=1
+
+* wiring estimates
+* follower outputs to the pair bases
+Cwfp FP VSS 3f
+Cwfn FN VSS 3f
+* outputs to the output stage and the crossing-shift collectors
+Cwoutp OUTP VSS 10f
+Cwoutn OUTN VSS 10f
+.ends mid_limiter

@@ -1,0 +1,87 @@
+* LEIRA-DRIVE output stage: followers, 50 ohm back-terminated npn pair, lv NMOS tail
+
+.subckt output_stage VCC VSS INP INN OUTP OUTN VBT ISWING NB VBN
+
+* follower base stoppers
+* 25 ohm damps the negative input resistance of the loaded follower
+XRBP INP BP VSS rppd w=8e-6 l=0.5e-6 b=0 m=1
+* 25 ohm, same as XRBP
+XRBN INN BN VSS rppd w=8e-6 l=0.5e-6 b=0 m=1
+
+* emitter followers
+* 10 units, about 0.9 mA each
+XQFP VCC BP FP VSS npn13G2 Nx=10
+* 10 units, same as XQFP
+XQFN VCC BN FN VSS npn13G2 Nx=10
+
+* follower sinks, 2 x 4 mA per side on VBN
+* 20 ohm collector stopper takes 80 mV off the sink Vce at fast_hot
+XRCP1 FP CP1 VSS rppd w=10e-6 l=0.5e-6 b=0 m=1
+* 20 ohm, same as XRCP1
+XRCP2 FP CP2 VSS rppd w=10e-6 l=0.5e-6 b=0 m=1
+* 20 ohm, same as XRCP1
+XRCN1 FN CN1 VSS rppd w=10e-6 l=0.5e-6 b=0 m=1
+* 20 ohm, same as XRCP1
+XRCN2 FN CN2 VSS rppd w=10e-6 l=0.5e-6 b=0 m=1
+* 4 mA, eight VBN reference units; 8 mA rather than 10 mA per follower keeps the slow_cold 10% Vce under 1.6 V
+XQSP1 CP1 VBN EP1 VSS npn13G2 Nx=8
+* 4 mA, same as XQSP1
+XQSP2 CP2 VBN EP2 VSS npn13G2 Nx=8
+* 4 mA, same as XQSP1
+XQSN1 CN1 VBN EN1 VSS npn13G2 Nx=8
+* 4 mA, same as XQSP1
+XQSN2 CN2 VBN EN2 VSS npn13G2 Nx=8
+* 50 ohm, one eighth of the 400 ohm reference
+XRSP1 EP1 VSS VSS rppd w=4e-6 l=0.5e-6 b=0 m=1
+* 50 ohm, same as XRSP1
+XRSP2 EP2 VSS VSS rppd w=4e-6 l=0.5e-6 b=0 m=1
+* 50 ohm, same as XRSP1
+XRSN1 EN1 VSS VSS rppd w=4e-6 l=0.5e-6 b=0 m=1
+* 50 ohm, same as XRSP1
+XRSN2 EN2 VSS VSS rppd w=4e-6 l=0.5e-6 b=0 m=1
+
+* switching pair, 16 units per side
+* 8 of 16 units, 0.85 mA per unit at the crossing; 16 rather than 13 lowers Vbe for the slow_cold 10% Vce
+XQPA1 OUTN FP TAIL VSS npn13G2 Nx=8
+* 8 of 16 units, same as XQPA1
+XQPA2 OUTN FP TAIL VSS npn13G2 Nx=8
+* 8 of 16 units, mirror of XQPA1
+XQPB1 OUTP FN TAIL VSS npn13G2 Nx=8
+* 8 of 16 units, mirror of XQPA1
+XQPB2 OUTP FN TAIL VSS npn13G2 Nx=8
+
+* back-terminations
+* 50 ohm, 8 um wide for the output current
+XRTP OUTP VBT VSS rppd w=8e-6 l=1.27e-6 b=0 m=1
+* 50 ohm, same as XRTP
+XRTN OUTN VBT VSS rppd w=8e-6 l=1.27e-6 b=0 m=1
+
+* swing mirror
+* 10 NB-size units, 52 uA each at nominal ISWING
+XMSR ISWING ISWING VSS VSS sg13_lv_nmos w=20e-6 l=0.5e-6 ng=10 m=1
+* 500 units, 1:50 copy of XMSR for 26 mA
+XMST TAIL ISWING VSS VSS sg13_lv_nmos w=20e-6 l=0.5e-6 ng=10 m=50
+* 20 NB units, 1 mA floor so the tail never reaches zero
+XMSF TAIL NB VSS VSS sg13_lv_nmos w=20e-6 l=0.5e-6 ng=10 m=2
+
+* bleeds for an unbiased supply ramp
+* 1.2 kohm, about 1 mA holds the tail drain below 1.32 V with the bias off
+XRBT TAIL VSS VSS rppd w=1e-6 l=4.4e-6 b=0 m=1
+* 1.9 kohm, about 1 mA keeps the follower emitter down with the sinks off
+XRBFP FP VSS VSS rppd w=1e-6 l=7.0e-6 b=0 m=1
+* 1.9 kohm, same as XRBFP
+XRBFN FN VSS VSS rppd w=1e-6 l=7.0e-6 b=0 m=1
+
+* wiring estimates
+* output route to the pad
+Cwoutp OUTP VSS 15f
+* output route to the pad
+Cwoutn OUTN VSS 15f
+* follower to pair bases
+Cwfp FP VSS 5f
+* follower to pair bases
+Cwfn FN VSS 5f
+* common emitter bar to the tail
+Cwtail TAIL VSS 10f
+
+.ends output_stage

@@ -1,0 +1,172 @@
+"""Eye and edge figures from a PRBS7 transient."""
+
+import numpy as np
+
+from . import MeasureError
+from .prbs import BIT_PS, EDGE_PS
+
+PS = 1e-12
+
+
+def _check(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 4:
+        raise MeasureError("waveform has too few points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    for signal in signals:
+        signal = np.asarray(signal)
+        if signal.shape != time.shape:
+            raise MeasureError("a signal and its time axis differ in length")
+        if not np.all(np.isfinite(signal)):
+            raise MeasureError("waveform holds a non-finite value")
+    return time
+
+
+def align(time, differential, bits, first_bit, search_ps=400.0, step_ps=0.5):
+    """Chain delay that best matches the sampled output to the pattern, and its errors.
+
+    Bit k of the source starts its edge at k x BIT_PS; the output is sampled at the
+    middle of each settled bit plus the trial delay.
+    """
+    time = _check(time, differential)
+    expected = np.asarray(bits, dtype=int)
+    centres = (first_bit + np.arange(expected.size)) * BIT_PS * PS + 0.5 * (BIT_PS + EDGE_PS) * PS
+    best = None
+    for delay in np.arange(0.0, search_ps + step_ps, step_ps) * PS:
+        sample_times = centres + delay
+        if sample_times[-1] > time[-1]:
+            break
+        samples = np.interp(sample_times, time, differential)
+        errors = int(np.sum((samples > 0).astype(int) != expected))
+        if best is None or errors < best[1]:
+            best = (delay, errors)
+    if best is None:
+        raise MeasureError("waveform ends before the measured period")
+    return best
+
+
+def settled_levels(time, signal, bits, first_bit, delay, high_when=1):
+    """Mean high and low level at the centre of the last bit of every run of three or more."""
+    time = _check(time, signal)
+    bits = list(bits)
+    highs, lows = [], []
+    for index in range(2, len(bits)):
+        if bits[index] == bits[index - 1] == bits[index - 2]:
+            if index + 1 < len(bits) and bits[index + 1] == bits[index]:
+                continue
+            centre = ((first_bit + index) * BIT_PS + 0.5 * (BIT_PS + EDGE_PS)) * PS + delay
+            value = float(np.interp(centre, time, signal))
+            (highs if bits[index] == high_when else lows).append(value)
+    if not highs or not lows:
+        raise MeasureError("no settled run of three bits at each level")
+    return float(np.mean(highs)), float(np.mean(lows))
+
+
+def _crossing(time, signal, level, start, stop, rising):
+    mask = (time >= start) & (time <= stop)
+    index = np.nonzero(mask)[0]
+    if index.size < 2:
+        return None
+    t, v = time[index], signal[index] - level
+    for k in range(len(t) - 1):
+        if rising and v[k] < 0 <= v[k + 1] or not rising and v[k] > 0 >= v[k + 1]:
+            return t[k] + (t[k + 1] - t[k]) * (-v[k]) / (v[k + 1] - v[k])
+    return None
+
+
+def edge_times(time, signal, bits, first_bit, delay, high, low, high_when=1):
+    """Mean 20-80% rise and 80-20% fall time of one output, in ps."""
+    time = _check(time, signal)
+    if high <= low:
+        raise MeasureError("high level is not above low level")
+    swing = high - low
+    rises, falls = [], []
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        going_high = (bits[index] == high_when)
+        boundary = (first_bit + index) * BIT_PS * PS + delay
+        start, stop = boundary - 0.5 * BIT_PS * PS, boundary + 1.25 * BIT_PS * PS
+        lower = _crossing(time, signal, low + 0.2 * swing, start, stop, going_high)
+        upper = _crossing(time, signal, low + 0.8 * swing, start, stop, going_high)
+        if lower is None or upper is None:
+            raise MeasureError(f"edge at bit {first_bit + index} does not cross 20% and 80%")
+        (rises if going_high else falls).append(abs(upper - lower) / PS)
+    if not rises or not falls:
+        raise MeasureError("no rising or no falling edge in the pattern")
+    return float(np.mean(rises)), float(np.mean(falls))
+
+
+def zero_crossings(time, differential, start, stop):
+    """Times at which the differential signal crosses zero in a window."""
+    time = _check(time, differential)
+    mask = (time >= start) & (time <= stop)
+    t, v = time[mask], differential[mask]
+    flips = np.nonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))[0]
+    return t[flips] + (t[flips + 1] - t[flips]) * (-v[flips]) / (v[flips + 1] - v[flips])
+
+
+def jitter_pp(crossings):
+    """Peak-to-peak spread of zero crossings about the bit grid, in ps."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size < 2:
+        raise MeasureError("fewer than two zero crossings")
+    period = BIT_PS * PS
+    phase = np.mod(crossings, period)
+    reference = phase[0]
+    offset = np.mod(phase - reference + 0.5 * period, period) - 0.5 * period
+    return float((offset.max() - offset.min()) / PS)
+
+
+def crossing_percent(time, differential, bits, first_bit, delay, high, low):
+    """Eye crossing level of the differential output as a share of its swing, in percent.
+
+    Rising and falling transitions are averaged on a common time axis; the crossing is
+    where the two averages meet.
+    """
+    time = _check(time, differential)
+    if high <= low:
+        raise MeasureError("high level is not above low level")
+    axis = np.linspace(-0.5, 0.5, 201) * BIT_PS * PS
+    rising, falling = [], []
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        boundary = (first_bit + index) * BIT_PS * PS + delay + 0.5 * EDGE_PS * PS
+        trace = np.interp(boundary + axis, time, differential)
+        (rising if bits[index] == 1 else falling).append(trace)
+    if not rising or not falling:
+        raise MeasureError("no rising or no falling edge in the pattern")
+    difference = np.mean(rising, axis=0) - np.mean(falling, axis=0)
+    flips = np.nonzero(np.signbit(difference[:-1]) != np.signbit(difference[1:]))[0]
+    if flips.size == 0:
+        raise MeasureError("rising and falling edges never meet")
+    centre = flips[np.argmin(np.abs(axis[flips]))]
+    fraction = -difference[centre] / (difference[centre + 1] - difference[centre])
+    level = np.mean(rising, axis=0)[centre] + fraction * (
+        np.mean(rising, axis=0)[centre + 1] - np.mean(rising, axis=0)[centre])
+    return float(100.0 * (level - low) / (high - low))
+
+
+def vce_max(devices):
+    """Largest Vce of any device while above 10% of its own largest current.
+
+    devices: iterable of (name, collector current, vce) arrays over one window.
+    Returns (vce, name).
+    """
+    worst = None
+    for name, current, vce in devices:
+        current = np.asarray(current, dtype=float)
+        vce = np.asarray(vce, dtype=float)
+        if current.shape != vce.shape or current.size == 0:
+            raise MeasureError(f"{name}: current and Vce differ in length")
+        peak = current.max()
+        if peak <= 0:
+            continue
+        value = float(vce[current >= 0.1 * peak].max())
+        if worst is None or value > worst[0]:
+            worst = (value, name)
+    if worst is None:
+        raise MeasureError("no conducting device")
+    return worst

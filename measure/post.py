@@ -1,0 +1,268 @@
+"""Print bench figures as 'name = value' from the raw files a deck wrote.
+
+A figure whose measurement fails is not printed; the reason goes to stderr and the
+exit status is 1, so its row is missed rather than judged on a made-up number.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, ac, eye, rawfile
+from .prbs import BIT_PS, PERIOD_BITS, SETTLE_BITS, prbs7, window_bits
+
+PS = 1e-12
+
+
+class Figures:
+    def __init__(self):
+        self.failed = False
+
+    def put(self, name, compute):
+        try:
+            value = compute()
+        except MeasureError as error:
+            print(f"measure: {name}: {error}", file=sys.stderr)
+            self.failed = True
+            return None
+        print(f"{name} = {value:.6g}")
+        return value
+
+
+def read_probes(path, kind="npn"):
+    """Devices of one kind from a probe list: name and vector names for each."""
+    probes = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read probe list {path}: {error.strerror}") from None
+    widths = {"npn": 6, "mos": 6}
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if words[0] not in widths or len(words) != widths[words[0]]:
+            raise MeasureError(f"{path}:{number}: unreadable probe line")
+        if words[0] == kind:
+            probes.append(words[1:])
+    if not probes:
+        raise MeasureError(f"{path}: no {kind} devices listed")
+    return probes
+
+
+def node_voltage(vectors, name, path):
+    if name == "0":
+        return np.zeros_like(rawfile.vector(vectors, "time" if "time" in vectors else
+                                            next(iter(vectors)), path).real)
+    return rawfile.vector(vectors, name, path).real
+
+
+def mos_max(vectors, probes, path, mask=None):
+    """Largest voltage across any terminal pair of any MOS device, and its name."""
+    worst = None
+    for name, *nodes in probes:
+        voltages = [node_voltage(vectors, node, path) for node in nodes]
+        if mask is not None:
+            voltages = [v[mask] for v in voltages]
+        for first in range(len(voltages)):
+            for second in range(first + 1, len(voltages)):
+                value = float(np.max(np.abs(voltages[first] - voltages[second])))
+                if worst is None or value > worst[0]:
+                    worst = (value, name)
+    if worst is None:
+        raise MeasureError("no MOS device to measure")
+    return worst
+
+
+class PrbsRun:
+    """One PRBS7 transient: the output, its alignment to the pattern, and its levels."""
+
+    def __init__(self, raw_path):
+        self.path = raw_path
+        self.vectors = rawfile.read(raw_path)
+        self.time = rawfile.vector(self.vectors, "time", raw_path).real
+        self.outp = rawfile.vector(self.vectors, "v(outp)", raw_path).real
+        self.outn = rawfile.vector(self.vectors, "v(outn)", raw_path).real
+        self.differential = self.outp - self.outn
+        pattern = prbs7(SETTLE_BITS + PERIOD_BITS + 1)
+        self.bits = [pattern[k] for k in window_bits()]
+        self.first = SETTLE_BITS
+        self.delay, self.errors = eye.align(self.time, self.differential, self.bits, self.first)
+        self.start = self.first * BIT_PS * PS + self.delay
+        self.stop = self.start + PERIOD_BITS * BIT_PS * PS
+
+    def window(self):
+        return (self.time >= self.start) & (self.time <= self.stop)
+
+    def side_levels(self):
+        positive = eye.settled_levels(self.time, self.outp, self.bits, self.first, self.delay, 1)
+        negative = eye.settled_levels(self.time, self.outn, self.bits, self.first, self.delay, 0)
+        return positive, negative
+
+    def swing(self):
+        (ph, pl), (nh, nl) = self.side_levels()
+        return min(ph - pl, nh - nl)
+
+    def edges(self):
+        (ph, pl), (nh, nl) = self.side_levels()
+        rise_p, fall_p = eye.edge_times(self.time, self.outp, self.bits, self.first,
+                                        self.delay, ph, pl, 1)
+        rise_n, fall_n = eye.edge_times(self.time, self.outn, self.bits, self.first,
+                                        self.delay, nh, nl, 0)
+        return max(rise_p, rise_n), max(fall_p, fall_n)
+
+    def jitter(self):
+        crossings = eye.zero_crossings(self.time, self.differential, self.start, self.stop)
+        return eye.jitter_pp(crossings)
+
+    def crossing(self):
+        high, low = eye.settled_levels(self.time, self.differential, self.bits, self.first,
+                                       self.delay, 1)
+        return eye.crossing_percent(self.time, self.differential, self.bits, self.first,
+                                    self.delay, high, low)
+
+    def vce(self, probes):
+        mask = self.window()
+        devices = []
+        for name, current, collector, emitter, _ in probes:
+            ic = rawfile.vector(self.vectors, current, self.path).real[mask]
+            vce = (node_voltage(self.vectors, collector, self.path)
+                   - node_voltage(self.vectors, emitter, self.path))[mask]
+            devices.append((name, ic, vce))
+        value, name = eye.vce_max(devices)
+        print(f"* worst Vce in {name}")
+        return value
+
+    def power_mw(self):
+        mask = self.window()
+        supply = rawfile.vector(self.vectors, "v(vcc)", self.path).real[mask]
+        current = -rawfile.vector(self.vectors, "i(vcc)", self.path).real[mask]
+        time = self.time[mask]
+        return float(np.trapezoid(supply * current, time) / (time[-1] - time[0]) * 1e3)
+
+
+def prbs(folder, probes_path):
+    figures = Figures()
+    try:
+        run = PrbsRun(folder / "prbs.raw")
+    except MeasureError as error:
+        print(f"measure: prbs: {error}", file=sys.stderr)
+        return 1
+    figures.put("bit_errors", lambda: run.errors)
+    figures.put("swing_vpp", run.swing)
+    edges = figures.put("rise_ps", lambda: run.edges()[0])
+    if edges is not None:
+        figures.put("fall_ps", lambda: run.edges()[1])
+    figures.put("dj_ps", run.jitter)
+    figures.put("crossing_pct", run.crossing)
+    figures.put("vce_max_v", lambda: run.vce(read_probes(probes_path)))
+    figures.put("power_mw", run.power_mw)
+    return 1 if figures.failed else 0
+
+
+def crossing(folder, probes_path):
+    figures = Figures()
+    runs = {}
+    for side in ("low", "high"):
+        try:
+            runs[side] = PrbsRun(folder / f"crossing_{side}.raw")
+        except MeasureError as error:
+            print(f"measure: crossing_{side}: {error}", file=sys.stderr)
+            return 1
+    percents = {}
+    for side, run in runs.items():
+        percents[side] = figures.put(f"control_{side}_crossing_pct", run.crossing)
+        figures.put(f"control_{side}_swing_vpp", run.swing)
+        figures.put(f"control_{side}_bit_errors", lambda run=run: run.errors)
+    if None not in percents.values():
+        figures.put("low_pct", lambda: min(percents.values()))
+        figures.put("high_pct", lambda: max(percents.values()))
+
+    def worst_vce():
+        probes = read_probes(probes_path)
+        return max(run.vce(probes) for run in runs.values())
+    figures.put("vce_max_v", worst_vce)
+    return 1 if figures.failed else 0
+
+
+def small_signal(folder):
+    figures = Figures()
+    try:
+        differential = rawfile.read(folder / "ac_diff.raw")
+        single = [rawfile.read(folder / f"ac_{side}.raw") for side in ("p", "n")]
+    except MeasureError as error:
+        print(f"measure: ac: {error}", file=sys.stderr)
+        return 1
+
+    def gain_bw():
+        frequency = rawfile.vector(differential, "frequency").real
+        gain = (rawfile.vector(differential, "v(outp)")
+                - rawfile.vector(differential, "v(outn)"))
+        return ac.bandwidth(frequency, gain) / 1e9
+
+    def worst_rl():
+        stop = 12.5e9
+        frequency = rawfile.vector(differential, "frequency").real
+        # each source is 1 V (differential: +-0.5 V) behind 50 ohm, so S11 = 2 Vport / Vsource - 1
+        s_dd = (rawfile.vector(differential, "v(sp)")
+                - rawfile.vector(differential, "v(sn)")) * 2.0 - 1.0
+        losses = [ac.return_loss(frequency, s_dd, stop)]
+        for vectors, pin in zip(single, ("v(sp)", "v(sn)")):
+            s11 = rawfile.vector(vectors, pin) * 2.0 - 1.0
+            losses.append(ac.return_loss(rawfile.vector(vectors, "frequency").real, s11, stop))
+        print(f"* return loss: differential {losses[0]:.2f} dB, single-ended "
+              f"{losses[1]:.2f} and {losses[2]:.2f} dB")
+        return min(losses)
+
+    figures.put("bw_ghz", gain_bw)
+    figures.put("rl_db", worst_rl)
+    return 1 if figures.failed else 0
+
+
+def stress(folder, probes_path, raws):
+    """mos_max_v over every raw file named, each a DC point or a transient."""
+    figures = Figures()
+
+    def worst():
+        probes = read_probes(probes_path, "mos")
+        results = []
+        for raw in raws:
+            vectors = rawfile.read(folder / raw)
+            results.append(mos_max(vectors, probes, folder / raw))
+        value, name = max(results)
+        print(f"* largest lv device voltage in {name}")
+        return value
+    figures.put("mos_max_v", worst)
+    return 1 if figures.failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["prbs", "crossing", "ac", "stress"])
+    parser.add_argument("raws", nargs="*", help="raw files for stress")
+    parser.add_argument("--dir", type=Path, default=None,
+                        help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--probes", default="build/probes/leira_drive_npn.txt")
+    args = parser.parse_args(argv)
+    folder = args.dir or (Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ
+                          else None)
+    if folder is None:
+        print("measure: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    if args.bench == "prbs":
+        return prbs(folder, args.probes)
+    if args.bench == "crossing":
+        return crossing(folder, args.probes)
+    if args.bench == "stress":
+        if not args.raws:
+            print("measure: stress needs at least one raw file", file=sys.stderr)
+            return 2
+        return stress(folder, args.probes, args.raws)
+    return small_signal(folder)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError, eye
+from measure.prbs import PERIOD_BITS, SETTLE_BITS, prbs7, window_bits
+from signals import outputs, pattern
+
+PS = 1e-12
+
+
+def measured(time, outp, outn):
+    bits = [pattern()[k] for k in window_bits()]
+    differential = outp - outn
+    delay, errors = eye.align(time, differential, bits, SETTLE_BITS)
+    return bits, differential, delay, errors
+
+
+def test_prbs7_period_and_balance():
+    bits = prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+def test_known_eye():
+    time, outp, outn = outputs(swing=0.5, delay_ps=37.0, rise_ps=20.0, fall_ps=20.0)
+    bits, differential, delay, errors = measured(time, outp, outn)
+    assert errors == 0
+    high, low = eye.settled_levels(time, outp, bits, SETTLE_BITS, delay, 1)
+    assert high - low == pytest.approx(0.5, rel=1e-3)
+    rise, fall = eye.edge_times(time, outp, bits, SETTLE_BITS, delay, high, low, 1)
+    # 20-80% of a 20 ps linear edge
+    assert rise == pytest.approx(12.0, abs=0.3)
+    assert fall == pytest.approx(12.0, abs=0.3)
+    crossings = eye.zero_crossings(time, differential, 2e-9, 7e-9)
+    assert eye.jitter_pp(crossings) < 0.5
+    dh, dl = eye.settled_levels(time, differential, bits, SETTLE_BITS, delay, 1)
+    assert dh - dl == pytest.approx(1.0, rel=1e-3)
+    assert eye.crossing_percent(time, differential, bits, SETTLE_BITS, delay, dh, dl) == \
+        pytest.approx(50.0, abs=1.0)
+
+
+def test_double_swing_and_slow_edges_scale():
+    time, outp, outn = outputs(swing=1.0, rise_ps=40.0, fall_ps=40.0)
+    bits, _, delay, _ = measured(time, outp, outn)
+    high, low = eye.settled_levels(time, outp, bits, SETTLE_BITS, delay, 1)
+    assert high - low == pytest.approx(1.0, rel=1e-3)
+    rise, fall = eye.edge_times(time, outp, bits, SETTLE_BITS, delay, high, low, 1)
+    assert rise == pytest.approx(24.0, abs=0.5)
+    assert fall == pytest.approx(24.0, abs=0.5)
+
+
+def test_rise_and_fall_are_not_swapped():
+    time, outp, outn = outputs(rise_ps=10.0, fall_ps=30.0)
+    bits, _, delay, _ = measured(time, outp, outn)
+    high, low = eye.settled_levels(time, outp, bits, SETTLE_BITS, delay, 1)
+    rise, fall = eye.edge_times(time, outp, bits, SETTLE_BITS, delay, high, low, 1)
+    assert rise == pytest.approx(6.0, abs=0.3)
+    assert fall == pytest.approx(18.0, abs=0.4)
+
+
+def test_inverted_output_is_all_errors():
+    time, outp, outn = outputs()
+    _, _, _, errors = measured(time, outn, outp)
+    # the search may slide by a bit, so at least most bits are wrong
+    assert errors > PERIOD_BITS // 3
+
+
+def test_delay_is_found():
+    time, outp, outn = outputs(delay_ps=83.0)
+    _, _, delay, errors = measured(time, outp, outn)
+    assert errors == 0
+    # edges start at boundary + 83 ps, 20 ps long, so their middle is near 93 ps
+    assert 50.0 <= delay / PS <= 120.0
+
+
+def test_slow_fall_moves_crossing_up():
+    time, outp, outn = outputs(rise_ps=10.0, fall_ps=30.0)
+    bits, differential, delay, _ = measured(time, outp, outn)
+    high, low = eye.settled_levels(time, differential, bits, SETTLE_BITS, delay, 1)
+    # a slow fall holds the ones longer: 10 ps up against 30 ps down meet at 75%
+    high_crossing = eye.crossing_percent(time, differential, bits, SETTLE_BITS, delay, high, low)
+    assert high_crossing == pytest.approx(75.0, abs=1.5)
+    time, outp, outn = outputs(rise_ps=30.0, fall_ps=10.0)
+    bits, differential, delay, _ = measured(time, outp, outn)
+    high, low = eye.settled_levels(time, differential, bits, SETTLE_BITS, delay, 1)
+    low_crossing = eye.crossing_percent(time, differential, bits, SETTLE_BITS, delay, high, low)
+    assert low_crossing == pytest.approx(25.0, abs=1.5)
+
+
+def test_jitter_of_known_offsets():
+    period = 40 * PS
+    crossings = np.array([1, 2, 3, 4]) * period + np.array([0, 3, -2, 1]) * PS
+    assert eye.jitter_pp(crossings) == pytest.approx(5.0, abs=1e-6)
+    assert eye.jitter_pp(crossings[::-1]) == pytest.approx(5.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vce_worst_in_both_orders(order):
+    current = np.array([0.0, 1e-3, 2e-3, 1e-3, 0.0])
+    low = ("low", current, np.array([2.0, 1.0, 1.1, 1.2, 2.0]))
+    high = ("high", current, np.array([0.5, 1.3, 1.4, 1.35, 0.5]))
+    devices = [low, high][::order]
+    value, name = eye.vce_max(devices)
+    assert name == "high"
+    assert value == pytest.approx(1.4)
+
+
+def test_vce_ignores_the_off_state():
+    current = np.array([1e-6, 1e-3, 1e-3])
+    value, _ = eye.vce_max([("a", current, np.array([2.5, 1.0, 1.1]))])
+    assert value == pytest.approx(1.1)
+
+
+def test_garbled_waveforms_fail():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        eye.align(time, np.zeros(99), [0, 1], 0)
+    with pytest.raises(MeasureError):
+        eye.align(time[::-1], np.zeros(100), [0, 1], 0)
+    with pytest.raises(MeasureError):
+        eye.align(time, np.full(100, np.nan), [0, 1], 0)
+    with pytest.raises(MeasureError):
+        eye.vce_max([])
+    with pytest.raises(MeasureError):
+        eye.jitter_pp([1e-12])

@@ -1,0 +1,144 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError, ac, post, rawfile
+from signals import outputs, write_raw
+
+
+def prbs_raw(folder, swing=0.5):
+    time, outp, outn = outputs(swing=swing)
+    current = np.full(time.shape, -0.08)
+    supply = np.full(time.shape, 2.5)
+    names = ["time", "v(outp)", "v(outn)", "v(vcc)", "i(vcc)",
+             "i(@q.a[ic])", "v(ca)", "v(ea)"]
+    ic = np.where(outp > 2.0, 2e-3, 1e-5)
+    write_raw(folder / "prbs.raw", names,
+              [time, outp, outn, supply, current, ic, outp, outp - 1.2])
+    probes = folder / "probes.txt"
+    probes.write_text("npn qa i(@q.a[ic]) v(ca) v(ea) v(ca)\nmos ma v(ca) v(ea) 0 0\n")
+    return probes
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        if "=" in line and not line.startswith("*"):
+            name, value = line.split("=")
+            values[name.strip()] = float(value)
+    return values
+
+
+def test_prbs_figures(tmp_path, capsys):
+    probes = prbs_raw(tmp_path)
+    status = post.main(["prbs", "--dir", str(tmp_path), "--probes", str(probes)])
+    values = figures(capsys.readouterr().out)
+    assert status == 0
+    assert values["bit_errors"] == 0
+    assert values["swing_vpp"] == pytest.approx(0.5, rel=1e-3)
+    assert values["rise_ps"] == pytest.approx(12.0, abs=0.3)
+    assert values["power_mw"] == pytest.approx(200.0, rel=1e-3)
+    # conducting only while outp is high, at 2.25 V - 1.05 V
+    assert values["vce_max_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_missing_raw_fails_with_no_figure(tmp_path, capsys):
+    status = post.main(["prbs", "--dir", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert status != 0
+    assert "=" not in captured.out
+    assert "prbs.raw" in captured.err
+
+
+def test_missing_probe_list_drops_only_that_figure(tmp_path, capsys):
+    prbs_raw(tmp_path)
+    status = post.main(["prbs", "--dir", str(tmp_path), "--probes", str(tmp_path / "none")])
+    captured = capsys.readouterr()
+    values = figures(captured.out)
+    assert status != 0
+    assert "vce_max_v" not in values
+    assert "swing_vpp" in values
+    assert "probe list" in captured.err
+
+
+def test_garbled_raw_fails(tmp_path):
+    (tmp_path / "prbs.raw").write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 10\n"
+                                        b"Variables:\n\t0\ttime\ttime\n\t1\tv(outp)\tvoltage\n"
+                                        b"Binary:\n\x00\x01")
+    with pytest.raises(MeasureError, match="cut short"):
+        rawfile.read(tmp_path / "prbs.raw")
+    (tmp_path / "empty.raw").write_bytes(b"nothing here\n")
+    with pytest.raises(MeasureError):
+        rawfile.read(tmp_path / "empty.raw")
+
+
+def test_missing_vector_is_named(tmp_path):
+    write_raw(tmp_path / "x.raw", ["time", "v(a)"], [np.arange(3.0), np.zeros(3)])
+    vectors = rawfile.read(tmp_path / "x.raw")
+    with pytest.raises(MeasureError, match="v\\(outp\\)"):
+        rawfile.vector(vectors, "v(outp)")
+
+
+def test_one_pole_bandwidth():
+    frequency = np.logspace(7, 11, 400)
+    gain = 4.0 / (1 + 1j * frequency / 15e9)
+    assert ac.bandwidth(frequency, gain) / 1e9 == pytest.approx(15.0, rel=0.01)
+    # twice the pole, twice the bandwidth
+    gain = 4.0 / (1 + 1j * frequency / 30e9)
+    assert ac.bandwidth(frequency, gain) / 1e9 == pytest.approx(30.0, rel=0.01)
+
+
+def test_bandwidth_needs_a_corner():
+    frequency = np.logspace(7, 9, 50)
+    with pytest.raises(MeasureError):
+        ac.bandwidth(frequency, np.ones(50))
+
+
+def test_return_loss_takes_the_worst_point_below_the_stop():
+    frequency = np.array([1e7, 1e9, 1e10, 2e10])
+    reflection = np.array([0.1, 0.2, 0.05, 0.9])
+    assert ac.return_loss(frequency, reflection, 12.5e9) == pytest.approx(13.98, abs=0.01)
+    assert ac.return_loss(frequency[::-1][1:][::-1], reflection[:3], 12.5e9) == \
+        pytest.approx(13.98, abs=0.01)
+
+
+def test_small_signal_post(tmp_path, capsys):
+    frequency = np.logspace(7, 11, 200)
+    gain = 4.0 / (1 + 1j * frequency / 20e9)
+    # a matched input reflects nothing: each pin sits at half its source
+    write_raw(tmp_path / "ac_diff.raw", ["frequency", "v(outp)", "v(outn)", "v(sp)", "v(sn)"],
+              [frequency, gain / 2, -gain / 2, np.full(200, 0.25), np.full(200, -0.25)],
+              complex_values=True)
+    for side, value in (("p", 0.5 * 1.2), ("n", 0.5)):
+        write_raw(tmp_path / f"ac_{side}.raw", ["frequency", "v(sp)", "v(sn)"],
+                  [frequency, np.full(200, value), np.full(200, value)], complex_values=True)
+    status = post.main(["ac", "--dir", str(tmp_path)])
+    values = figures(capsys.readouterr().out)
+    assert status == 0
+    assert values["bw_ghz"] == pytest.approx(20.0, rel=0.01)
+    # the p side reflects 0.2, so 14 dB
+    assert values["rl_db"] == pytest.approx(13.98, abs=0.05)
+
+
+def test_stress_takes_the_largest_pair_in_any_order(tmp_path, capsys):
+    time = np.arange(4.0)
+    write_raw(tmp_path / "a.raw", ["time", "v(d)", "v(g)", "v(s)"],
+              [time, np.array([0, 1.0, 1.4, 0.2]), np.full(4, 0.5), np.full(4, 0.1)])
+    write_raw(tmp_path / "b.raw", ["time", "v(d)", "v(g)", "v(s)"],
+              [time, np.full(4, 0.3), np.full(4, 0.2), np.full(4, 0.0)])
+    probes = tmp_path / "probes.txt"
+    probes.write_text("npn q v(d) v(d) v(s) v(d)\nmos m1 v(d) v(g) v(s) 0\nmos m2 v(g) v(d) 0 v(s)\n")
+    for order in (["a.raw", "b.raw"], ["b.raw", "a.raw"]):
+        status = post.main(["stress", *order, "--dir", str(tmp_path), "--probes", str(probes)])
+        values = figures(capsys.readouterr().out)
+        assert status == 0
+        # drain at 1.4 V against the grounded bulk
+        assert values["mos_max_v"] == pytest.approx(1.4)
+
+
+def test_stress_without_mos_fails(tmp_path, capsys):
+    write_raw(tmp_path / "a.raw", ["time", "v(d)"], [np.arange(3.0), np.zeros(3)])
+    probes = tmp_path / "probes.txt"
+    probes.write_text("npn q i(x) v(d) v(d) v(d)\n")
+    status = post.main(["stress", "a.raw", "--dir", str(tmp_path), "--probes", str(probes)])
+    assert status != 0
+    assert "mos_max_v" not in capsys.readouterr().out

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""First-cut level ladder and pole budget of the whole driver, written as a Markdown report.
+
+Runs plain ngspice on the schematic netlists at the corners of the locked limits file:
+every npn13G2's Vbe and every lv device's Vds at the balanced point, each npn13G2's
+largest Vce while above 10% of its largest current in a DC sweep of the input, and the
+driving-point resistance and capacitance of each signal node.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, rawfile  # noqa: E402
+from measure.post import node_voltage, read_probes  # noqa: E402
+
+LEVEL_CORNERS = ["tt", "slow_cold", "fast_cold"]
+POLE_CORNERS = ["tt", "slow_hot"]
+CELLS = ["input_stage", "mid_limiter", "xshift_pair", "output_stage", "bias_cell"]
+
+# positive-side signal nodes, input to output
+SIGNAL_NODES = [
+    ("input pin", "inp"),
+    ("input stage output", "xdut.ioutp"),
+    ("middle follower output", "xdut.xmid.fp"),
+    ("middle cascode emitter", "xdut.xmid.cp"),
+    ("middle load", "xdut.moutp"),
+    ("output follower base", "xdut.xout.bp"),
+    ("output follower output", "xdut.xout.fp"),
+    ("output", "outp"),
+]
+LOW_HZ = 100e6
+HIGH_HZ = 5e9
+
+
+def corner_header(corner):
+    process = corner["process"]
+    extreme = corner.get("hbt", "typ")
+    names = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+    models = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerHBT.lib hbt_{names[extreme]}",
+        f".lib {models}/cornerRES.lib res_{names[corner.get('res', 'typ')]}",
+        f".lib {models}/cornerCAP.lib cap_{names[corner.get('cap', 'typ')]}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ])
+
+
+def deck(corner, body):
+    includes = [f".include {ROOT}/build/netlist/{cell}.spice" for cell in CELLS]
+    fixture = (ROOT / "benches/fixture.inc").read_text()
+    return "\n".join([
+        f"LEIRA-DRIVE ladder at {corner['name']}",
+        corner_header(corner),
+        *includes,
+        f".include {ROOT}/spice/leira_drive.spice",
+        fixture,
+        "vcc vcc 0 {vdd}",
+        "vemf emfp emfn dc 0",
+        "rsp emfp inp 50",
+        "rsn emfn inn 50",
+        body,
+        ".end",
+    ])
+
+
+def run(text, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
+    output = result.stdout + result.stderr
+    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed on {name}: {errors[:1] or result.returncode}")
+
+
+def levels(corner, folder, npn, mos):
+    saves = "\n".join(f".save @q.{name}.qnpn13g2[ic]" for name, *_ in npn)
+    body = "\n".join([
+        ".save all",
+        saves,
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "option method=gear reltol=1e-4",
+        "op",
+        "write ladder_op.raw",
+        "dc vemf -0.2 0.2 0.001",
+        "write ladder_dc.raw",
+        ".endc",
+    ])
+    run(deck(corner, body), folder, "ladder_levels")
+    point = rawfile.read(folder / "ladder_op.raw")
+    sweep = rawfile.read(folder / "ladder_dc.raw")
+    rows = []
+    for name, current, collector, emitter, base in npn:
+        ic = rawfile.vector(point, current)[0]
+        vbe = node_voltage(point, base, "op")[0] - node_voltage(point, emitter, "op")[0]
+        vce = node_voltage(point, collector, "op")[0] - node_voltage(point, emitter, "op")[0]
+        swept_ic = rawfile.vector(sweep, current)
+        swept_vce = node_voltage(sweep, collector, "dc") - node_voltage(sweep, emitter, "dc")
+        on = swept_ic >= 0.1 * swept_ic.max()
+        rows.append((name, ic * 1e3, vbe, vce, float(swept_vce[on].max())))
+    tails = []
+    for name, drain, gate, source, _ in mos:
+        vds = node_voltage(point, drain, "op")[0] - node_voltage(point, source, "op")[0]
+        vgs = node_voltage(point, gate, "op")[0] - node_voltage(point, source, "op")[0]
+        tails.append((name, vds, vgs))
+    return rows, tails
+
+
+def poles(corner, folder):
+    sources = []
+    body = [".control", "set num_threads=1", "set filetype=binary"]
+    for index, (_, node) in enumerate(SIGNAL_NODES):
+        sources.append(f"iprobe{index} 0 {node} dc 0 ac 0")
+    for index in range(len(SIGNAL_NODES)):
+        if index:
+            body.append(f"alter @iprobe{index - 1}[acmag] = 0")
+        body.append(f"alter @iprobe{index}[acmag] = 1")
+        body.append(f"ac lin 2 {LOW_HZ:g} {HIGH_HZ:g}")
+        body.append(f"write pole_{index}.raw")
+    body.append(".endc")
+    run(deck(corner, "\n".join(sources + body)), folder, "ladder_poles")
+    rows = []
+    for index, (label, node) in enumerate(SIGNAL_NODES):
+        vectors = rawfile.read(folder / f"pole_{index}.raw")
+        impedance = rawfile.vector(vectors, f"v({node})")
+        resistance = float(abs(impedance[0]))
+        admittance = 1.0 / impedance[1]
+        capacitance = float(admittance.imag / (2 * np.pi * HIGH_HZ))
+        pole = 1.0 / (2 * np.pi * resistance * capacitance) if capacitance > 0 else float("nan")
+        rows.append((label, node, resistance, capacitance * 1e15, pole / 1e9))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--probes", type=Path, default=ROOT / "build/probes/leira_drive_npn.txt")
+    args = parser.parse_args(argv)
+    limits = tomllib.loads((ROOT / "signoff/leira_drive.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    npn = read_probes(args.probes, "npn")
+    mos = read_probes(args.probes, "mos")
+    lines = ["# First-cut level ladder and pole budget", "",
+             "Generated by tools/ladder.py (`make ladder`) from the schematic netlists of the "
+             "leaf cells, with every estimated wire load. Plain ngspice, balanced input, "
+             "nominal ISWING and IREF, crossing control at neutral.", ""]
+    with tempfile.TemporaryDirectory(dir=ROOT / "build") as scratch:
+        folder = Path(scratch)
+        for name in LEVEL_CORNERS:
+            rows, tails = levels(corners[name], folder, npn, mos)
+            lines += [f"## Levels at {name}", "",
+                      "| npn13G2 | Ic (mA) | Vbe (V) | Vce (V) | largest Vce above 10% of its "
+                      "largest Ic, DC sweep (V) |", "|---|---|---|---|---|"]
+            lines += [f"| {n} | {ic:.3f} | {vbe:.3f} | {vce:.3f} | {v10:.3f} |"
+                      for n, ic, vbe, vce, v10 in rows]
+            lines += ["", "| lv MOS | Vds (V) | Vgs (V) |", "|---|---|---|"]
+            lines += [f"| {n} | {vds:.3f} | {vgs:.3f} |" for n, vds, vgs in tails]
+            lines.append("")
+        for name in POLE_CORNERS:
+            rows = poles(corners[name], folder)
+            lines += [f"## Pole budget at {name}", "",
+                      f"Driving-point resistance at {LOW_HZ / 1e6:g} MHz and capacitance at "
+                      f"{HIGH_HZ / 1e9:g} GHz of each positive-side node, with the rest of the "
+                      "driver and its loads in place.", "",
+                      "| node | net | R (ohm) | C (fF) | 1/(2 pi R C) (GHz) |",
+                      "|---|---|---|---|---|"]
+            lines += [f"| {label} | {node} | {r:.1f} | {c:.1f} | {p:.1f} |"
+                      for label, node, r, c, p in rows]
+            lines.append("")
+    args.out.write_text("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"ladder: {error}", file=sys.stderr)
+        sys.exit(1)
