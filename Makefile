@@ -14,10 +14,11 @@ BIAS_INSTANCE := xbias vcccell 0 iref nb nb vbn vbn vcas vbt bias_cell
 
 .PHONY: all netlists sim test pytest signoff pending ladder clean
 .DELETE_ON_ERROR:
+.PRECIOUS: cells/%.sch cells/%.sym
 
 all: netlists $(PROBES) benches/prbs7_source.inc
 
-netlists: $(NETLISTS) $(LVS_NETLISTS)
+netlists: $(SCHEMATICS) $(NETLISTS) $(LVS_NETLISTS)
 
 # schematics are drawn from the cell netlists
 cells/%.sch cells/%.sym: cells/%.cir tools/spice2sch.py
