@@ -33,7 +33,9 @@ foreach ramp_time 10e-9 10e-6
   let error = abs(-i(vreplica) / 100e-6 - 1) - 0.05
   let last = length(error) - 1
   if error[last] > 0
-    let settle = 99
+* not settled by the end of the run: print the run's length after 95% as a bound
+    let settle = (stop - 0.95 * ramp_value) * 1e6
+    echo "* ramp $ramp_time s: the replica never settles, settle_us is a lower bound"
   else
     meas tran leave when error=0 cross=LAST
     let settle = (leave - 0.95 * ramp_value) * 1e6

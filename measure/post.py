@@ -239,10 +239,41 @@ def stress(folder, probes_path, raws):
     return 1 if figures.failed else 0
 
 
+def dc_vce(folder, probes_path, groups):
+    """Largest conducting Vce over each group of DC sweeps, one figure a group."""
+    figures = Figures()
+    for figure, raws in groups:
+        def worst(raws=raws):
+            probes = read_probes(probes_path)
+            names = []
+            for pattern in raws:
+                matches = sorted(path.name for path in folder.glob(pattern))
+                if not matches:
+                    raise MeasureError(f"no raw file matches {pattern}")
+                names.extend(matches)
+            raws = names
+            runs = [rawfile.read(folder / raw) for raw in raws]
+            devices = []
+            for name, current, collector, emitter, _ in probes:
+                ic = np.concatenate([rawfile.vector(run, current, raw).real
+                                     for run, raw in zip(runs, raws)])
+                vce = np.concatenate([node_voltage(run, collector, raw)
+                                      - node_voltage(run, emitter, raw)
+                                      for run, raw in zip(runs, raws)])
+                devices.append((name, ic, vce))
+            value, name = eye.vce_max(devices)
+            print(f"* worst Vce for {figure} in {name}")
+            return value
+        figures.put(figure, worst)
+    return 1 if figures.failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["prbs", "crossing", "ac", "stress"])
-    parser.add_argument("raws", nargs="*", help="raw files for stress")
+    parser.add_argument("bench", choices=["prbs", "crossing", "ac", "stress", "vce"])
+    parser.add_argument("raws", nargs="*",
+                        help="raw files for stress; FIGURE=RAW[,RAW...] groups for vce, "
+                             "where a RAW may be a glob")
     parser.add_argument("--dir", type=Path, default=None,
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--probes", default="build/probes/leira_drive_npn.txt")
@@ -261,6 +292,18 @@ def main(argv=None):
             print("measure: stress needs at least one raw file", file=sys.stderr)
             return 2
         return stress(folder, args.probes, args.raws)
+    if args.bench == "vce":
+        groups = []
+        for word in args.raws:
+            figure, _, raws = word.partition("=")
+            if not figure or not raws:
+                print(f"measure: vce takes FIGURE=RAW[,RAW...], not {word}", file=sys.stderr)
+                return 2
+            groups.append((figure, raws.split(",")))
+        if not groups:
+            print("measure: vce needs at least one FIGURE=RAW group", file=sys.stderr)
+            return 2
+        return dc_vce(folder, args.probes, groups)
     return small_signal(folder)
 
 

@@ -9,6 +9,7 @@ driving-point resistance and capacitance of each signal node.
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -23,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, rawfile  # noqa: E402
 from measure.post import node_voltage, read_probes  # noqa: E402
 
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LEVEL_CORNERS = ["tt", "slow_cold", "fast_cold"]
 POLE_CORNERS = ["tt", "slow_hot"]
 CELLS = ["input_stage", "mid_limiter", "xshift_pair", "output_stage", "bias_cell"]
@@ -46,7 +48,7 @@ def corner_header(corner):
     process = corner["process"]
     extreme = corner.get("hbt", "typ")
     names = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
-    models = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
+    models = KIT / "libs.tech/ngspice/models"
     return "\n".join([
         f".lib {models}/cornerMOSlv.lib mos_{process}",
         f".lib {models}/cornerHBT.lib hbt_{names[extreme]}",
@@ -130,7 +132,7 @@ def poles(corner, folder):
         if index:
             body.append(f"alter @iprobe{index - 1}[acmag] = 0")
         body.append(f"alter @iprobe{index}[acmag] = 1")
-        body.append(f"ac lin 2 {LOW_HZ:g} {HIGH_HZ:g}")
+        body.append(f"ac lin 50 {LOW_HZ:g} {HIGH_HZ:g}")
         body.append(f"write pole_{index}.raw")
     body.append(".endc")
     run(deck(corner, "\n".join(sources + body)), folder, "ladder_poles")
@@ -139,10 +141,9 @@ def poles(corner, folder):
         vectors = rawfile.read(folder / f"pole_{index}.raw")
         impedance = rawfile.vector(vectors, f"v({node})")
         resistance = float(abs(impedance[0]))
-        admittance = 1.0 / impedance[1]
+        admittance = 1.0 / impedance[-1]
         capacitance = float(admittance.imag / (2 * np.pi * HIGH_HZ))
-        pole = 1.0 / (2 * np.pi * resistance * capacitance) if capacitance > 0 else float("nan")
-        rows.append((label, node, resistance, capacitance * 1e15, pole / 1e9))
+        rows.append((label, node, resistance, capacitance * 1e15))
     return rows
 
 
@@ -161,6 +162,8 @@ def main(argv=None):
              "nominal ISWING and IREF, crossing control at neutral.", ""]
     with tempfile.TemporaryDirectory(dir=ROOT / "build") as scratch:
         folder = Path(scratch)
+        # the kit's init file loads the compiled resistor and MOS models
+        shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
         for name in LEVEL_CORNERS:
             rows, tails = levels(corners[name], folder, npn, mos)
             lines += [f"## Levels at {name}", "",
@@ -179,8 +182,15 @@ def main(argv=None):
                       "driver and its loads in place.", "",
                       "| node | net | R (ohm) | C (fF) | 1/(2 pi R C) (GHz) |",
                       "|---|---|---|---|---|"]
-            lines += [f"| {label} | {node} | {r:.1f} | {c:.1f} | {p:.1f} |"
-                      for label, node, r, c, p in rows]
+            for label, node, r, c in rows:
+                if c > 2:
+                    lines.append(f"| {label} | {node} | {r:.1f} | {c:.1f} | "
+                                 f"{1e6 / (2 * np.pi * r * c):.1f} |")
+                else:
+                    lines.append(f"| {label} | {node} | {r:.1f} | inductive | none |")
+            lines += ["", "A follower output looks inductive at 5 GHz (or shows under 2 fF), so it has no single pole "
+                      "here. The input pin includes the VTERM decoupling seen through its "
+                      "termination, so its figure is an upper bound on the pin capacitance."]
             lines.append("")
     args.out.write_text("\n".join(lines))
     return 0

@@ -1,0 +1,45 @@
+LEIRA-DRIVE vce_dc bench, conducting npn13G2 Vce in DC sweeps of the input over temperature and ISWING
+.include $ROOT/spice/leira_drive.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/build/probes/leira_drive_npn.inc
+vcc vcc 0 {vdd}
+
+* floating EMF between the 50 ohm sources, swept through every pair's transition
+vemf emfp emfn dc 0
+rsp emfp inp 50
+rsn emfn inn 50
+
+.control
+set num_threads=1
+set filetype=binary
+option method=gear reltol=1e-4
+
+* The later stages switch within a few mV of the input, so each coarse sweep through
+* the input stage has a fine one through zero that finds their 10% points.
+
+* both ends of the ISWING range at the corner temperature
+alter vswingscale dc = 0.7692
+dc vemf -0.2 0.2 0.005
+write vce_dc_iswing_low_coarse.raw
+dc vemf -0.004 0.004 0.0001
+write vce_dc_iswing_low_fine.raw
+alter vswingscale dc = 1.1538
+dc vemf -0.2 0.2 0.005
+write vce_dc_iswing_high_coarse.raw
+dc vemf -0.004 0.004 0.0001
+write vce_dc_iswing_high_fine.raw
+alter vswingscale dc = 1
+
+* nominal ISWING from -40 to 105 C, between the corner temperatures too; each
+* temperature starts from its own operating point, because a DC sweep of temp
+* with the self-heating bipolars does not converge
+foreach celsius -40 -25 -10 5 20 35 50 65 80 95 105
+  option temp = $celsius
+  dc vemf -0.2 0.2 0.005
+  write vce_dc_temp_{$celsius}_coarse.raw
+  dc vemf -0.004 0.004 0.0001
+  write vce_dc_temp_{$celsius}_fine.raw
+end
+
+.endc
+.end

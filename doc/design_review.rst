@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who worked
+concrete cases through it by hand from the model cards. A second set of cases
+came later from another reading of the plan and the specification. This table
+keeps each case, what it would have cost, what was done about it, and the bench
+or run that now covers it. Figures are from schematic simulations of the whole
+driver with estimated wire loads (``signoff run signoff/leira_drive.toml``, or
+``make ladder`` where noted).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 33 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The ladder put each pair's emitter at its idle level, but a device
+       reaches 10% of its current only near the crossing, where the emitter is
+       lower. No middle-stage H satisfied both the middle Vce and the output
+       tail's headroom at the cold corners.
+     - blocks the specification
+     - Corrected ladder. The middle pair is cascoded (bases on VCAS, 0.11 to
+       0.13 V below VCC), so H_mid is 0.03 V. The output pair runs near
+       0.85 mA per unit at the crossing (16 units per side). Worst conducting
+       Vce is 1.55 V at slow_cold in the prbs bench.
+     - ``prbs.vce_max_v`` at every corner; ``make ladder`` prints every Vbe,
+       each npn13G2's largest Vce above 10% of its current in a DC sweep, and
+       every lv device's Vds at tt, slow_cold and fast_cold
+   * - An output pair of 43 small units loads each follower with about 1 pF and
+       each output with 121 fF, which limits bandwidth to about 10 GHz.
+     - loses bandwidth at every corner
+     - 16 units per side, 8 mA followers, 62.5 ohm middle loads. Bandwidth is
+       15.8 GHz at slow_hot and 18.6 GHz at tt. The output node is 260 fF
+       rather than the planned 215 fF, and the middle load 50 fF, both with
+       the bench loads in place.
+     - ``ac.bw_ghz`` at every corner; pole budget in ``make ladder``
+   * - VTERM from an rppd and a small sink is hundreds of ohms at 10 MHz, so
+       the single-ended return loss would be 6.5 to 8.9 dB there, and a bench
+       returning its ports to VTERM would hide it.
+     - loses return loss at every corner
+     - VTERM is a 50 ohm rppd from VCC with an 8 mA degenerated npn13G2 sink
+       and 2.4 pF of cap_cmim. The bench returns both ports to ground through
+       50 ohm. Worst case 10.9 dB at slow_cold, set by the single-ended match.
+     - ``ac.rl_db`` at every corner (worse of differential and single-ended)
+   * - At the crossing control's extremes one middle load loses its share of
+       the crossing-shift current, which raises Vce, and only the neutral run
+       checked Vce.
+     - a Vce overstress passes unseen
+     - The crossing bench prints Vce at both extremes. The crossing-shift pair
+       itself has a level-shift diode in each collector. Worst case 1.57 V at
+       fast_hot.
+     - ``crossing.vce_max_v`` at every corner
+   * - The start-up bench could not show start-up: an ideal IREF at zero VCC is
+       ill-posed, the master's current equals IREF in any conducting state, and
+       the gate-line load was missing.
+     - start-up not shown
+     - IREF comes from a bench mirror that needs 0.3 V of headroom and ramps
+       with VCC, every node starts at zero, the gate and base lines carry their
+       loads, and settling is judged on a replica tail within 5% of 100 uA.
+       The bias cell as built has no start-up branch (see the departures
+       below), so the two planned start-up faults cannot be planted as
+       written. A swapped input pair in the VBN error amplifier is planted in
+       their place and fails ``bias_startup``.
+     - ``bias_start.settle_us`` at every corner; fault
+       ``vbn_amplifier_inputs_swapped``
+   * - With ISWING at zero, or before the bias starts, a thin-oxide sink sees
+       the full node voltage, above the 1.32 V rating.
+     - breaks the device rating in a legal state
+     - Every sink and tail with room is an npn13G2 over rppd. Only the middle
+       and output tails are lv NMOS, and the output tail keeps a 1 mA floor
+       from NB. Worst case 0.99 V at fast_hot.
+     - ``iswing_zero.mos_max_v`` and ``bias_start.mos_max_v`` at every
+       corner (project rows, at most 1.32 V)
+   * - The npn13G2 thermal time constant is about 4.9 ns, and an operating
+       point taken with one side of each pair on lets offsets drift through
+       the measured window, adding about 1 ps of DJ.
+     - costs margin
+     - The operating point is taken at zero differential input and the
+       transient settles for 2 ns before the measured PRBS7 period.
+     - ``prbs.dj_ps`` at every corner and ``dj_mismatch`` over 10 samples
+   * - The back-terminations carry the output current, the output tail's DIBL
+       moves the swing over temperature, the tail's drain capacitance kicks
+       both outputs at each crossing, and the followers see a negative input
+       resistance.
+     - smaller points
+     - Back-terminations 8 um wide. Output tail L = 0.5 um. A 25 ohm base
+       resistor on each output follower. The input tail is an npn13G2 over
+       rppd.
+     - ``swing_temp.change_pct`` and ``prbs`` edges at every corner
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 33 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A VBT sink that falls with temperature carries about 1.9 mA at 70 C,
+       between the tested temperatures, and then needs more emitter resistance
+       than the cold end allows, so its Vce can pass 1.6 V at 2.625 V while
+       every corner passes.
+     - a Vce overstress passes unseen
+     - The temperature-following sink is not built yet; this cut has a fixed
+       4 mA sink with a 150 ohm collector resistor. The rule for the new sink
+       is on the pending list. Every conducting npn13G2, the VBT sink among
+       them, is now checked in DC from -40 to 105 C in 15 C steps at every
+       corner. Worst case 1.52 V, in the output pair at -40 C.
+     - ``vce_dc.vce_temp_v`` at every corner (project row
+       ``vce_temperature``)
+   * - Turning ISWING down lowers H_out, which pushes the output pair towards
+       1.6 V Vce at -40 C, and every Vce bench used nominal ISWING.
+     - a Vce overstress passes unseen
+     - The ISWING range is stated as 0.40 to 0.60 mA. At 0.40 mA the output
+       pair reaches 1.604 V at slow_cold, so the row is missed and listed.
+       The fix is a VBT sink that rises by half of any fall in tail current,
+       which is not built yet.
+     - ``vce_dc.iswing_low_vce_v`` and ``vce_dc.iswing_high_vce_v`` at every
+       corner (project rows ``vce_iswing_low`` and ``vce_iswing_high``)
+   * - During a 10 ns supply ramp with the bias still low, the middle tail's
+       drain can float to about 1.6 V, and the start-up bench held only the
+       bias cell.
+     - breaks the device rating during a ramp
+     - rppd bleeds to VSS at the follower outputs and lv tail drains of the
+       middle limiter (10 kohm, 5 kohm) and the output stage (1.9 kohm,
+       1.2 kohm). The whole driver is ramped in 10 ns and in 10 us from all
+       nodes at zero. Worst case 1.19 V at fast_cold.
+     - ``chain_start.mos_max_v`` at every corner (project row
+       ``mos_chain_start``, at most 1.32 V)
+
+Departures from the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Departure
+     - Reason
+     - Covered by
+   * - The bias cell has no start-up branch. IREF flows into the node that
+       drives the NB helper follower, and the VBN amplifier's loads pull its
+       output up while its tails are off, so neither loop has a zero-current
+       state.
+     - A branch that never has anything to do is one more device that can
+       fail. The plan's two start-up faults are listed as not applicable.
+     - ``bias_startup`` at every corner, with both ramps
+   * - The NB and VBN drivers come out on their own pins, NBDRV and VBNDRV,
+       which the chain joins to NB and VBN.
+     - The loop-break bench needs a place to insert its sources in each loop.
+     - ``bias_loop.phase_margin_deg``, the worse of the two loops
+   * - VBN is servoed by a two-stage npn13G2 amplifier against a resistor ratio
+       instead of being fed from an rppd.
+     - An rppd feed would move the sinks by about 20% with a 5% supply change.
+     - ``bias_loop`` prints both loops' margins
+   * - Output followers at 8 mA and 16 units per side instead of 10 mA and 13.
+     - The output pair was at 1.608 V at slow_cold with the planned sizes.
+     - ``prbs.vce_max_v``
+   * - The middle tail is 70 NB units, not 80.
+     - Its drain sits 0.1 to 0.7 V above the master's, so 80 units gave 4.6 mA.
+     - ``make ladder``
