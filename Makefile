@@ -12,7 +12,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 PROBES := build/probes/leira_drive_npn.inc build/probes/bias_cell_npn.inc
 BIAS_INSTANCE := xbias vcccell 0 iref nb nb vbn vbn vcas vbt bias_cell
 
-.PHONY: all netlists sim test pytest signoff pending ladder clean
+.PHONY: all netlists sim test pytest signoff pending ladder plots clean
 .DELETE_ON_ERROR:
 .PRECIOUS: cells/%.sch cells/%.sym
 
@@ -78,3 +78,9 @@ test: all pytest signoff pending
 
 clean:
 	rm -rf build
+
+# eye plot from the prbs bench at tt (matplotlib)
+plots: all
+	signoff sim signoff/leira_drive.toml prbs --corner tt --samples 0
+	$(PYTHON) tools/plot_eye.py build/signoff/leira_drive.sim.prbs/spec/prbs/tt/prbs.raw \
+	  --out doc/eye_tt.png --title "LEIRA-DRIVE at tt, schematic, prbs bench (make plots)"

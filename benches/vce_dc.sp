@@ -14,19 +14,19 @@ set num_threads=1
 set filetype=binary
 option method=gear reltol=1e-4
 
-* The later stages switch within a few mV of the input, so each coarse sweep through
-* the input stage has a fine one through zero that finds their 10% points.
+* The later stages switch within about 40 mV of zero input, so each coarse sweep through
+* the input stage has a fine one through zero that resolves their 10% points.
 
 * both ends of the ISWING range at the corner temperature
 alter vswingscale dc = 0.7692
 dc vemf -0.2 0.2 0.005
 write vce_dc_iswing_low_coarse.raw
-dc vemf -0.004 0.004 0.0001
+dc vemf -0.05 0.05 0.0002
 write vce_dc_iswing_low_fine.raw
 alter vswingscale dc = 1.1538
 dc vemf -0.2 0.2 0.005
 write vce_dc_iswing_high_coarse.raw
-dc vemf -0.004 0.004 0.0001
+dc vemf -0.05 0.05 0.0002
 write vce_dc_iswing_high_fine.raw
 alter vswingscale dc = 1
 
@@ -37,7 +37,7 @@ foreach celsius -40 -25 -10 5 20 35 50 65 80 95 105
   option temp = $celsius
   dc vemf -0.2 0.2 0.005
   write vce_dc_temp_{$celsius}_coarse.raw
-  dc vemf -0.004 0.004 0.0001
+  dc vemf -0.05 0.05 0.0002
   write vce_dc_temp_{$celsius}_fine.raw
 end
 

@@ -112,4 +112,8 @@ XQvbt vbtcol VBN vbtem VSS npn13G2 Nx=8
 * 400/8 Ohm, eight of the 400 Ohm units
 XRvbte vbtem VSS VSS rppd w=2e-6 l=2.83e-6 b=0 m=8
 
+* wiring estimates, lines run the length of the driver
+Cwnb NB VSS 200f
+Cwvbn VBN VSS 200f
+Cwvcas VCAS VSS 50f
 .ends bias_cell

@@ -28,7 +28,7 @@ XRLN VCC OUTN VSS rppd w=4e-6 l=1.27e-6 b=0 m=1
 * tail, 3 mA as 6 sink units
 XQTAIL EIN VBN ETAIL VSS npn13G2 Nx=6
 * 400/6 ohm
-XRTAIL ETAIL VSS VSS rppd w=4e-6 l=0.9e-6 b=0 m=1
+XRTAIL ETAIL VSS VSS rppd w=4e-6 l=0.76e-6 b=0 m=1
 
 * wiring estimates
 Cwinp INP VSS 8f

@@ -28,7 +28,7 @@ Findings on the plan
      - Corrected ladder. The middle pair is cascoded (bases on VCAS, 0.11 to
        0.13 V below VCC), so H_mid is 0.03 V. The output pair runs near
        0.85 mA per unit at the crossing (16 units per side). Worst conducting
-       Vce is 1.55 V at slow_cold in the prbs bench.
+       Vce in the prbs bench is 1.55 V at fast_hot and 1.54 V at slow_cold.
      - ``prbs.vce_max_v`` at every corner; ``make ladder`` prints every Vbe,
        each npn13G2's largest Vce above 10% of its current in a DC sweep, and
        every lv device's Vds at tt, slow_cold and fast_cold
@@ -36,7 +36,7 @@ Findings on the plan
        each output with 121 fF, which limits bandwidth to about 10 GHz.
      - loses bandwidth at every corner
      - 16 units per side, 8 mA followers, 62.5 ohm middle loads. Bandwidth is
-       15.8 GHz at slow_hot and 18.6 GHz at tt. The output node is 260 fF
+       15.7 GHz at slow_hot and 18.6 GHz at tt. The output node is 260 fF
        rather than the planned 215 fF, and the middle load 50 fF, both with
        the bench loads in place.
      - ``ac.bw_ghz`` at every corner; pole budget in ``make ladder``
@@ -114,14 +114,14 @@ Second reading of the plan
        4 mA sink with a 150 ohm collector resistor. The rule for the new sink
        is on the pending list. Every conducting npn13G2, the VBT sink among
        them, is now checked in DC from -40 to 105 C in 15 C steps at every
-       corner. Worst case 1.52 V, in the output pair at -40 C.
+       corner. Worst case 1.54 V at fast_cold, in the output pair at -40 C.
      - ``vce_dc.vce_temp_v`` at every corner (project row
        ``vce_temperature``)
    * - Turning ISWING down lowers H_out, which pushes the output pair towards
        1.6 V Vce at -40 C, and every Vce bench used nominal ISWING.
      - a Vce overstress passes unseen
      - The ISWING range is stated as 0.40 to 0.60 mA. At 0.40 mA the output
-       pair reaches 1.604 V at slow_cold, so the row is missed and listed.
+       pair reaches 1.603 V at slow_cold, so the row is missed and listed.
        The fix is a VBT sink that rises by half of any fall in tail current,
        which is not built yet.
      - ``vce_dc.iswing_low_vce_v`` and ``vce_dc.iswing_high_vce_v`` at every
@@ -168,3 +168,54 @@ Departures from the plan
    * - The middle tail is 70 NB units, not 80.
      - Its drain sits 0.1 to 0.7 V above the master's, so 80 units gave 4.6 mA.
      - ``make ladder``
+
+Findings from the block designs
+-------------------------------
+
+These came up while each block was designed on its own bench, and they correct
+the plan's estimates rather than the circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 40 25
+
+   * - Finding
+     - What it means for the design
+     - Where it stands
+   * - The output pair's worst 10% Vce is at slow_cold, not fast_cold. The slow
+       transistors raise every Vbe while the high-resistance corner lowers
+       H_out.
+     - Sizing must be checked at slow_cold first.
+     - ``prbs.vce_max_v``: 1.54 V at slow_cold, 1.55 V at fast_hot
+   * - With a fixed H_out the conducting output device is forward-biased by
+       0.25 V at tt and up to 0.38 V at fast_hot, against the plan's 0.15 V.
+       Lowering the pair's bases to cure it raises the cold Vce and costs tail
+       headroom.
+     - The temperature-following VBT sink is needed for this as well as for
+       Vce. Until then the output pair draws extra base current when hot, and
+       the crossing control at its extremes costs about 5% of the swing at tt.
+     - on the pending list (``vbt_sink_temperature``); noted in the failures
+   * - The middle load pole is 42 GHz at slow_hot with the real output stage
+       behind it, close to the plan's 40 GHz floor, because the next stage
+       loads it with about 50 fF rather than the planned 47 fF in all.
+     - Little margin for layout parasitics.
+     - pole budget in ``make ladder``
+   * - An idle-high level about 0.04 V below VCC and 0.25 V of swing from 4 mA
+       cannot both hold with a plain load: 62.5 ohm gives 0.031 V and 0.25 V.
+     - H_mid is 0.03 V at neutral.
+     - ``make ladder``
+   * - The middle stage's single-ended rise is about three times slower than
+       its fall (14 ps against 4.5 ps on its own bench), because the cascode
+       turns off through its passive load. The differential edge is
+       symmetric at about 7 ps.
+     - It matters for the crossing shift, which works on edge shape. A small
+       sink on the cascode emitters is the first thing to try.
+     - ``crossing`` bench; stretch rows on the pending list
+   * - In the supply ramp the middle tail's drain is worst when VCAS rises
+       with VCC, not with every bias line low, and its bleed moves it little
+       (23 mV from 10 kohm to 5 kohm).
+     - The whole-driver ramp bench is the one that counts.
+     - ``chain_start.mos_max_v``
+   * - The IREF pin sits at NB plus one Vbe, 1.2 to 1.5 V.
+     - A mirror feeding IREF from VCC has about 0.9 V of headroom at 2.375 V.
+     - stated in the README's port table

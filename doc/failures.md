@@ -26,11 +26,17 @@ In both the middle limiter and the output stage, a hot follower has its smallest
 
 A 0.5 mA reference fed from VCC through an rppd would have moved about 20% with a 5% supply change, because the reference npn13G2 has only 0.5 to 0.65 V of headroom at its collector. The bias cell instead servos a replica sink against a 100 uA copy of IREF through a 5:1 resistor ratio, which keeps one VBN unit within 0.5% of 0.5 mA over the corners. An lv PMOS mirror was rejected, because its drain starts at 0 V with its source at VCC during a 10 ns ramp, which breaks the 1.32 V rule.
 
+## Input tail current low
+
+The input stage's tail emitter resistor was drawn at 76 ohm where 400/6 = 67 ohm was meant, so the tail ran at 2.71 mA rather than 3 mA (`make ladder` at tt). The resistor is now 0.76 um long.
+
 ## Open: output pair in soft saturation when hot
 
 With a fixed 4 mA VBT sink, H_out is about 0.45 V at tt. The conducting output device then has its base-collector junction forward-biased by 0.25 V at tt and up to 0.38 V at fast_hot (block simulation), against the plan's 0.15 V. The edges are not slower for it, but the base current it draws is why the crossing bench at tt shows 0.675 V of swing at the control extremes against 0.712 V at neutral. The cure is the temperature-following VBT sink, which lowers H_out when hot; it is not built yet.
 
 ## Benches
+
+- The first vce_dc bench swept the input in 5 mV steps with a fine sweep of only +-4 mV, but the output pair switches over about +-40 mV of input EMF. Its 10% point fell between two coarse samples, so the figure depended on where the samples landed: 1.604 V before the input tail fix and 1.561 V after it, at ISWING = 0.40 mA and slow_cold. With 0.2 mV steps over +-50 mV the figure is 1.603 V, and the row stays on the pending list. The ladder report got the same finer sweep.
 
 - The chain start-up bench stopped with "timestep too small" at fast_cold, 2 ps into the run. The bench held the crossing control at VCC - 0.7 V while VCC itself started at zero, so the control forward-biased the pair's base-collector junctions. The control now follows VCC.
 - The first ac bench kept the 180 degree phase of the INN source in its single-ended run, so the INN return loss came out negative. The single-ended runs now set the phase to zero.
