@@ -29,12 +29,17 @@ def pattern():
     return prbs7(SETTLE_BITS + PERIOD_BITS + 1)
 
 
-def outputs(swing=0.5, delay_ps=37.0, rise_ps=20.0, fall_ps=20.0, common=2.0):
+def outputs(swing=0.5, delay_ps=37.0, rise_ps=20.0, fall_ps=20.0, common=2.0,
+            swing_n=None, rise_n_ps=None):
+    """OUTP and OUTN; the negative side may have its own swing and rising edge."""
     bits = pattern()
     inverse = [1 - b for b in bits]
+    swing_n = swing if swing_n is None else swing_n
+    rise_n_ps = fall_ps if rise_n_ps is None else rise_n_ps
     time, outp = side(bits, common + swing / 2, common - swing / 2, delay_ps, rise_ps, fall_ps)
     # the negative side rises when the data falls
-    _, outn = side(inverse, common + swing / 2, common - swing / 2, delay_ps, fall_ps, rise_ps)
+    _, outn = side(inverse, common + swing_n / 2, common - swing_n / 2, delay_ps, rise_n_ps,
+                   rise_ps)
     return time, outp, outn
 
 

@@ -5,8 +5,8 @@ from measure import MeasureError, ac, post, rawfile
 from signals import outputs, write_raw
 
 
-def prbs_raw(folder, swing=0.5):
-    time, outp, outn = outputs(swing=swing)
+def prbs_raw(folder, swing=0.5, **sides):
+    time, outp, outn = outputs(swing=swing, **sides)
     current = np.full(time.shape, -0.08)
     supply = np.full(time.shape, 2.5)
     names = ["time", "v(outp)", "v(outn)", "v(vcc)", "i(vcc)",
@@ -142,3 +142,34 @@ def test_stress_without_mos_fails(tmp_path, capsys):
     status = post.main(["stress", "a.raw", "--dir", str(tmp_path), "--probes", str(probes)])
     assert status != 0
     assert "mos_max_v" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("swing_p, swing_n", [(0.5, 0.4), (0.4, 0.5)])
+def test_swing_takes_the_smaller_side(tmp_path, capsys, swing_p, swing_n):
+    probes = prbs_raw(tmp_path, swing=swing_p, swing_n=swing_n)
+    post.main(["prbs", "--dir", str(tmp_path), "--probes", str(probes)])
+    values = figures(capsys.readouterr().out)
+    assert values["swing_vpp"] == pytest.approx(0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise_p, rise_n", [(20.0, 30.0), (30.0, 20.0)])
+def test_rise_takes_the_slower_side(tmp_path, capsys, rise_p, rise_n):
+    probes = prbs_raw(tmp_path, rise_ps=rise_p, rise_n_ps=rise_n)
+    post.main(["prbs", "--dir", str(tmp_path), "--probes", str(probes)])
+    values = figures(capsys.readouterr().out)
+    # 20-80% of a 30 ps linear edge
+    assert values["rise_ps"] == pytest.approx(18.0, abs=0.4)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_crossing_low_and_high_in_both_orders(tmp_path, capsys, order):
+    # slow fall puts the crossing high, slow rise puts it low
+    shapes = {"low": dict(rise_ps=30.0, rise_n_ps=10.0, fall_ps=10.0),
+              "high": dict(rise_ps=10.0, rise_n_ps=30.0, fall_ps=30.0)}
+    for control, shape in zip(("low", "high"), order):
+        prbs_raw(tmp_path, **shapes[shape])
+        (tmp_path / "prbs.raw").rename(tmp_path / f"crossing_{control}.raw")
+    post.main(["crossing", "--dir", str(tmp_path), "--probes", str(tmp_path / "probes.txt")])
+    values = figures(capsys.readouterr().out)
+    assert values["low_pct"] == pytest.approx(25.0, abs=1.5)
+    assert values["high_pct"] == pytest.approx(75.0, abs=1.5)

@@ -31,12 +31,15 @@ def devices(text):
     return result
 
 
+def source_and_drawn(cell, folder):
+    netlist = ROOT / folder / f"{cell}.spice"
+    assert netlist.exists(), f"{netlist} is missing: run make first"
+    return devices((ROOT / "cells" / f"{cell}.cir").read_text()), devices(netlist.read_text())
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_netlist_matches_cell(cell):
-    netlist = ROOT / "build/netlist" / f"{cell}.spice"
-    assert netlist.exists(), f"{netlist} is missing: run make first"
-    source = devices((ROOT / "cells" / f"{cell}.cir").read_text())
-    drawn = devices(netlist.read_text())
+    source, drawn = source_and_drawn(cell, "build/netlist")
     assert source.keys() == drawn.keys()
     for name, (nodes, model, params) in source.items():
         assert drawn[name][0] == nodes, name
@@ -46,10 +49,7 @@ def test_netlist_matches_cell(cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs_netlist_drops_only_wire_loads(cell):
-    netlist = ROOT / "build/lvs" / f"{cell}.spice"
-    assert netlist.exists(), f"{netlist} is missing: run make first"
-    source = devices((ROOT / "cells" / f"{cell}.cir").read_text())
-    drawn = devices(netlist.read_text())
+    source, drawn = source_and_drawn(cell, "build/lvs")
     assert set(drawn) == {name for name, (_, model, _) in source.items() if model != "wire"}
 
 

@@ -12,7 +12,7 @@ Worked by hand before the block was simulated: with its bases at VCC - 0.7 V and
 
 ## Output pair Vce at slow_cold
 
-With the planned 13 units per side and 10 mA followers, the output pair reached 1.608 V at its 10% point at slow_cold in a block DC sweep. The worst corner is slow_cold rather than fast_cold, because the slow transistors raise Vbe while the high-resistance corner lowers H_out. The pair is now 16 units per side and the followers run at 8 mA, which lowers both Vbe. The block then gave 1.583 V, and the chain's prbs bench gives 1.55 V there. The cost was about 1 GHz of stage bandwidth.
+With the planned 13 units per side and 10 mA followers, the output pair reached 1.608 V at its 10% point at slow_cold in a block DC sweep. The worst corner is slow_cold rather than fast_cold, because the slow transistors raise Vbe while the high-resistance corner lowers H_out. The pair is now 16 units per side and the followers run at 8 mA, which lowers both Vbe. The block then gave 1.583 V, and the chain's prbs bench gives 1.54 V there. The cost was about 1 GHz of stage bandwidth.
 
 ## Follower sinks near 1.6 V at fast_hot
 
