@@ -19,12 +19,12 @@ option method=gear reltol=1e-4
 
 * both ends of the ISWING range at the corner temperature
 alter vswingscale dc = 0.7692
-dc vemf -0.2 0.2 0.005
+dc vemf -0.3 0.3 0.005
 write vce_dc_iswing_low_coarse.raw
 dc vemf -0.05 0.05 0.0002
 write vce_dc_iswing_low_fine.raw
 alter vswingscale dc = 1.1538
-dc vemf -0.2 0.2 0.005
+dc vemf -0.3 0.3 0.005
 write vce_dc_iswing_high_coarse.raw
 dc vemf -0.05 0.05 0.0002
 write vce_dc_iswing_high_fine.raw
@@ -35,7 +35,7 @@ alter vswingscale dc = 1
 * with the self-heating bipolars does not converge
 foreach celsius -40 -25 -10 5 20 35 50 65 80 95 105
   option temp = $celsius
-  dc vemf -0.2 0.2 0.005
+  dc vemf -0.3 0.3 0.005
   write vce_dc_temp_{$celsius}_coarse.raw
   dc vemf -0.05 0.05 0.0002
   write vce_dc_temp_{$celsius}_fine.raw

@@ -36,7 +36,7 @@ Findings on the plan
        each output with 121 fF, which limits bandwidth to about 10 GHz.
      - loses bandwidth at every corner
      - 16 units per side, 8 mA followers, 62.5 ohm middle loads. Bandwidth is
-       15.7 GHz at slow_hot and 18.6 GHz at tt. The output node is 260 fF
+       15.7 GHz at slow_hot and 18.5 GHz at tt. The output node is 260 fF
        rather than the planned 215 fF, and the middle load 50 fF, both with
        the bench loads in place.
      - ``ac.bw_ghz`` at every corner; pole budget in ``make ladder``

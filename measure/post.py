@@ -60,6 +60,19 @@ def node_voltage(vectors, name, path):
     return rawfile.vector(vectors, name, path).real
 
 
+def npn_vce_max(probes, pieces):
+    """Largest conducting Vce over one or more runs: pieces are (vectors, path, mask)."""
+    devices = []
+    for name, current, collector, emitter, _ in probes:
+        ic, vce = [], []
+        for vectors, path, mask in pieces:
+            ic.append(rawfile.vector(vectors, current, path).real[mask])
+            vce.append((node_voltage(vectors, collector, path)
+                        - node_voltage(vectors, emitter, path))[mask])
+        devices.append((name, np.concatenate(ic), np.concatenate(vce)))
+    return eye.vce_max(devices)
+
+
 def mos_max(vectors, probes, path, mask=None):
     """Largest voltage across any terminal pair of any MOS device, and its name."""
     worst = None
@@ -125,14 +138,7 @@ class PrbsRun:
                                     self.delay, high, low)
 
     def vce(self, probes):
-        mask = self.window()
-        devices = []
-        for name, current, collector, emitter, _ in probes:
-            ic = rawfile.vector(self.vectors, current, self.path).real[mask]
-            vce = (node_voltage(self.vectors, collector, self.path)
-                   - node_voltage(self.vectors, emitter, self.path))[mask]
-            devices.append((name, ic, vce))
-        value, name = eye.vce_max(devices)
+        value, name = npn_vce_max(probes, [(self.vectors, self.path, self.window())])
         print(f"* worst Vce in {name}")
         return value
 
@@ -251,17 +257,8 @@ def dc_vce(folder, probes_path, groups):
                 if not matches:
                     raise MeasureError(f"no raw file matches {pattern}")
                 names.extend(matches)
-            raws = names
-            runs = [rawfile.read(folder / raw) for raw in raws]
-            devices = []
-            for name, current, collector, emitter, _ in probes:
-                ic = np.concatenate([rawfile.vector(run, current, raw).real
-                                     for run, raw in zip(runs, raws)])
-                vce = np.concatenate([node_voltage(run, collector, raw)
-                                      - node_voltage(run, emitter, raw)
-                                      for run, raw in zip(runs, raws)])
-                devices.append((name, ic, vce))
-            value, name = eye.vce_max(devices)
+            pieces = [(rawfile.read(folder / raw), raw, slice(None)) for raw in names]
+            value, name = npn_vce_max(probes, pieces)
             print(f"* worst Vce for {figure} in {name}")
             return value
         figures.put(figure, worst)

@@ -4,8 +4,8 @@
 Runs plain ngspice on the schematic netlists at the corners of the locked limits file:
 every npn13G2's Vbe and every lv device's Vds at the balanced point, each npn13G2's
 largest Vce while above 10% of its largest current in DC sweeps of the input (2 mV
-steps over +-0.2 V, 0.2 mV steps over +-50 mV), and the
-driving-point resistance and capacitance of each signal node.
+steps over +-0.3 V, 0.2 mV steps over +-50 mV), each stage's idle-high level and swing,
+and the driving-point resistance and capacitance of each signal node.
 """
 
 import argparse
@@ -30,6 +30,13 @@ LEVEL_CORNERS = ["tt", "slow_cold", "fast_cold"]
 POLE_CORNERS = ["tt", "slow_hot"]
 CELLS = ["input_stage", "mid_limiter", "xshift_pair", "output_stage", "bias_cell"]
 
+# stage outputs whose idle-high level H and swing S are read at the ends of the DC sweep
+STAGE_OUTPUTS = [
+    ("input stage", "xdut.ioutp", "xdut.ioutn"),
+    ("middle limiter", "xdut.moutp", "xdut.moutn"),
+    ("output stage", "outp", "outn"),
+]
+
 # positive-side signal nodes, input to output
 SIGNAL_NODES = [
     ("input pin", "inp"),
@@ -47,14 +54,12 @@ HIGH_HZ = 5e9
 
 def corner_header(corner):
     process = corner["process"]
-    extreme = corner.get("hbt", "typ")
-    names = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
     models = KIT / "libs.tech/ngspice/models"
     return "\n".join([
         f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerHBT.lib hbt_{names[extreme]}",
-        f".lib {models}/cornerRES.lib res_{names[corner.get('res', 'typ')]}",
-        f".lib {models}/cornerCAP.lib cap_{names[corner.get('cap', 'typ')]}",
+        f".lib {models}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
+        f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ])
@@ -100,7 +105,7 @@ def levels(corner, folder, npn, mos):
         "option method=gear reltol=1e-4",
         "op",
         "write ladder_op.raw",
-        "dc vemf -0.2 0.2 0.002",
+        "dc vemf -0.3 0.3 0.002",
         "write ladder_dc.raw",
         "dc vemf -0.05 0.05 0.0002",
         "write ladder_dc_fine.raw",
@@ -121,12 +126,19 @@ def levels(corner, folder, npn, mos):
         swept_vce = node_voltage(sweep, collector, "dc") - node_voltage(sweep, emitter, "dc")
         on = swept_ic >= 0.1 * swept_ic.max()
         rows.append((name, ic * 1e3, vbe, vce, float(swept_vce[on].max())))
+    stages = []
+    supply = rawfile.vector(coarse, "v(vcc)").real
+    for label, positive, negative in STAGE_OUTPUTS:
+        ends = [rawfile.vector(coarse, f"v({node})").real[[0, -1]] for node in (positive, negative)]
+        high = max(ends[0].max(), ends[1].max())
+        low = min(ends[0].min(), ends[1].min())
+        stages.append((label, float(supply[0] - high), float(high - low)))
     tails = []
     for name, drain, gate, source, _ in mos:
         vds = node_voltage(point, drain, "op")[0] - node_voltage(point, source, "op")[0]
         vgs = node_voltage(point, gate, "op")[0] - node_voltage(point, source, "op")[0]
         tails.append((name, vds, vgs))
-    return rows, tails
+    return rows, tails, stages
 
 
 def poles(corner, folder):
@@ -167,14 +179,18 @@ def main(argv=None):
              "leaf cells, with every estimated wire load. Plain ngspice, balanced input, "
              "nominal ISWING and IREF, crossing control at neutral. The largest Vce above 10% "
              "of a device's largest Ic comes from DC sweeps of the differential input EMF, "
-             "2 mV steps over +-0.2 V and 0.2 mV steps over +-50 mV.", ""]
+             "2 mV steps over +-0.3 V (the PRBS source EMF) and 0.2 mV steps over +-50 mV.", ""]
     with tempfile.TemporaryDirectory(dir=ROOT / "build") as scratch:
         folder = Path(scratch)
         # the kit's init file loads the compiled resistor and MOS models
         shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
         for name in LEVEL_CORNERS:
-            rows, tails = levels(corners[name], folder, npn, mos)
+            rows, tails, stages = levels(corners[name], folder, npn, mos)
             lines += [f"## Levels at {name}", "",
+                      "| stage output | H, idle high below VCC (V) | S, swing per side (V) |",
+                      "|---|---|---|"]
+            lines += [f"| {label} | {h:.3f} | {swing:.3f} |" for label, h, swing in stages]
+            lines += ["",
                       "| npn13G2 | Ic (mA) | Vbe (V) | Vce (V) | largest Vce above 10% of its "
                       "largest Ic, DC sweep (V) |", "|---|---|---|---|---|"]
             lines += [f"| {n} | {ic:.3f} | {vbe:.3f} | {vce:.3f} | {v10:.3f} |"

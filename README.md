@@ -68,7 +68,7 @@ make test    # netlists from the schematics, the measurement tests, signoff run 
 make sim     # the prbs bench at tt, with its figures
 ```
 
-`make ladder` records every npn13G2's Vbe and Vce, each lv device's Vds and the pole budget in `doc/ladder.md`. It takes about 20 seconds and is not part of `make test`. `make plots` redraws `doc/eye_tt.png` from the prbs bench at tt, and needs matplotlib.
+`make ladder` records every npn13G2's Vbe and Vce, each lv device's Vds, each stage's idle-high level and swing, and the pole budget in `doc/ladder.md`. It takes about 20 seconds and is not part of `make test`. `make plots` redraws `doc/eye_tt.png` from the prbs bench at tt, and needs matplotlib.
 
 ![Differential eye and outputs at tt, schematic, prbs bench](doc/eye_tt.png)
 

@@ -32,7 +32,7 @@ The input stage's tail emitter resistor was drawn at 76 ohm where 400/6 = 67 ohm
 
 ## Open: output pair in soft saturation when hot
 
-With a fixed 4 mA VBT sink, H_out is about 0.45 V at tt. The conducting output device then has its base-collector junction forward-biased by 0.25 V at tt and up to 0.38 V at fast_hot (block simulation), against the plan's 0.15 V. The edges are not slower for it, but the base current it draws is why the crossing bench at tt shows 0.675 V of swing at the control extremes against 0.712 V at neutral. The cure is the temperature-following VBT sink, which lowers H_out when hot; it is not built yet.
+With a fixed 4 mA VBT sink, H_out is 0.456 V at tt (`make ladder`). The conducting output device then has its base-collector junction forward-biased by 0.25 V at tt and up to 0.38 V at fast_hot (block simulation), against the plan's 0.15 V. The edges are not slower for it, but the base current it draws is why, in the signoff run, the crossing bench at tt shows 0.675 V of swing at the control extremes against 0.712 V from the prbs bench at neutral. The cure is the temperature-following VBT sink, which lowers H_out when hot; it is not built yet.
 
 ## Benches
 
