@@ -10,13 +10,14 @@ SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 PROBES := build/probes/leira_drive_npn.inc build/probes/bias_cell_npn.inc
+NODESET := build/nodeset/leira_drive.inc
 BIAS_INSTANCE := xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt bias_cell
 
 .PHONY: all netlists layout layout-plot sim test pytest signoff pending ladder crossed plots clean
 .DELETE_ON_ERROR:
 .PRECIOUS: cells/%.sch cells/%.sym
 
-all: netlists $(PROBES) benches/prbs7_source.inc layout
+all: netlists $(PROBES) $(NODESET) benches/prbs7_source.inc layout
 
 netlists: $(SCHEMATICS) $(NETLISTS) $(LVS_NETLISTS)
 
@@ -44,12 +45,15 @@ PCELL_npn13g2_nx4 := npn13G2 Nx=4
 PCELL_npn13g2_nx8 := npn13G2 Nx=8
 PCELL_npn13g2_nx10 := npn13G2 Nx=10
 PCELL_nmos_w20_l0p5_ng10 := nmos w=20u l=0.5u ng=10
+PCELL_nmos_w20_l0p13_ng10 := nmos w=20u l=0.13u ng=10
 PCELL_rppd_w8_l0p5 := rppd w=8u l=0.5u b=0
 PCELL_rppd_w10_l0p5 := rppd w=10u l=0.5u b=0
 PCELL_rppd_w4_l0p5 := rppd w=4u l=0.5u b=0
 PCELL_rppd_w10_l1p655 := rppd w=10u l=1.655u b=0
 PCELL_rppd_w1_l4p4 := rppd w=1u l=4.4u b=0
 PCELL_rppd_w1_l7 := rppd w=1u l=7u b=0
+PCELL_rppd_w1_l19p19 := rppd w=1u l=19.19u b=0
+PCELL_cmim_w57p7 := cmim w=57.7u l=57.7u
 PCELLS := $(patsubst PCELL_%,build/layout/cells/%.gds,$(filter PCELL_%,$(.VARIABLES)))
 
 layout: build/layout/output_stage.gds
@@ -68,14 +72,22 @@ build/layout/output_stage.gds: layout/output_stage.tcl $(PCELLS)
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
 
 # the driver's benches simulate the extracted output stage, so its probes follow that netlist
-CHAIN_NETLISTS := $(filter-out build/netlist/output_stage.spice,$(NETLISTS)) build/extracted/output_stage.spice
+CHAIN_NETLISTS := $(filter-out build/netlist/output_stage.spice,$(NETLISTS)) build/extracted/output_stage_merged.spice
 
 build/extracted/output_stage.spice: build/layout/output_stage.gds build/lvs/output_stage.spice signoff/output_stage.toml
 	signoff extract signoff/output_stage.toml > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 
+# the chain's benches take the extraction with its parallel MOS fingers merged (signoff/leira_drive.toml)
+build/extracted/output_stage_merged.spice: build/extracted/output_stage.spice tools/merge_parallel.py
+	$(PYTHON) tools/merge_parallel.py $< --out $@
+
 build/probes/leira_drive_npn.inc: spice/leira_drive.spice $(CHAIN_NETLISTS) tools/probes.py
 	$(PYTHON) tools/probes.py --instance '$(CHAIN_INSTANCE)' --save $@ \
 	  --list $(@D)/leira_drive_npn.txt spice/leira_drive.spice $(CHAIN_NETLISTS)
+
+# operating-point seed for the driver's benches, the chain settled after a supply ramp at tt
+$(NODESET): spice/leira_drive.spice $(CHAIN_NETLISTS) benches/fixture.inc tools/nodeset.py
+	$(PYTHON) tools/nodeset.py --out $@ $(CHAIN_NETLISTS)
 
 build/probes/bias_cell_npn.inc: build/netlist/bias_cell.spice tools/probes.py
 	$(PYTHON) tools/probes.py --instance '$(BIAS_INSTANCE)' --save $@ \
@@ -88,9 +100,14 @@ benches/prbs7_source.inc: benches/prbs7.py measure/prbs.py
 sim: all
 	signoff sim signoff/leira_drive.toml prbs --corner tt
 
-# first-cut level ladder and pole budget, results in doc/ladder.md
-ladder: all
-	$(PYTHON) tools/ladder.py --out doc/ladder.md
+# the ladder runs the schematics, so its probes come from them
+build/probes/schematic_npn.txt: spice/leira_drive.spice $(NETLISTS) tools/probes.py
+	$(PYTHON) tools/probes.py --instance '$(CHAIN_INSTANCE)' --save $(@D)/schematic_npn.inc \
+	  --list $@ spice/leira_drive.spice $(NETLISTS)
+
+# level ladder and pole budget, results in doc/ladder.md
+ladder: all build/probes/schematic_npn.txt
+	$(PYTHON) tools/ladder.py --probes build/probes/schematic_npn.txt --out doc/ladder.md
 
 # every bench at the crossed corners, results in doc/crossed_corners.md (not part of CI)
 crossed: all

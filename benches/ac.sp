@@ -1,6 +1,8 @@
 LEIRA-DRIVE ac bench, gain and input match at the balanced point
 .include $ROOT/spice/leira_drive.spice
 .include $ROOT/benches/fixture.inc
+* settled node voltages from a supply ramp seed the operating point (tools/nodeset.py)
+.include $ROOT/build/nodeset/leira_drive.inc
 vcc vcc 0 {vdd}
 
 * source, 50 ohm per side returned to ground, AC-coupled to the pins

@@ -1,6 +1,8 @@
 LEIRA-DRIVE iswing_zero bench, lv device voltages with ISWING at zero
 .include $ROOT/spice/leira_drive.spice
 .include $ROOT/benches/fixture.inc
+* settled node voltages from a supply ramp seed the operating point (tools/nodeset.py)
+.include $ROOT/build/nodeset/leira_drive.inc
 vcc vcc 0 {vdd}
 
 vemf emfp emfn dc 0

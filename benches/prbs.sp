@@ -1,6 +1,8 @@
 LEIRA-DRIVE prbs bench, one PRBS7 period at 25 Gb/s
 .include $ROOT/spice/leira_drive.spice
 .include $ROOT/benches/fixture.inc
+* settled node voltages from a supply ramp seed the operating point (tools/nodeset.py)
+.include $ROOT/build/nodeset/leira_drive.inc
 vcc vcc 0 {vdd}
 .include $ROOT/benches/prbs7_source.inc
 .include $ROOT/build/probes/leira_drive_npn.inc

@@ -16,6 +16,8 @@ biref vcc iref i = 100u * min(1, max(0, v(vcc, iref) / 0.3))
 biswing vcc iswing i = {iswing_nominal} * min(1, max(0, v(vcc, iswing) / 0.3))
 bxcm xcm 0 v = max(0, v(vcc) - 0.7)
 xdut vcc 0 inp inn outp outn xcm xcm iswing iref senp senn mfp mfn servo_chain
+* settled node voltages from a supply ramp seed the operating point (tools/nodeset.py)
+.include $ROOT/build/nodeset/leira_drive.inc
 
 * pads, modulator segments and terminations
 cpadinp inp 0 50f

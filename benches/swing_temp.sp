@@ -1,6 +1,8 @@
 LEIRA-DRIVE swing_temp bench, DC swing per side from -40 to 105 C at fixed ISWING
 .include $ROOT/spice/leira_drive.spice
 .include $ROOT/benches/fixture.inc
+* settled node voltages from a supply ramp seed the operating point (tools/nodeset.py)
+.include $ROOT/build/nodeset/leira_drive.inc
 vcc vcc 0 {vdd}
 
 * floating 0.6 V EMF between the 50 ohm sources, so the pins keep their own common mode

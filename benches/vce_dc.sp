@@ -1,6 +1,8 @@
 LEIRA-DRIVE vce_dc bench, conducting npn13G2 Vce in DC sweeps of the input over temperature and ISWING
 .include $ROOT/spice/leira_drive.spice
 .include $ROOT/benches/fixture.inc
+* settled node voltages from a supply ramp seed the operating point (tools/nodeset.py)
+.include $ROOT/build/nodeset/leira_drive.inc
 .include $ROOT/build/probes/leira_drive_npn.inc
 vcc vcc 0 {vdd}
 

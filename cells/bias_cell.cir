@@ -9,6 +9,10 @@
 XQmcas IREF VBN mdrain VSS npn13G2 Nx=10
 * master, 2 units of 50 uA each
 XMmaster mdrain NB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=2
+* start-up clamp, a diode-connected unit: while NB is still low in a fast supply ramp it
+* holds the drain near one Vbe, under the 1.32 V rating; at the 0.3 V working drain it
+* passes about 1 nA at 105 C, 1e-5 of the master current
+XQmclamp mdrain mdrain VSS VSS npn13G2 Nx=1
 
 * NB helper follower
 * 100 uA follower, the base current is the only IREF it steals
@@ -33,6 +37,8 @@ XRref3 zref cref VSS rppd w=1e-6 l=19.19e-6 b=0 m=1
 XQrcas cref VBN rdrain VSS npn13G2 Nx=10
 * 2 units, copy of the master at the same drain voltage
 XMref rdrain NB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=2
+* start-up clamp, same as XQmclamp, so the two drains also leak alike
+XQrclamp rdrain rdrain VSS VSS npn13G2 Nx=1
 
 * VBN replica sink, 0.5 mA
 * 5 units of the 8 kOhm reference resistor

@@ -34,7 +34,7 @@ XRBN FN VSS VSS rppd w=0.5e-6 l=19.4e-6 b=0 m=1
 
 * switching pair, four separate stripes per side
 * Same emitter area as one Nx=4 device, but four mismatch draws per side halve
-* the pair's offset. 1 mA per stripe fully switched, 0.5 mA at the crossing.
+* the pair's offset. 1.5 mA per stripe fully switched, 0.75 mA at the crossing.
 XQ1A CN FP TAILP VSS npn13G2 Nx=1
 XQ1B CN FP TAILP VSS npn13G2 Nx=1
 XQ1C CN FP TAILP VSS npn13G2 Nx=1
@@ -51,7 +51,7 @@ XQ3 OUTN VCAS CN VSS npn13G2 Nx=4
 XQ4 OUTP VCAS CP VSS npn13G2 Nx=4
 
 * loads
-* 50 ohm, 4.8 mA gives 0.24 V per side
+* 50 ohm, 6 mA gives 0.3 V per side
 XRLP VCC OUTP VSS rppd w=10e-6 l=1.65e-6 b=0 m=1
 * 50 ohm, same as XRLP
 XRLN VCC OUTN VSS rppd w=10e-6 l=1.65e-6 b=0 m=1
@@ -60,10 +60,12 @@ XRLN VCC OUTN VSS rppd w=10e-6 l=1.65e-6 b=0 m=1
 * The 20 ohm and 210 fF put a zero near the load pole, which takes the chain from
 * 14.2 to about 16 GHz at slow_hot. Fully switched, the off side's tail sits
 * 48 mV lower than the on side's.
-* 42 NB units each, about 2.4 mA at the drain voltage, which sits above the master's
-XMTP TAILP NB VSS VSS sg13_lv_nmos w=14u l=0.5u ng=7 m=6
+* 54 NB units each, about 3 mA at the drain voltage, which sits above the master's.
+* 6 mA in all gives 0.3 V per side, so that at a crossing-control extreme the output
+* pair's weaker state still switches fully (0.45 mA stayed in its off side at 4.8 mA).
+XMTP TAILP NB VSS VSS sg13_lv_nmos w=18u l=0.5u ng=9 m=6
 * same as XMTP
-XMTN TAILN NB VSS VSS sg13_lv_nmos w=14u l=0.5u ng=7 m=6
+XMTN TAILN NB VSS VSS sg13_lv_nmos w=18u l=0.5u ng=9 m=6
 * 20 ohm
 XRE TAILP TAILN VSS rppd w=10e-6 l=0.66e-6 b=0 m=1
 * 210 fF

@@ -68,10 +68,29 @@ XRTN OUTN VBT VSS rppd w=10e-6 l=1.655e-6 b=0 m=1
 * swing mirror
 * 10 NB-size units, 52 uA each at nominal ISWING
 XMSR ISWING ISWING VSS VSS sg13_lv_nmos w=20e-6 l=0.5e-6 ng=10 m=1
-* 500 units, 1:50 copy of XMSR for 26 mA
-XMST TAIL ISWING VSS VSS sg13_lv_nmos w=20e-6 l=0.5e-6 ng=10 m=50
-* 20 NB units, 1 mA floor so the tail never reaches zero
+* 550 units under the cascode. Held at 0.25 to 0.4 V, each unit gives about 9% less than
+* the diode-connected XMSR at 0.55 to 0.65 V, so 55 rather than 50 keeps 26 mA.
+XMST TS ISWING VSS VSS sg13_lv_nmos w=20e-6 l=0.5e-6 ng=10 m=55
+* tail cascode, minimum L, 27 uA per um
+* At a crossing-control extreme the tail drain steps by about 60 mV between the two data
+* states; without the cascode the lv tail's current followed that step by 2% of 27 mA.
+XMSC TAIL VGC TS VSS sg13_lv_nmos w=20e-6 l=0.13e-6 ng=10 m=50
+* 20 NB units, 1 mA floor so the tail never reaches zero; on TAIL itself, so it stays on
+* with ISWING at zero
 XMSF TAIL NB VSS VSS sg13_lv_nmos w=20e-6 l=0.5e-6 ng=10 m=2
+
+* cascode gate, one cascode unit at the cascode's current density on 1.2 kohm
+* The unit's source sits where the cascode must hold TS, about 0.3 V, and its gate is
+* the cascode's gate, so TS follows process and temperature with the unit.
+* 5 kohm from VCC, about 0.3 mA
+XRGT VCC VGC VSS rppd w=1e-6 l=19.19e-6 b=0 m=1
+* cascode gate reference unit
+XMSD VGC VGC GS VSS sg13_lv_nmos w=20e-6 l=0.13e-6 ng=10 m=1
+* 1.2 kohm, 0.3 V at 0.3 mA
+XRGS GS VSS VSS rppd w=1e-6 l=4.4e-6 b=0 m=1
+* 5 pF holds the gate against the tail drain's steps through the cascode's
+* drain-to-gate capacitance; without it the swing change at the control's extremes is 3%
+XCG VGC VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 
 * bleeds for an unbiased supply ramp
 * 1.2 kohm, about 1 mA holds the tail drain below 1.32 V with the bias off

@@ -247,31 +247,34 @@ otherwise.
      - Offset servo around the input stage (reviewed below), and the input
        pair, middle followers and middle pair split into separate Nx=1 units
        of the same area. Over 30 samples at tt the crossing spans
-       44.4 to 55.8% (sigma 2.5%) and dj reaches 1.95 ps (clean-clone
-       ``signoff run``, output stage extracted).
+       45.9 to 54.1% (sigma 2.0%) and dj reaches 1.21 ps (``signoff run``
+       with the cascoded tail, output stage extracted).
      - project rows ``crossing_mismatch`` and ``dj_mismatch_30``
    * - With a fixed 4 mA VBT sink the hot output pair was in soft saturation,
        and at ISWING = 0.40 mA the output pair reached 1.603 V.
      - a Vce row missed
      - The VBT sink now falls with temperature from a Vbe multiplier and rises
        by 25 times any fall in ISWING, through a tap of the ISWING line. The
-       row is met at every corner: at most 1.534 V at ISWING = 0.40 mA
-       (fast_hot) and 1.538 V at 0.60 mA (slow_cold), clean-clone
-       ``signoff run``, output stage extracted. The sink follows the plan's
+       row is met at every corner: at most 1.539 V at ISWING = 0.40 mA
+       and 1.542 V at 0.60 mA (both slow_cold, ``signoff run`` with the
+       cascoded tail, output stage extracted). The sink follows the plan's
        H_out at tt only, and its spread over process is on the pending list.
      - ``vce_dc.iswing_low_vce_v`` at every corner; ``vbt_sink_temperature``
        on the pending list
    * - The crossing control's extremes cost about 5% of the swing.
      - the swing moves with the crossing
-     - The cause is in the output stage, not the VBT level. The settled
-       levels at tt show the output tail carrying about 0.6 mA more in one
-       data state and 0.6 mA less in the other, as its drain steps between
-       them, and 0.36 mA left in the off side in the state with less drive. 30 pF on the ISWING line brought it from 8.8 to 5.8% at tt
-       after the control range was widened. Four attempts are recorded in the
-       failure notes, and the row is pending at 4.7% (slow_hot), with 2.9 to
-       4.4% at the other corners (clean-clone ``signoff run``, output stage
-       extracted). A cascoded output tail is the next step.
-     - project row ``crossing_swing`` (at most 2%), pending
+     - The cause is in the output stage, not the VBT level. At an extreme the
+       output pair's common emitter steps by about 60 mV between the data
+       states, and the lv tail's current followed the step (about 0.6 mA of
+       27 mA either way); the off side also kept 0.36 mA in the state with
+       less drive. The tail is now cascoded (50 units of L = 0.13 um, gate
+       from a replica unit, 5 pF on the gate), and the middle limiter runs
+       6 mA for 0.3 V per side. The change is 0.83 to 1.70% (slow_hot)
+       against 2.9 to 4.7% before (``signoff run``, output stage extracted).
+       A reference cascode on the master broke the chain's operating point,
+       so the master stays a diode and the tail has 55 units rather than
+       50. Five attempts are recorded in the failure notes.
+     - project row ``crossing_swing`` (at most 2%)
    * - The vce_dc bench lost its operating point at ss MOS, hbt wcs, res and
        cap bcs, 2.625 V from 20 C up.
      - a Vce overstress could pass unseen
@@ -279,10 +282,15 @@ otherwise.
        outward, now as a transient: a fast sweep with the servo held, then a
        slow one with the servo free, one transient for each ISWING end and
        each temperature. With 10 Gohm from every node to ground the bench
-       solves at every locked and crossed corner (worst 1.538 V at slow_cold
-       in ``signoff run``, 1.527 V at the crossed corners in ``make crossed``).
-       The servo_loop bench did not finish at one crossed corner, which is on
-       the pending list.
+       solves at every locked and crossed corner (worst 1.549 V at slow_cold
+       in ``signoff run``, 1.527 V at the crossed corners in ``make crossed``,
+       both with the cascoded tail). Every bench of the chain also seeds its
+       operating point from the chain settled after a supply ramp, because the
+       solve from zero goes to NaN at its first step. The first crossed run
+       also found the bias cell's reference copy at 1.325 V in the fast ramp
+       (now 0.80 V, with a diode-connected unit on each drain) and a
+       servo_loop run that did not finish (it now finishes at every crossed
+       corner).
      - ``make crossed``, results in ``doc/crossed_corners.md``
    * - The leaf schematics are drawn by a script from the SPICE netlists, as a
        grid of devices with net labels.
@@ -295,11 +303,11 @@ otherwise.
      - a row can fall when the layout is extracted
      - The servo and the drawn output stage took bandwidth to 13.6 GHz at
        slow_hot. 50 ohm middle loads and RC degeneration between split middle
-       tails bring it to 17.45 GHz at slow_hot (20.5 GHz at tt). Return
-       loss is 10.93 dB at slow_cold, short of the 11 dB aim, because the
-       input stage did not change (clean-clone ``signoff run``, output stage
-       extracted; the 13.6 GHz is from the ac bench before the middle
-       limiter's change).
+       tails bring it to 18.1 GHz at slow_hot (21.2 GHz at tt) with the
+       6 mA middle tail and the cascoded output tail. Return loss is
+       10.93 dB at slow_cold, short of the 11 dB aim, because the input
+       stage did not change (``signoff run``, output stage extracted; the
+       13.6 GHz is from the ac bench before the middle limiter's change).
      - ``ac.bw_ghz`` and ``ac.rl_db`` at every corner, output stage extracted
 
 Review of the offset servo

@@ -127,6 +127,17 @@ stack {via1 via2 via3} 81.1 -8.95 81.9 -8.69
 rect via1 81.1 -13.94 81.9 -13.68
 rect metal2 79.0 -14.0 81.95 -13.62
 
+# tail rows under the pair, centred on its axis: cascode rows below the tail plate, then
+# the mirror rows, with one substrate tie strip under every row
+set centre [expr {$axis / 2}]
+set row_pitch 3.8
+set cascode_top -14.4
+set cascode_rows 5
+set mirror_top [expr {$cascode_top - $cascode_rows * $row_pitch}]
+set mirror_rows 12
+set mirror_bottom [expr {$mirror_top - ($mirror_rows - 1) * $row_pitch}]
+set floor [expr {$mirror_bottom - 5.6}]
+
 # follower columns, drawn for P and mirrored for N
 set fx -25.35
 set sx [expr {$fx + 1.0}]
@@ -156,7 +167,7 @@ foreach half {P N} {
     rect metal2 [expr {$fx - 6.45}] -3.38 [expr {$fx - 0.9}] -3.02
     rect via1 [expr {$fx - 6.4}] -10.89 [expr {$fx - 5.6}] -10.63
     rect metal2 [expr {$fx - 8.0}] -10.94 [expr {$fx - 5.55}] -10.58
-    rect metal2 [expr {$fx - 8.0}] -58.0 [expr {$fx - 7.0}] -10.58
+    rect metal2 [expr {$fx - 8.0}] $floor [expr {$fx - 7.0}] -10.58
 
     # collector stoppers, 20 ohm each, follower side on top
     foreach x [list [expr {$fx - 2.5}] [expr {$fx + 8.3}]] {
@@ -201,123 +212,251 @@ foreach half {P N} {
     }
 
     # VSS line beside the emitter resistors, VBN line beside the sink bases
-    stack {metal2 metal3 via2} -2.6 -58.0 -0.6 -11.5
-    rect metal3 [expr {$fx - 4.5}] -53.9 [expr {$fx - 4.0}] [expr {[lindex $sink_rows 0] - 1.02}]
-    rect via3 [expr {$fx - 4.5}] -53.9 [expr {$fx - 4.0}] -53.4
-    rect metal4 [expr {$fx - 4.5}] -59.5 [expr {$fx - 4.0}] -53.4
+    stack {metal2 metal3 via2} -2.6 $floor -0.6 -11.5
+    rect metal3 [expr {$fx - 4.5}] [expr {$floor + 4.1}] [expr {$fx - 4.0}] [expr {[lindex $sink_rows 0] - 1.02}]
+    rect via3 [expr {$fx - 4.5}] [expr {$floor + 4.1}] [expr {$fx - 4.0}] [expr {$floor + 4.6}]
+    rect metal4 [expr {$fx - 4.5}] [expr {$floor - 1.5}] [expr {$fx - 4.0}] [expr {$floor + 4.6}]
 }
 set mirrored 0
 rect metal5 $fx 21.0 [expr {$axis - $fx}] 25.0
 pin VCC metal5 42.5 23.0
 
-# swing mirror: XMST, XMSR and XMSF in one array of 10-finger units, dummies at both ends
-# of every row. Row 5 holds the master in the centre, the floor device on either side of
-# it and two inner dummies, so every row holds five tail units but that one.
-set x0 8.9
-set y0 -14.4
-set slot_pitch 9.6
-set row_pitch 3.8
-set rows 11
-set columns 7
-set tail_straps {1 2 4 5}
+# Every unit is a 10-finger lv NMOS with its sources on the even fingers. Kinds: D dummy,
+# T tail (XMST), R master (XMSR), F floor (XMSF), C cascode (XMSC), G cascode gate
+# reference (XMSD). D, T, R and F sources go down to the tie strip below the row, C and G
+# sources onto a Metal2 bar at the bottom of the fingers.
+array set unit_width {nmos_w20_l0p5_ng10 9.1 nmos_w20_l0p13_ng10 5.4}
 
-proc slot_kind {row column} {
-    if {$column == 0 || $column == 6} { return D }
-    if {$row == 5} { return [lindex {D D F R F D D} $column] }
-    return T
-}
+proc unit {kind cell x y} {
+    global unit_width
+    set width $unit_width($cell)
+    set finger_pitch [expr {($width - 0.3) / 10}]
+    place $cell $x $y
+    rect poly [expr {$x + 0.34}] [expr {$y + 2.1}] [expr {$x + $width - 0.34}] [expr {$y + 2.55}]
+    rect pc [expr {$x + 0.41}] [expr {$y + 2.2}] [expr {$x + $width - 0.41}] [expr {$y + 2.48}]
 
-for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$y0 - $row * $row_pitch}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$x0 + $column * $slot_pitch}]
-        set kind [slot_kind $row $column]
-        place nmos_w20_l0p5_ng10 $x $y
-
-        # gate bar joining the ten fingers
-        rect poly [expr {$x + 0.34}] [expr {$y + 2.1}] [expr {$x + 8.76}] [expr {$y + 2.55}]
-        rect pc [expr {$x + 0.41}] [expr {$y + 2.2}] [expr {$x + 8.69}] [expr {$y + 2.48}]
-
-        for {set finger 0} {$finger <= 10} {incr finger} {
-            set left [expr {$x + 0.07 + 0.88 * $finger}]
-            set right [expr {$left + 0.16}]
-            if {$finger % 2 == 0 || $kind eq "D"} {
-                rect metal1 $left [expr {$y - 0.5}] $right $y
-            } else {
-                set centre [expr {$left + 0.08}]
-                rect via1 [expr {$centre - 0.145}] [expr {$y + 0.6}] [expr {$centre + 0.145}] [expr {$y + 1.4}]
-                if {$kind eq "R"} { rect metal1 $left [expr {$y + 2.0}] $right [expr {$y + 2.2}] }
-            }
+    for {set finger 0} {$finger <= 10} {incr finger} {
+        set left [expr {$x + 0.07 + $finger_pitch * $finger}]
+        set right [expr {$left + 0.16}]
+        set centre [expr {$left + 0.08}]
+        set source [expr {$finger % 2 == 0}]
+        if {$kind eq "D" || ($source && $kind in {T R F})} {
+            rect metal1 $left [expr {$y - 0.5}] $right $y
+        } elseif {$source} {
+            rect via1 [expr {$centre - 0.145}] $y [expr {$centre + 0.145}] [expr {$y + 0.35}]
+        } elseif {$kind eq "C"} {
+            rect via1 [expr {$centre - 0.145}] [expr {$y + 1.6}] [expr {$centre + 0.145}] [expr {$y + 1.95}]
+        } elseif {$kind ne "G"} {
+            rect via1 [expr {$centre - 0.145}] [expr {$y + 0.6}] [expr {$centre + 0.145}] [expr {$y + 1.4}]
         }
-        if {$kind eq "D"} {
-            rect metal1 [expr {$x + 0.41}] [expr {$y + 2.45}] [expr {$x + 8.69}] [expr {$y + 2.8}]
-        } else {
-            rect metal2 $x [expr {$y + 0.6}] [expr {$x + 9.1}] [expr {$y + 1.4}]
-        }
-        if {$kind eq "F"} {
-            rect via1 [expr {$x + 4.405}] [expr {$y + 2.2}] [expr {$x + 4.695}] [expr {$y + 2.48}]
+        if {!$source && $kind in {R G}} {
+            rect metal1 $left [expr {$y + 2.0}] $right [expr {$y + 2.2}]
         }
     }
 
-    # substrate tie and VSS strip under the row
-    rect psd [expr {$x0 - 0.5}] [expr {$y - 1.0}] [expr {$x0 + 67.2}] [expr {$y - 0.5}]
-    rect psc [expr {$x0 - 0.43}] [expr {$y - 0.9}] [expr {$x0 + 67.13}] [expr {$y - 0.6}]
-    rect metal1 [expr {$x0 - 4.6}] [expr {$y - 1.05}] [expr {$x0 + 71.3}] [expr {$y - 0.45}]
-    rect via1 [expr {$x0 - 4.5}] [expr {$y - 1.03}] [expr {$x0 + 71.2}] [expr {$y - 0.47}]
+    switch $kind {
+        D { rect metal1 [expr {$x + 0.41}] [expr {$y + 2.45}] [expr {$x + $width - 0.41}] [expr {$y + 2.8}] }
+        G { rect metal2 $x $y [expr {$x + $width}] [expr {$y + 0.35}] }
+        T - R - F { rect metal2 $x [expr {$y + 0.6}] [expr {$x + $width}] [expr {$y + 1.4}] }
+    }
+    if {$kind eq "F"} {
+        set middle [expr {$x + $width / 2}]
+        rect via1 [expr {$middle - 0.145}] [expr {$y + 2.2}] [expr {$middle + 0.145}] [expr {$y + 2.48}]
+    }
+}
 
-    set x1 [expr {$x0 + $slot_pitch}]
-    set x3 [expr {$x0 + 3 * $slot_pitch}]
-    set x5 [expr {$x0 + 5 * $slot_pitch}]
-    if {$row != 5} {
-        # tail drains and ISWING gates across the five tail units
-        rect metal2 $x1 [expr {$y + 0.6}] [expr {$x5 + 9.1}] [expr {$y + 1.4}]
+# p+ tie strip under a row at y, its Metal1 and Metal2 reaching from left to right
+proc tie {left right reach_left reach_right y} {
+    rect psd $left [expr {$y - 1.0}] $right [expr {$y - 0.5}]
+    rect psc [expr {$left + 0.07}] [expr {$y - 0.9}] [expr {$right - 0.07}] [expr {$y - 0.6}]
+    rect metal1 $reach_left [expr {$y - 1.05}] $reach_right [expr {$y - 0.45}]
+    rect via1 [expr {$reach_left + 0.1}] [expr {$y - 1.03}] [expr {$reach_right - 0.1}] [expr {$y - 0.47}]
+}
+
+set x0 [expr {$centre - 33.35}]
+set slot_pitch 9.6
+set cascode_pitch 5.65
+set cascode_x0 [expr {$centre - (11 * $cascode_pitch + 5.4) / 2}]
+set cascode_bottom [expr {$cascode_top - ($cascode_rows - 1) * $row_pitch}]
+set master_row 5
+set master_y [expr {$mirror_top - $master_row * $row_pitch}]
+proc strip {y} {
+    global x0
+    tie [expr {$x0 - 0.5}] [expr {$x0 + 67.2}] [expr {$x0 - 4.6}] [expr {$x0 + 71.3}] $y
+}
+
+# straps over the gaps of the cascode rows, TAIL on Metal4 and TS on Metal3 in turn from
+# the centre out, so that every cascode unit has one of each beside it
+set tail_straps {}
+set ts_straps {}
+foreach step {-5 -4 -3 -2 -1 0 1 2 3 4 5} {
+    set x [expr {$centre + $step * $cascode_pitch}]
+    if {$step % 2 == 0} { lappend tail_straps $x } else { lappend ts_straps $x }
+}
+set floor_straps [list [lindex $tail_straps 1] [lindex $tail_straps 3]]
+
+# half widths at 2 mA/um, for at most 5.7 mA in a strap of either net
+set tail_half 1.45
+set ts_half 1.5
+set gate_strap [expr {$cascode_x0 + $cascode_pitch + 2.675}]
+set ts_left [expr {[lindex $ts_straps 0] - $ts_half}]
+set ts_right [expr {[lindex $ts_straps end] + $ts_half}]
+
+# cascode rows: ten XMSC units between two dummies, with thin TS and TAIL bars at the two
+# ends of the fingers, which keeps them off each other's fingers
+for {set row 0} {$row < $cascode_rows} {incr row} {
+    set y [expr {$cascode_top - $row * $row_pitch}]
+    for {set slot 0} {$slot < 12} {incr slot} {
+        set kind [expr {$slot == 0 || $slot == 11 ? "D" : "C"}]
+        unit $kind nmos_w20_l0p13_ng10 [expr {$cascode_x0 + $slot * $cascode_pitch}] $y
+    }
+    strip $y
+
+    set left [expr {$cascode_x0 + $cascode_pitch}]
+    set right [expr {$cascode_x0 + 10 * $cascode_pitch + 5.4}]
+    rect metal2 $left $y $right [expr {$y + 0.35}]
+    rect metal2 $left [expr {$y + 1.6}] $right [expr {$y + 1.95}]
+    rect metal1 [expr {$left + 0.41}] [expr {$y + 2.2}] [expr {$right - 0.41}] [expr {$y + 2.48}]
+    foreach x $ts_straps {
+        set strap_left [expr {max($x - $ts_half + 0.05, $left)}]
+        set strap_right [expr {min($x + $ts_half - 0.05, $right)}]
+        rect via2 $strap_left $y $strap_right [expr {$y + 0.35}]
+    }
+    foreach x $tail_straps {
+        stack {via2 via3} [expr {$x - $tail_half + 0.05}] [expr {$y + 1.6}] [expr {$x + $tail_half - 0.05}] [expr {$y + 1.95}]
+    }
+    rect metal2 [expr {$gate_strap - 0.4}] [expr {$y + 2.2}] [expr {$gate_strap + 0.4}] [expr {$y + 2.48}]
+    stack {via1 via2} [expr {$gate_strap - 0.145}] [expr {$y + 2.2}] [expr {$gate_strap + 0.145}] [expr {$y + 2.48}]
+}
+strip [expr {$cascode_top + $row_pitch}]
+
+# mirror rows: XMST, XMSR and XMSF with dummies at both ends of every row. The master row
+# holds XMSR in the centre, XMSF on either side of it and two inner dummies, so every
+# other row holds five tail units. With eleven tail rows the master row sits half a row
+# above the middle, nearer the cascode.
+proc slot_kind {row column} {
+    global master_row
+    if {$column == 0 || $column == 6} { return D }
+    if {$row == $master_row} { return [lindex {D D F R F D D} $column] }
+    return T
+}
+
+set x1 [expr {$x0 + $slot_pitch}]
+set x3 [expr {$x0 + 3 * $slot_pitch}]
+set x4 [expr {$x0 + 4 * $slot_pitch}]
+set x5 [expr {$x0 + 5 * $slot_pitch}]
+for {set row 0} {$row < $mirror_rows} {incr row} {
+    set y [expr {$mirror_top - $row * $row_pitch}]
+    for {set column 0} {$column < 7} {incr column} {
+        unit [slot_kind $row $column] nmos_w20_l0p5_ng10 [expr {$x0 + $column * $slot_pitch}] $y
+    }
+    strip $y
+
+    if {$row != $master_row} {
+        # TS drains and ISWING gates across the five tail units, the drains out to the
+        # outer TS straps over the dummies
+        rect metal2 $ts_left [expr {$y + 0.6}] $ts_right [expr {$y + 1.4}]
         rect metal1 [expr {$x1 + 0.41}] [expr {$y + 2.2}] [expr {$x5 + 8.69}] [expr {$y + 2.48}]
         rect metal2 [expr {$x3 + 4.2}] [expr {$y + 2.2}] [expr {$x3 + 4.9}] [expr {$y + 2.48}]
         stack {via1 via2} [expr {$x3 + 4.405}] [expr {$y + 2.2}] [expr {$x3 + 4.695}] [expr {$y + 2.48}]
-        set straps $tail_straps
+        foreach x $ts_straps {
+            rect via2 [expr {$x - $ts_half + 0.05}] [expr {$y + 0.62}] [expr {$x + $ts_half - 0.05}] [expr {$y + 1.38}]
+        }
     } else {
         # NB line over the master to both floor devices, out to the left on Metal4
-        set x2 [expr {$x0 + 2 * $slot_pitch}]
-        set x4 [expr {$x0 + 4 * $slot_pitch}]
         rect metal2 [expr {$x0 + 0.45}] [expr {$y + 2.2}] [expr {$x4 + 4.75}] [expr {$y + 2.48}]
         rect metal3 [expr {$x0 + 0.3}] [expr {$y + 2.2}] [expr {$x0 + 0.94}] [expr {$y + 2.48}]
         stack {via2 via3} [expr {$x0 + 0.45}] [expr {$y + 2.2}] [expr {$x0 + 0.79}] [expr {$y + 2.48}]
         rect metal4 [expr {$x0 - 6.0}] [expr {$y + 2.2}] [expr {$x0 + 0.84}] [expr {$y + 2.48}]
         pin NB metal4 [expr {$x0 - 5.6}] [expr {$y + 2.34}]
         rect via2 [expr {$x3 + 4.35}] [expr {$y + 0.62}] [expr {$x3 + 4.75}] [expr {$y + 1.38}]
-        set straps {2 4}
-    }
-    foreach column $straps {
-        set x [expr {$x0 + $column * $slot_pitch}]
-        rect via2 [expr {$x + 2.55}] [expr {$y + 0.62}] [expr {$x + 6.45}] [expr {$y + 1.38}]
+        foreach x $floor_straps {
+            rect via2 [expr {$x - 0.25}] [expr {$y + 0.62}] [expr {$x + 0.25}] [expr {$y + 1.38}]
+        }
     }
 }
 
-# VSS strip above the top row
-set y [expr {$y0 + $row_pitch}]
-rect psd [expr {$x0 - 0.5}] [expr {$y - 1.0}] [expr {$x0 + 67.2}] [expr {$y - 0.5}]
-rect psc [expr {$x0 - 0.43}] [expr {$y - 0.9}] [expr {$x0 + 67.13}] [expr {$y - 0.6}]
-rect metal1 [expr {$x0 - 4.6}] [expr {$y - 1.05}] [expr {$x0 + 71.3}] [expr {$y - 0.45}]
-rect via1 [expr {$x0 - 4.5}] [expr {$y - 1.03}] [expr {$x0 + 71.2}] [expr {$y - 0.47}]
-
-# tail straps up to the plate, ISWING strap down to its pin
-set bottom [expr {$y0 - ($rows - 1) * $row_pitch}]
-foreach column $tail_straps {
-    set x [expr {$x0 + $column * $slot_pitch}]
-    rect metal3 [expr {$x + 2.5}] [expr {$bottom + 0.57}] [expr {$x + 6.5}] -5.65
-    rect via3 [expr {$x + 2.55}] -10.5 [expr {$x + 6.45}] -5.7
+# TAIL straps on Metal4, a layer further from the fingers than Metal3, from the cascode
+# drains up to the plate. Under the two floor devices a narrow Metal3 strap goes on down.
+foreach x $tail_straps {
+    rect metal4 [expr {$x - $tail_half}] [expr {$cascode_bottom + 1.6}] [expr {$x + $tail_half}] -6.25
 }
-set x [expr {$x0 + 3 * $slot_pitch}]
-rect metal3 [expr {$x + 4.3}] -54.2 [expr {$x + 4.8}] [expr {$y0 + 2.6}]
-pin ISWING metal3 [expr {$x + 4.55}] -54.0
+foreach x $floor_straps {
+    rect metal3 [expr {$x - 0.3}] [expr {$master_y + 0.57}] [expr {$x + 0.3}] [expr {$cascode_bottom + 1.95}]
+}
+pin TAIL metal4 20.0 -8.4
 
-# VSS edges of the array, bottom VSS bus, bottom VBN bus
-stack {metal2 metal3 via2} [expr {$x0 - 4.6}] -58.0 [expr {$x0 - 0.6}] [expr {$y0 + 3.35}]
-stack {metal2 metal3 via2} [expr {$x0 + 67.3}] -58.0 [expr {$x0 + 71.3}] [expr {$y0 + 3.35}]
-stack {metal2 metal3 via2} [expr {$fx - 8.0}] -58.0 [expr {$axis - $fx + 8.0}] -54.5
+# TS straps from the cascode sources down through every tail row
+foreach x $ts_straps {
+    rect metal3 [expr {$x - $ts_half}] [expr {$mirror_bottom + 0.57}] [expr {$x + $ts_half}] [expr {$cascode_top + 0.4}]
+}
+pin TS metal3 [lindex $ts_straps 0] [expr {$mirror_top - 1.0}]
+
+# ISWING strap down to its pin
+rect metal3 [expr {$x3 + 4.3}] [expr {$floor + 3.8}] [expr {$x3 + 4.8}] [expr {$mirror_top + 2.6}]
+pin ISWING metal3 [expr {$x3 + 4.55}] [expr {$floor + 4.0}]
+
+# cascode gate reference beside the P sinks: XRGT from VCC, XMSD between two dummies,
+# XRGS to the VSS line
+set vgc_y -43.41
+set bias_y [expr {$vgc_y - 2.2}]
+set bias_x0 -22.0
+set reference_x [expr {$bias_x0 + $cascode_pitch}]
+for {set slot 0} {$slot < 3} {incr slot} {
+    set kind [expr {$slot == 1 ? "G" : "D"}]
+    unit $kind nmos_w20_l0p13_ng10 [expr {$bias_x0 + $slot * $cascode_pitch}] $bias_y
+}
+foreach y [list $bias_y [expr {$bias_y + $row_pitch}]] {
+    tie [expr {$bias_x0 - 0.5}] [expr {$bias_x0 + 17.2}] [expr {$bias_x0 - 0.5}] -0.6 $y
+}
+
+# XRGT, its top end on a Metal5 drop from the P follower's collector strap
+place rppd_w1_l19p19 $fx -43.0
+rect metal5 $fx -23.66 [expr {$fx + 1.0}] 1.04
+stack {via1 via2 via3 via4} [expr {$fx + 0.1}] -23.66 [expr {$fx + 0.9}] -23.4
+rect via1 [expr {$fx + 0.1}] $vgc_y [expr {$fx + 0.9}] [expr {$vgc_y + 0.28}]
+
+# VGC on Metal2 from XRGT over the XMSD gate, then on Metal4 to the cascode gate strap
+# and the capacitor
+set reference_middle [expr {$reference_x + 2.7}]
+rect metal2 $fx $vgc_y -5.5 [expr {$vgc_y + 0.28}]
+rect via1 [expr {$reference_middle - 0.145}] $vgc_y [expr {$reference_middle + 0.145}] [expr {$vgc_y + 0.28}]
+stack {via2 via3} -6.3 $vgc_y -5.5 [expr {$vgc_y + 0.28}]
+rect metal4 -6.3 $vgc_y [expr {$gate_strap + 0.4}] [expr {$vgc_y + 0.28}]
+rect via3 [expr {$gate_strap - 0.4}] $vgc_y [expr {$gate_strap + 0.4}] [expr {$vgc_y + 0.28}]
+rect metal3 [expr {$gate_strap - 0.4}] $vgc_y [expr {$gate_strap + 0.4}] [expr {$cascode_top + 2.48}]
+pin VGC metal4 -3.0 [expr {$vgc_y + 0.14}]
+
+# XRGS below XMSD, GS on Metal3 from the source bar
+set gs_x [expr {$reference_middle - 0.5}]
+place rppd_w1_l4p4 $gs_x [expr {$bias_y - 7.0}]
+set gs_top [expr {$bias_y - 7.0 + 4.55}]
+stack {via1 via2} [expr {$gs_x + 0.1}] $gs_top [expr {$gs_x + 0.9}] [expr {$gs_top + 0.26}]
+rect metal3 [expr {$gs_x + 0.1}] $gs_top [expr {$gs_x + 0.9}] [expr {$bias_y + 0.35}]
+rect via2 [expr {$gs_x + 0.1}] $bias_y [expr {$gs_x + 0.9}] [expr {$bias_y + 0.35}]
+pin GS metal3 [expr {$gs_x + 0.5}] [expr {$bias_y - 1.5}]
+set gs_bottom [expr {$bias_y - 7.0 - 0.41}]
+rect via1 [expr {$gs_x + 0.1}] $gs_bottom [expr {$gs_x + 0.9}] [expr {$gs_bottom + 0.26}]
+rect metal2 [expr {$gs_x + 0.05}] [expr {$gs_bottom - 0.02}] -0.6 [expr {$gs_bottom + 0.28}]
+
+# XCG, 5 pF over the mirror rows. Its Metal5 plate lands on the VSS bus, and a TopMetal1
+# tab on the left takes its top plate to VGC.
+set cap_x [expr {$centre - 28.85}]
+set cap_y [expr {$cascode_bottom - 1.6 - 58.3}]
+place cmim_w57p7 $cap_x $cap_y
+stack {via3 via4} [expr {$cap_x + 2.0}] [expr {$floor + 0.2}] [expr {$cap_x + 55.7}] [expr {$floor + 3.3}]
+rect metal4 9.8 [expr {$vgc_y - 0.2}] 11.4 [expr {$vgc_y + 1.4}]
+stack {via4 via5} 10.0 $vgc_y 11.2 [expr {$vgc_y + 1.2}]
+rect metal5 9.8 [expr {$vgc_y - 0.2}] 11.4 [expr {$vgc_y + 1.4}]
+rect metal6 9.5 [expr {$vgc_y - 0.6}] [expr {$cap_x + 1.0}] [expr {$vgc_y + 1.8}]
+
+# VSS edges of the arrays, bottom VSS bus, bottom VBN bus
+stack {metal2 metal3 via2} [expr {$x0 - 4.6}] $floor [expr {$x0 - 0.6}] [expr {$cascode_top + 3.35}]
+stack {metal2 metal3 via2} [expr {$x0 + 67.3}] $floor [expr {$x0 + 71.3}] [expr {$cascode_top + 3.35}]
+stack {metal2 metal3 via2} [expr {$fx - 8.0}] $floor [expr {$axis - $fx + 8.0}] [expr {$floor + 3.5}]
 pin VSS metal2 [expr {$fx - 7.5}] -30.0
-rect metal4 [expr {$fx - 4.5}] -59.5 [expr {$axis - $fx + 4.5}] -59.0
-pin VBN metal4 42.5 -59.25
+rect metal4 [expr {$fx - 4.5}] [expr {$floor - 1.5}] [expr {$axis - $fx + 4.5}] [expr {$floor - 1.0}]
+pin VBN metal4 42.5 [expr {$floor - 1.25}]
 
 select top cell
 gds write output_stage.gds

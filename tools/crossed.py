@@ -62,7 +62,7 @@ def write_report(path, corners, benches, found, rows, status):
         "",
         "The figures come from `make crossed`, which runs `signoff sim tools/crossed_corners.toml`",
         "on every bench of `signoff/leira_drive.toml` at these corners, without mismatch. The",
-        "output stage is its extracted layout and every other block its schematic with",
+        "output stage is its extracted layout (parallel MOS fingers merged) and every other block its schematic with",
         "estimated wire loads, as in `signoff run`. The vce_dc bench sweeps the temperature",
         "half nearest the corner's own (-40 to 20 C at a cold corner, 35 to 105 C at a hot",
         "one), as it does at the locked corners.",

@@ -72,9 +72,11 @@ The project row asks that the swing at either control extreme differs from neutr
 3. Attempt 1 with 30 pF of cap_cmim on the ISWING line: 3.1%, with the range at 37.1 to 62.5%.
 4. The 0.24 V middle swing with 30 pF of cap_cmim on the ISWING line, which is the circuit kept: 5.8%, with the range at 35.5 to 64.1%. Attempt 3 was better at tt, but its larger middle swing raises the crossing level that the output pair's Vce follows, and the crossing bench at slow_cold already gives 1.575 V without it.
 
-The row stays on the pending list. A larger middle swing and a tail that does not move its own gate line both help, and the next step is a tail gate held by a local capacitor in the output stage with a cascoded tail drain.
+A larger middle swing and a tail that does not move its own gate line both help, and the next step was a cascoded tail drain.
 
 The settled levels of the final clean-clone run at tt (crossing bench, extracted output stage, control at -0.2 V against neutral) split the two mechanisms. OUTP: high 9 mV lower, low 12.8 mV lower; OUTN: high 2.4 mV lower, low 25 mV higher. Through the 25 ohm that each output sees, the off side leaks 0.36 mA in the state with the smaller drive, and the tail carries about 0.6 mA more than at neutral in one state and 0.6 mA less in the other. So most of the 3.9% at tt is the tail current following its own drain step between the states (about 4.5% of 27 mA for a step of the order of the 75 mV offset), not incomplete switching. The output tail's lv NMOS sits at 0.36 to 0.67 V Vds at balance (ladder report), near the edge of saturation, where its output conductance is high. This points at a cascoded output tail, which the headroom ladder must make room for.
+
+The fifth attempt, a cascoded tail, is the circuit kept. Each figure below was run on the crossing deck of a sign-off run with the output stage's schematic in place of its extraction, at the low and neutral settings. A plain lv NMOS gains little from a longer channel (L = 1 um with twice the width gave 7 mS of output conductance at 27 mA against 8.4 mS, DC sweep at tt), and an npn tail has an Early voltage of about 5 V, so the tail drain needs a cascode. A 50-unit cascode with L = 0.13 um takes the tail drain's step from the tail current, but three further things mattered. The cascode's gate must be held by a capacitor, since the step reaches it through the drain-to-gate capacitance (2.4 to 3.5 % without one, 0.9 % at tt with 5 pF). The tail units must sit well into saturation under the cascode, because at 0.16 V they were near triode and their current still followed the 3 mV that the cascode's source moves (3.1 to 3.4 % at tt). And the off side's leak then sets the rest (3.1 % at slow_hot with the 4.8 mA middle tail, 1.8 % with 5.4 mA and 1.2 % with 6 mA). A reference cascode on the master, which would match the two drain voltages, broke the chain's operating point in 3 of the 15 cases of the crossing deck (three settings at five corners, one case at tt and two at fast_hot), and so did every option set tried against it (other 10 Gohm shunt values, gmin 1e-13, no first Newton iteration, more gmin steps, source stepping only, and a ramped transient operating point); a plain diode master with 55 tail units instead of 50 solves all 15. With the cascode gate from its own leg (one cascode unit on 1.2 kohm, fed through 5 kohm from VCC, 5 pF) and the 6 mA middle tail, the crossing bench gives 0.78 to 1.64 % (slow_hot) at the five corners on the schematic (`signoff sim` of the crossing bench with the output stage's schematic), against 2.9 to 4.7 % before.
 
 ## Operating point lost at fast_hot
 
@@ -90,17 +92,25 @@ A ramped-supply transient operating point as fallback was tried next. With the b
 
 What mended it: 10 Gohm from every node to ground (`rshunt` in the configuration's SPICE options). All 32 grid cases solve in 5 to 21 s, and the outputs move by 0.16 mV at tt against the unaided solution there. 1 Gohm solved them too, but moved the outputs by 1.6 mV through the servo's sense nodes. The input coupling in the benches is now 10 nF (1 us), which is still far below anything in PRBS7 at 25 Gb/s, so that if ngspice ever falls back to its own transient operating point (10 us by default) the coupling has charged by its end.
 
+## Operating point seed
+
+The cascoded tail brought the trouble back. With the 10 Gohm shunts, the crossing deck's operating point failed in 3 of 15 cases with a reference cascode on the master, and 1 of 30 mismatch samples of the prbs bench at tt failed with the cascode kept (`signoff sim` of the prbs bench with 30 samples, schematic output stage). Stopping the Newton solve after its first iteration showed every node at NaN already, and that stayed so with self-heating turned off in every npn13G2, every rppd replaced by an ideal resistor and the bench's current sources made plain DC sources (a diagnosis only). So the solve from all nodes at zero breaks at once, and whether gmin stepping then recovers depends on small details, which is why a new device or another mismatch draw can lose the operating point while the circuit itself is sound. A transient from zero with the supply ramped and `uic` has no such trouble, because every capacitor loads the first steps.
+
+So `make` now writes build/nodeset/leira_drive.inc (tools/nodeset.py): the whole driver at tt, extracted output stage, 13 us after a 2 us supply ramp, as `.nodeset` lines, and every bench of the chain includes it. A seed only starts the solve, so each operating point is still its own corner's and sample's. With it all 30 mismatch samples solve (29 of 30 without), and the failing sample's outputs agree within 4 uV with the solution reached from a converged neighbour's state (op of that sample's deck, schematic output stage). The seed's own transient is not immune either: with a 1 us ramp and a 20 ns largest step it stopped at 0.78 us on the same NaN, while 1 us with a 2 ns step, 2 us with a 5 ns step and 10 us with a 20 ns step all ran, and the 2 us ramp is kept (its state agrees with the 1 us one within 0.3 mV on every named node).
+
 ## CI time
 
 The first clean-clone CI of the servo and the drawn stage took 64 minutes and ended in time-outs. The vce_dc bench ran 26 sweep pairs of 620 DC points at each corner, and ngspice took about 0.5 s a DC point with the self-heating bipolars, so it passed 30 minutes at tt. It is now one transient a setting, a fast sweep for the held servo and a slow one for the free servo, at about 40 ms a step. The prbs and crossing benches settle 25 bits (1 ns) before the measured period instead of 50, and run at reltol 1e-3, which gave the same figures to 0.2 fs and 0.01 mV at tt (the prbs deck run both ways by hand). The whole `.ci/run` now takes 29.6 minutes on a clean clone. The servo_loop bench had kept the bias cell's old port list, so it gave no figure, and the planted servo fault then counted as uncatchable; its bias cell now has the ISWING port, and tests/test_chain_wiring.py holds the bench's copy of the chain to spice/leira_drive.spice (it fails on the old bench).
 
+The cascoded tail doubled the extracted output stage's MOS count. Magic writes every finger as a device, 1,470 of them with 380 shorted dummies, and a crossing transient at tt took 540 s against 18 s for the same deck with the output stage's schematic, so `signoff run` had passed 45 minutes in the mismatch samples when it was stopped. tools/merge_parallel.py now merges the fingers that share all four nets and their geometry into m-multiplied devices (10 in all), drops the shorted dummies and keeps every capacitor, and the driver's configuration names that netlist as the output stage's extraction. The prbs bench at slow_hot gives the same figures both ways (swing 0.67852 against 0.67845 V, rise 10.204 against 10.204 ps, Vce 1.4585 against 1.4585 V, `signoff sim` of the prbs bench), and a prbs transient at tt takes 39 s.
+
 ## Bias cell reference at the crossed corners
 
-`make crossed` found the bias cell's reference copy xbias.xmref at 1.325 V (slow_devices_bcs_hv_cold) and 1.322 V (ss_wcs_hv_cold) during the 10 ns supply ramp, over the 1.32 V lv rating; the locked corners give at most 1.294 V. One attempt, not kept: equal rppd bleeds from the master and reference drains to VSS. With 100 kohm (3 uA) and with 300 kohm (1 uA) the ramp peak fell to 0.80 V at both crossed corners and at most 0.92 V at the locked ones, but the bleed on the master's drain is fed from IREF, so every NB copy lost its share: at slow_hot the replica tail settled at 94.8 uA against 95.9 uA before, outside the start-up bench's 5% window, and bias_startup failed there (`signoff sim signoff/leira_drive.toml bias_start bias_loop`, schematic). The case is on the pending list.
+`make crossed` found the bias cell's reference copy xbias.xmref at 1.325 V (slow_devices_bcs_hv_cold) and 1.322 V (ss_wcs_hv_cold) during the 10 ns supply ramp, over the 1.32 V lv rating; the locked corners give at most 1.294 V. One attempt, not kept: equal rppd bleeds from the master and reference drains to VSS. With 100 kohm (3 uA) and with 300 kohm (1 uA) the ramp peak fell to 0.80 V at both crossed corners and at most 0.92 V at the locked ones, but the bleed on the master's drain is fed from IREF, so every NB copy lost its share: at slow_hot the replica tail settled at 94.8 uA against 95.9 uA before, outside the start-up bench's 5% window, and bias_startup failed there (`signoff sim signoff/leira_drive.toml bias_start bias_loop`, schematic). What was kept is a diode-connected npn13G2 unit on each of the two drains. While NB is still low in the ramp it holds the drain near one Vbe, and at the 0.3 V working drain it passes about 1 nA at 105 C, so the NB copies are untouched. The ramp peak is 0.80 V at both crossed corners and 0.80 V at the locked ones (bias_start at slow_devices_bcs_hv_cold and ss_wcs_hv_cold, and at the five locked corners, `signoff sim`, schematic), and bias_startup stays at 0.158 us (slow_hot).
 
 ## Servo loop bench at a crossed corner
 
-At ff, passives bcs, 2.375 V, 105 C (`make crossed`), the servo_loop bench had not finished after 30 minutes, and a rerun of its deck by hand was still in dynamic gmin stepping of its first operating point after 4 minutes. The bench takes four operating points (one for each analysis), and at this corner each crawls instead of failing. Not mended: the four servo rows have no figure there and the case is on the pending list; the same bench takes about two minutes at each locked corner.
+At ff, passives bcs, 2.375 V, 105 C (`make crossed`), the servo_loop bench had not finished after 30 minutes, and a rerun of its deck by hand was still in dynamic gmin stepping of its first operating point after 4 minutes. The bench takes four operating points (one for each analysis), and at this corner each crawls instead of failing. The bench itself was not changed. After the bias cell's start-up clamps went in, the same corner finished in about four minutes, with its first operating point in 13 s (phase margin 91.3 deg, loop gain 8.8, settling 0.09 mV, corner 0.31 MHz, `signoff sim tools/crossed_corners.toml servo_loop --corner ff_bcs_lv_hot`, output stage extracted). Nothing in the clamps should help a DC solve, so we read this as the chain's operating point being sensitive to small changes of the netlist, as in the notes above, and not as a cure. The operating-point seed (above) is what is meant to make it hold; with it, `make crossed` ran the bench at all four crossed corners.
 
 ## Benches
 
