@@ -65,7 +65,7 @@ def corner_header(corner):
     ])
 
 
-def deck(corner, body):
+def deck(corner, body, seed=True):
     includes = [f".include {ROOT}/build/netlist/{cell}.spice" for cell in CELLS]
     fixture = (ROOT / "benches/fixture.inc").read_text()
     return "\n".join([
@@ -74,7 +74,7 @@ def deck(corner, body):
         *includes,
         f".include {ROOT}/spice/leira_drive.spice",
         fixture,
-        f".include {ROOT}/build/nodeset/leira_drive.inc",
+        f".include {ROOT}/build/nodeset/leira_drive.inc" if seed else "",
         "vcc vcc 0 {vdd}",
         "vemf emfp emfn dc 0",
         "rsp emfp inp 50",
@@ -161,7 +161,9 @@ def poles(corner, folder):
         body.append(f"ac lin 50 {LOW_HZ:g} {HIGH_HZ:g}")
         body.append(f"write pole_{index}.raw")
     body.append(".endc")
-    run(deck(corner, "\n".join(sources + body)), folder, "ladder_poles")
+    # With the operating-point seed this deck ended in a segmentation fault of ngspice at tt,
+    # and it solves without it.
+    run(deck(corner, "\n".join(sources + body), seed=False), folder, "ladder_poles")
     rows = []
     for index, (label, node) in enumerate(SIGNAL_NODES):
         vectors = rawfile.read(folder / f"pole_{index}.raw")

@@ -63,7 +63,7 @@ This design is not signed off: the model, its bench and wiring fault, the datash
 
 Both planted circuit faults were caught (`servo_injection_swapped` fails the servo gain row, `vbn_amplifier_inputs_swapped` the bias start-up row). `signoff run signoff/output_stage.toml` passed on the drawn stage: zero DRC errors, LVS match, stage swing at least 0.674 V at slow_cold against 0.5 V, and the via-slip fault fails LVS.
 
-Rows not met, and parts not built, stand in `signoff/pending`, which `make test` prints. `make crossed` runs every bench at four crossed corners (process against supply and temperature, transistors against passives) into `doc/crossed_corners.md`. There every row holds as at the locked corners, with the swing change at the control's extremes at most 1.72% (ff, passives bcs, 2.375 V, 105 C) and the lv devices at most 1.08 V; only the stretch crossing range falls short there too (39.1 to 60.5%). The first crossed run, on the circuit before the cascoded tail, had found three cases, all since mended: the swing change at 3.1 to 4.8%, the bias cell's reference copy at 1.325 V against the 1.32 V lv rating during the fast supply ramp (now held by a diode-connected unit on each drain), and the servo_loop bench, which did not finish at ff, passives bcs, 2.375 V, 105 C. `doc/ladder.md` is from `make ladder` on an earlier circuit (before the middle limiter's last change, the crossing-shift cascodes and the cascoded output tail).
+Rows not met, and parts not built, stand in `signoff/pending`, which `make test` prints. `make crossed` runs every bench at four crossed corners (process against supply and temperature, transistors against passives) into `doc/crossed_corners.md`. There every row holds as at the locked corners, with the swing change at the control's extremes at most 1.72% (ff, passives bcs, 2.375 V, 105 C) and the lv devices at most 1.08 V; only the stretch crossing range falls short there too (39.1 to 60.5%). The first crossed run, on the circuit before the cascoded tail, had found three cases, all since mended: the swing change at 3.1 to 4.8%, the bias cell's reference copy at 1.325 V against the 1.32 V lv rating during the fast supply ramp (now held by a diode-connected unit on each drain), and the servo_loop bench, which did not finish at ff, passives bcs, 2.375 V, 105 C. `doc/ladder.md` is from `make ladder` on this circuit, with the schematic of every block.
 
 ngspice needs help to find this chain's operating point. 10 Gohm from every node to ground (`rshunt`, in the configuration's SPICE options) moves the outputs by 0.16 mV at tt, and every bench of the chain seeds its operating point with the node voltages of the chain settled after a supply ramp (`build/nodeset/leira_drive.inc`, written by `tools/nodeset.py`). The reasons are in `doc/failures.md`.
 
@@ -87,7 +87,7 @@ The servo's sense and injection and the drawn output stage together took the cha
 
 The back-terminations return to VBT, and the output's idle-high level sits H_out = 25 ohm x (I_VBT + I_tail / 2) below VCC. The VBT sink's base hangs from a Vbe multiplier, so its current falls with temperature, and a tap of the ISWING line pulls it down by 25 times any rise in ISWING, so that H_out does not follow ISWING. At tt H_out falls from 0.555 V at -40 C to 0.391 V at 105 C. Over process it spreads much more (0.42 to 0.72 V cold), which is on the pending list. These levels are from DC runs of the chain on the schematic, before the crossing-shift cascodes, and were not repeated since.
 
-The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at full steer, through cascodes on VCAS. At an extreme the middle output's offset makes the output pair's common emitter step by about 60 mV between the two data states, and a plain lv NMOS tail followed that step by about 2% of its current. The tail is therefore cascoded: 50 units of L = 0.13 um whose gate comes from one such unit on 1.2 kohm, fed through 5 kohm from VCC and held by 5 pF, so that the 55 tail units sit at 0.25 to 0.4 V. With the middle swing at 0.3 V per side, the output pair also stays fully switched in the state with less drive. The swing changes by at most 1.70% at the extremes (slow_hot, `signoff run` above), against 4.7% before. The attempts that led here are in `doc/failures.md`.
+The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at full steer, through cascodes on VCAS. At an extreme the middle output's offset makes the output pair's common emitter step by about 60 mV between the two data states, and a plain lv NMOS tail followed that step by about 2% of its current. The tail is therefore cascoded: 50 units of L = 0.13 um whose gate comes from one such unit on 1.2 kohm, fed through 5 kohm from VCC and held by 5 pF, so that the 55 tail units sit at 0.25 to 0.4 V. The headroom is least at slow_cold, where at the crossing point the cascode has 0.11 V across it and the tail units 0.23 V (`make ladder`, schematic), so it holds the tail firmly only in the settled states, which is where the swing is judged. With the middle swing at 0.3 V per side, the output pair also stays fully switched in the state with less drive. The swing changes by at most 1.70% at the extremes (slow_hot, `signoff run` above), against 4.7% before. The attempts that led here are in `doc/failures.md`.
 
 ## Building and testing
 
