@@ -11,7 +11,7 @@ XQmcas IREF VBN mdrain VSS npn13G2 Nx=10
 XMmaster mdrain NB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=2
 * start-up clamp, a diode-connected unit: while NB is still low in a fast supply ramp it
 * holds the drain near one Vbe, under the 1.32 V rating; at the 0.3 V working drain it
-* passes about 1 nA at 105 C, 1e-5 of the master current
+* passes 0.74 nA at 105 C on fast npn models, under 1e-5 of the master current
 XQmclamp mdrain mdrain VSS VSS npn13G2 Nx=1
 
 * NB helper follower

@@ -68,8 +68,8 @@ XRTN OUTN VBT VSS rppd w=10e-6 l=1.655e-6 b=0 m=1
 * swing mirror
 * 10 NB-size units, 52 uA each at nominal ISWING
 XMSR ISWING ISWING VSS VSS sg13_lv_nmos w=20e-6 l=0.5e-6 ng=10 m=1
-* 550 units under the cascode. Held at 0.25 to 0.4 V, each unit gives about 9% less than
-* the diode-connected XMSR at 0.55 to 0.65 V, so 55 rather than 50 keeps 26 mA.
+* 550 units under the cascode. Held at 0.2 to 0.4 V, each unit gives about 9% less than
+* the diode-connected XMSR at 0.5 to 0.65 V, so 55 rather than 50 keeps 26 mA.
 XMST TS ISWING VSS VSS sg13_lv_nmos w=20e-6 l=0.5e-6 ng=10 m=55
 * tail cascode, minimum L, 27 uA per um
 * At a crossing-control extreme the tail drain steps by about 60 mV between the two data

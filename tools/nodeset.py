@@ -7,26 +7,18 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech/ngspice/models"
+from ladder import KIT, ROOT, corner_header
 
 # The chain's DC solve from all nodes at zero often ends in NaN on the first Newton step,
 # and whether gmin stepping recovers changes with any small edit of the netlist. A supply
 # ramp from zero has no such trouble, so its settled state seeds every bench's operating
 # point instead. A seed only starts the Newton solve, so the operating point is unchanged.
 DECK = """LEIRA-DRIVE operating-point seed, the driver settled after a supply ramp at tt
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.lib {models}/cornerHBT.lib hbt_typ
-.lib {models}/cornerDIO.lib dio_tt
-.option rshunt=1e10
-.temp 27
-.param vdd=2.5
+{header}
+.option {options}
 {includes}
 .include {root}/spice/leira_drive.spice
 .include {root}/benches/fixture.inc
@@ -60,7 +52,12 @@ def main(argv=None):
         state = Path(folder) / "state.txt"
         includes = "\n".join(f".include {Path(name).resolve()}" for name in args.netlists)
         deck = Path(folder) / "seed.sp"
-        deck.write_text(DECK.format(models=MODELS, includes=includes, root=ROOT, state=state))
+        limits = tomllib.loads((ROOT / "signoff/leira_drive.limits.toml").read_text())
+        typical = next(corner for corner in limits["corner"] if corner["name"] == "tt")
+        config = tomllib.loads((ROOT / "signoff/leira_drive.toml").read_text())
+        options = config["spice"]["options"]
+        deck.write_text(DECK.format(header=corner_header(typical), options=options,
+                                    includes=includes, root=ROOT, state=state))
         init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
         (Path(folder) / ".spiceinit").write_text("set num_threads=1\n" + init)
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,

@@ -65,11 +65,11 @@ Both planted circuit faults were caught (`servo_injection_swapped` fails the ser
 
 Rows not met, and parts not built, stand in `signoff/pending`, which `make test` prints. `make crossed` runs every bench at four crossed corners (process against supply and temperature, transistors against passives) into `doc/crossed_corners.md`. There every row holds as at the locked corners, with the swing change at the control's extremes at most 1.72% (ff, passives bcs, 2.375 V, 105 C) and the lv devices at most 1.08 V; only the stretch crossing range falls short there too (39.1 to 60.5%). The first crossed run, on the circuit before the cascoded tail, had found three cases, all since mended: the swing change at 3.1 to 4.8%, the bias cell's reference copy at 1.325 V against the 1.32 V lv rating during the fast supply ramp (now held by a diode-connected unit on each drain), and the servo_loop bench, which did not finish at ff, passives bcs, 2.375 V, 105 C. `doc/ladder.md` is from `make ladder` on this circuit, with the schematic of every block.
 
-ngspice needs help to find this chain's operating point. 10 Gohm from every node to ground (`rshunt`, in the configuration's SPICE options) moves the outputs by 0.16 mV at tt, and every bench of the chain seeds its operating point with the node voltages of the chain settled after a supply ramp (`build/nodeset/leira_drive.inc`, written by `tools/nodeset.py`). The reasons are in `doc/failures.md`.
+ngspice needs help to find this chain's operating point. 10 Gohm from every node to ground (`rshunt`, in the configuration's SPICE options) moved the outputs by 0.16 mV at tt when it was added (op of the prbs deck, before the cascoded tail), and every bench of the chain seeds its operating point with the node voltages of the chain settled after a supply ramp (`build/nodeset/leira_drive.inc`, written by `tools/nodeset.py`). The reasons are in `doc/failures.md`.
 
 ## Matching and the offset servo
 
-The kit draws npn13G2 mismatch once per instance, as a 10% sigma on emitter area whatever Nx. In the first cut the input pair's offset (22 mV sigma at its output) set the crossing, which spread over 31.4 to 57.2% in 30 samples at tt. The input pair, the middle limiter's followers and the middle pair are now separate Nx=1 instances (two, two and four per side) with the same total emitter area as before.
+The kit draws npn13G2 mismatch once per instance, as a 10% sigma on emitter area whatever Nx. In the first cut the input pair's offset (22 mV sigma at its output) set the crossing, which spread over 31.4 to 57.2% in 30 samples at tt (prbs bench, schematic, first cut). The input pair, the middle limiter's followers and the middle pair are now separate Nx=1 instances (two, two and four per side) with the same total emitter area as before.
 
 The offset servo (`cells/offset_servo.cir`) senses the middle followers' outputs (FP and FN) through 200 kohm and 15 pF, amplifies the difference with eight Nx=1 units per side, and steers a 1 mA injection pair between the input stage's two 100 ohm loads. It can move the input stage output by up to 100 mV differential. The loop has one dominant pole at the sense capacitor, so the signal path has a high-pass corner at the loop's unity-gain frequency, below 1 MHz at every corner. PRBS7 at 25 Gb/s has nothing under 197 MHz. The benches take their operating point at zero input, where the servo nulls the offset, and the transient is far too short for the sense capacitor to move. The servo sits ahead of the crossing-shift pair, because sensing after the middle loads would cancel the crossing control.
 
@@ -85,9 +85,9 @@ The servo's sense and injection and the drawn output stage together took the cha
 
 ## The VBT sink and the crossing control
 
-The back-terminations return to VBT, and the output's idle-high level sits H_out = 25 ohm x (I_VBT + I_tail / 2) below VCC. The VBT sink's base hangs from a Vbe multiplier, so its current falls with temperature, and a tap of the ISWING line pulls it down by 25 times any rise in ISWING, so that H_out does not follow ISWING. At tt H_out falls from 0.555 V at -40 C to 0.391 V at 105 C. Over process it spreads much more (0.42 to 0.72 V cold), which is on the pending list. These levels are from DC runs of the chain on the schematic, before the crossing-shift cascodes, and were not repeated since.
+The back-terminations return to VBT, and the output's idle-high level sits H_out = 25 ohm x (I_VBT + I_tail / 2) below VCC. The VBT sink's base hangs from a Vbe multiplier, so its current falls with temperature, and a tap of the ISWING line pulls it down by 25 times any rise in ISWING, so that H_out does not follow ISWING. At tt H_out falls from 0.555 V at -40 C to 0.391 V at 105 C. Over process it spreads much more (0.42 to 0.72 V cold), which is on the pending list. These levels are from DC runs of the chain on the schematic, before the crossing-shift cascodes and the cascoded tail, and the temperature sweep was not repeated since. On the present circuit the ladder report gives 0.444 V at tt, 0.424 V at slow_cold and 0.712 V at fast_cold (`make ladder`, schematic).
 
-The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at full steer, through cascodes on VCAS. At an extreme the middle output's offset makes the output pair's common emitter step by about 60 mV between the two data states, and a plain lv NMOS tail followed that step by about 2% of its current. The tail is therefore cascoded: 50 units of L = 0.13 um whose gate comes from one such unit on 1.2 kohm, fed through 5 kohm from VCC and held by 5 pF, so that the 55 tail units sit at 0.25 to 0.4 V. The headroom is least at slow_cold, where at the crossing point the cascode has 0.11 V across it and the tail units 0.23 V (`make ladder`, schematic), so it holds the tail firmly only in the settled states, which is where the swing is judged. With the middle swing at 0.3 V per side, the output pair also stays fully switched in the state with less drive. The swing changes by at most 1.70% at the extremes (slow_hot, `signoff run` above), against 4.7% before. The attempts that led here are in `doc/failures.md`.
+The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at full steer, through cascodes on VCAS. At an extreme the middle output's offset makes the output pair's common emitter step by about 60 mV between the two data states, and a plain lv NMOS tail followed that step by about 2% of its current (crossing deck with the output stage's schematic, settled levels at tt). The tail is therefore cascoded: 50 units of L = 0.13 um whose gate comes from one such unit on 1.2 kohm, fed through 5 kohm from VCC and held by 5 pF, so that at the crossing point the 55 tail units sit at 0.23 to 0.34 V over the cold corners and tt (`make ladder`, schematic). The headroom is least at slow_cold, where the cascode then has 0.11 V across it, so it holds the tail firmly only in the settled states, which is where the swing is judged. With the middle swing at 0.3 V per side, the output pair also stays fully switched in the state with less drive. The swing changes by at most 1.70% at the extremes (slow_hot, `signoff run` above), against 4.7% before. The attempts that led here are in `doc/failures.md`.
 
 ## Building and testing
 

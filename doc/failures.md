@@ -96,7 +96,7 @@ What mended it: 10 Gohm from every node to ground (`rshunt` in the configuration
 
 The cascoded tail brought the trouble back. With the 10 Gohm shunts, the crossing deck's operating point failed in 3 of 15 cases with a reference cascode on the master, and 1 of 30 mismatch samples of the prbs bench at tt failed with the cascode kept (`signoff sim` of the prbs bench with 30 samples, schematic output stage). Stopping the Newton solve after its first iteration showed every node at NaN already, and that stayed so with self-heating turned off in every npn13G2, every rppd replaced by an ideal resistor and the bench's current sources made plain DC sources (a diagnosis only). So the solve from all nodes at zero breaks at once, and whether gmin stepping then recovers depends on small details, which is why a new device or another mismatch draw can lose the operating point while the circuit itself is sound. A transient from zero with the supply ramped and `uic` has no such trouble, because every capacitor loads the first steps.
 
-So `make` now writes build/nodeset/leira_drive.inc (tools/nodeset.py): the whole driver at tt, extracted output stage, 13 us after a 2 us supply ramp, as `.nodeset` lines, and every bench of the chain includes it. A seed only starts the solve, so each operating point is still its own corner's and sample's. With it all 30 mismatch samples solve (29 of 30 without), and the failing sample's outputs agree within 4 uV with the solution reached from a converged neighbour's state (op of that sample's deck, schematic output stage). The seed's own transient is not immune either: with a 1 us ramp and a 20 ns largest step it stopped at 0.78 us on the same NaN, while 1 us with a 2 ns step, 2 us with a 5 ns step and 10 us with a 20 ns step all ran, and the 2 us ramp is kept (its state agrees with the 1 us one within 0.3 mV on every named node).
+So `make` now writes build/nodeset/leira_drive.inc (tools/nodeset.py): the whole driver at tt, extracted output stage, 13 us after a 2 us supply ramp, as `.nodeset` lines, and every bench of the chain includes it. A seed only starts the solve, so each operating point is still its own corner's and sample's. With it all 30 mismatch samples solve (29 of 30 without), and the failing sample's outputs agree within 4 uV with the solution reached from a converged neighbour's state (op of that sample's deck, schematic output stage). The seed's own transient is not immune either: with a 1 us ramp and a 20 ns largest step it stopped at 0.78 us on the same NaN, while 1 us with a 2 ns step, 2 us with a 5 ns step and 10 us with a 20 ns step all ran, and the 2 us ramp is kept (its state agrees with the 1 us one within 0.3 mV on every named node). One deck does not take the seed: the ladder report's AC pole deck ended in a segmentation fault of ngspice at tt with it, also with only the seed's nodes that exist in that deck, and runs without it, so `tools/ladder.py` leaves the seed out there.
 
 ## CI time
 
