@@ -13,11 +13,19 @@ PROBES := build/probes/leira_drive_npn.inc build/probes/bias_cell_npn.inc
 NODESET := build/nodeset/leira_drive.inc
 BIAS_INSTANCE := xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt bias_cell
 
-.PHONY: all netlists layout layout-plot sim test pytest signoff pending ladder crossed plots clean
+.PHONY: all model netlists layout layout-plot sim test pytest signoff pending ladder crossed plots clean
 .DELETE_ON_ERROR:
 .PRECIOUS: cells/%.sch cells/%.sym
 
-all: netlists $(PROBES) $(NODESET) benches/prbs7_source.inc layout
+all: netlists $(PROBES) $(NODESET) benches/prbs7_source.inc layout model
+
+# the model compiled with its default parameters; its bench fits them at each corner
+model: build/model/leira_drive.vvp
+
+build/model/leira_drive.vvp: model/leira_drive.sv model/tb_leira_drive.sv
+	@mkdir -p $(@D)
+	: > $(@D)/model_parameters.svh
+	iverilog -g2012 -I $(@D) -o $@ $^
 
 netlists: $(SCHEMATICS) $(NETLISTS) $(LVS_NETLISTS)
 

@@ -90,22 +90,23 @@ def mos_max(vectors, probes, path, mask=None):
     return worst
 
 
-class PrbsRun:
-    """One PRBS7 transient: the output, its alignment to the pattern, and its levels."""
+class PrbsWave:
+    """One pattern period at the outputs (PRBS7 unless told): its alignment to the pattern,
+    and its levels."""
 
-    def __init__(self, raw_path):
-        self.path = raw_path
-        self.vectors = rawfile.read(raw_path)
-        self.time = rawfile.vector(self.vectors, "time", raw_path).real
-        self.outp = rawfile.vector(self.vectors, "v(outp)", raw_path).real
-        self.outn = rawfile.vector(self.vectors, "v(outn)", raw_path).real
+    def __init__(self, time, outp, outn, bits=None, first=SETTLE_BITS):
+        self.time = np.asarray(time, dtype=float)
+        self.outp = np.asarray(outp, dtype=float)
+        self.outn = np.asarray(outn, dtype=float)
         self.differential = self.outp - self.outn
-        pattern = prbs7(SETTLE_BITS + PERIOD_BITS + 1)
-        self.bits = [pattern[k] for k in window_bits()]
-        self.first = SETTLE_BITS
+        if bits is None:
+            pattern = prbs7(SETTLE_BITS + PERIOD_BITS + 1)
+            bits = [pattern[k] for k in window_bits()]
+        self.bits = list(bits)
+        self.first = first
         self.delay, self.errors = eye.align(self.time, self.differential, self.bits, self.first)
         self.start = self.first * BIT_PS * PS + self.delay
-        self.stop = self.start + PERIOD_BITS * BIT_PS * PS
+        self.stop = self.start + len(self.bits) * BIT_PS * PS
 
     def window(self):
         return (self.time >= self.start) & (self.time <= self.stop)
@@ -136,6 +137,17 @@ class PrbsRun:
                                        self.delay, 1)
         return eye.crossing_percent(self.time, self.differential, self.bits, self.first,
                                     self.delay, high, low)
+
+
+class PrbsRun(PrbsWave):
+    """One PRBS7 transient of a bench, read from its raw file."""
+
+    def __init__(self, raw_path):
+        self.path = raw_path
+        self.vectors = rawfile.read(raw_path)
+        super().__init__(rawfile.vector(self.vectors, "time", raw_path).real,
+                         rawfile.vector(self.vectors, "v(outp)", raw_path).real,
+                         rawfile.vector(self.vectors, "v(outn)", raw_path).real)
 
     def vce(self, probes):
         value, name = npn_vce_max(probes, [(self.vectors, self.path, self.window())])

@@ -6,14 +6,21 @@ PERIOD_BITS = 127
 SETTLE_BITS = 25
 
 
-def prbs7(count, state=0x7F):
-    """Bits of x^7 + x^6 + 1, starting from a seed of all ones."""
+def prbs(order, count):
+    """Bits of x^order + x^(order-1) + 1 (PRBS7 and PRBS15), from a seed of all ones."""
+    mask = (1 << order) - 1
+    state = mask
     bits = []
     for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | new) & mask
         bits.append(new)
     return bits
+
+
+def prbs7(count):
+    """Bits of x^7 + x^6 + 1, starting from a seed of all ones."""
+    return prbs(7, count)
 
 
 def window_bits():
