@@ -13,7 +13,7 @@ PROBES := build/probes/leira_drive_npn.inc build/probes/bias_cell_npn.inc
 NODESET := build/nodeset/leira_drive.inc
 BIAS_INSTANCE := xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt bias_cell
 
-.PHONY: all netlists layout layout-plot sim test pytest signoff pending ladder crossed plots clean
+.PHONY: all netlists layout layout-plot sim test pytest signoff pending ladder crossed plots datasheet clean
 .DELETE_ON_ERROR:
 .PRECIOUS: cells/%.sch cells/%.sym
 
@@ -141,3 +141,45 @@ plots: all
 	signoff sim signoff/leira_drive.toml prbs --corner tt --samples 0
 	$(PYTHON) tools/plot_eye.py build/signoff/leira_drive.sim.prbs/spec/prbs/tt/prbs.raw \
 	  --out doc/eye_tt.png --title "LEIRA-DRIVE at tt, extracted output stage, prbs bench (make plots)"
+
+# datasheet curves from transistor runs kept in build/datasheet, then the tables from the
+# last signoff run (make signoff)
+DATASHEET_JOBS ?= 2
+DATASHEET_VALUES := build/signoff/leira_drive/spec/values.csv
+DATASHEET_CORNERS_prbs := tt,slow_hot
+DATASHEET_CORNERS_ac := tt,slow_hot,fast_cold
+DATASHEET_CORNERS_swing_temp := tt,slow_cold,slow_hot,fast_cold,fast_hot
+DATASHEET_INPUTS := $(NETLISTS) $(CHAIN_NETLISTS) $(PROBES) $(NODESET) benches/prbs7_source.inc \
+  spice/leira_drive.spice benches/fixture.inc signoff/leira_drive.toml
+DATASHEET_PLOTS := doc/datasheet_eye_tt.png doc/datasheet_eye_slow_hot.png doc/datasheet_ac.png \
+  doc/datasheet_swing_temp.png
+
+datasheet: $(DATASHEET_PLOTS) layout-plot
+	@test -s $(DATASHEET_VALUES) || { echo "datasheet: no $(DATASHEET_VALUES), run make signoff first"; exit 1; }
+	$(PYTHON) tools/datasheet.py --values $(DATASHEET_VALUES)
+
+# A missed row still leaves its runs to plot, so signoff sim's status only warns here.
+# The plots fail on a run that gave no figures.
+build/datasheet/%/done: benches/%.sp $(DATASHEET_INPUTS)
+	@mkdir -p build/datasheet
+	@rm -f $@
+	@echo "signoff sim $* at $(DATASHEET_CORNERS_$*), output in build/datasheet/$*.log"
+	@signoff sim signoff/leira_drive.toml $* --corner $(DATASHEET_CORNERS_$*) --samples 0 \
+	  -j $(DATASHEET_JOBS) --out $(@D) > build/datasheet/$*.log 2>&1 \
+	  || echo "datasheet: signoff sim $* ended with a failed run or a missed row, see build/datasheet/$*.log"
+	@grep -v '^Not a sign-off' build/datasheet/$*.log || true
+	@touch $@
+
+# one signoff sim at a time, so the runs keep to DATASHEET_JOBS cores under make -j
+build/datasheet/ac/done: | build/datasheet/prbs/done
+build/datasheet/swing_temp/done: | build/datasheet/ac/done
+
+doc/datasheet_eye_%.png: build/datasheet/prbs/done tools/plot_datasheet.py tools/datasheet.py tools/plot_eye.py
+	$(PYTHON) tools/plot_datasheet.py eye build/datasheet/prbs --corner $* --out $@
+
+doc/datasheet_ac.png: build/datasheet/ac/done tools/plot_datasheet.py tools/datasheet.py
+	$(PYTHON) tools/plot_datasheet.py ac build/datasheet/ac --corners $(DATASHEET_CORNERS_ac) --out $@
+
+doc/datasheet_swing_temp.png: build/datasheet/swing_temp/done tools/plot_datasheet.py tools/datasheet.py
+	$(PYTHON) tools/plot_datasheet.py swing-temp build/datasheet/swing_temp \
+	  --corners $(DATASHEET_CORNERS_swing_temp) --out $@

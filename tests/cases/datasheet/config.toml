@@ -1,0 +1,34 @@
+# configuration for tests/test_datasheet.py: an amplifier drawn and extracted, a bias cell on its schematic
+name = "case"
+include = "tests/cases/datasheet/limits.toml"
+
+[library]
+cells = ["amp", "bias"]
+schematic = "build/netlist/{cell}.spice"
+
+[[cell]]
+name = "amp"
+layout = "amp.gds"
+extracted = "amp_extracted.spice"
+
+[[bench]]
+name = "chain"
+deck = "tests/cases/datasheet/chain.sp"
+
+[[bench]]
+name = "bias"
+deck = "tests/cases/datasheet/bias.sp"
+
+[[spec]]
+name = "bias_settle"
+figure = "bias.settle_us"
+max = 1
+unit = "us"
+about = "Bias settling"
+
+[[spec]]
+name = "offset"
+figure = "bias.offset_mv"
+max = 2
+unit = "mV"
+about = "Offset magnitude"
