@@ -150,6 +150,18 @@ plots: all
 	$(PYTHON) tools/plot_eye.py build/signoff/leira_drive.sim.prbs/spec/prbs/tt/prbs.raw \
 	  --out doc/eye_tt.png --title "LEIRA-DRIVE at tt, extracted output stage, prbs bench (make plots)"
 
+# long records on the model, with parameters that its bench fits at tt (not part of CI)
+MODEL_RECORD_JOBS ?= 3
+MODEL_FIT := build/model_records/fit/spec/model/tt
+
+model-records: all
+	@mkdir -p build/model_records
+	signoff sim signoff/leira_drive.toml model --corner tt --samples 0 -j 1 \
+	  --out build/model_records/fit > build/model_records/fit.log 2>&1 || { cat build/model_records/fit.log; exit 1; }
+	@grep -q "swing_error_pct" build/model_records/fit.log || { cat build/model_records/fit.log; exit 1; }
+	$(PYTHON) tools/model_records.py --fit $(MODEL_FIT) --jobs $(MODEL_RECORD_JOBS) \
+	  --work build/model_records/runs --doc doc
+
 # datasheet curves from transistor runs kept in build/datasheet, then the tables from the
 # last signoff run (make signoff)
 DATASHEET_JOBS ?= 2
@@ -162,7 +174,7 @@ DATASHEET_INPUTS := $(NETLISTS) $(CHAIN_NETLISTS) $(PROBES) $(NODESET) benches/p
 DATASHEET_PLOTS := doc/datasheet_eye_tt.png doc/datasheet_eye_slow_hot.png doc/datasheet_ac.png \
   doc/datasheet_swing_temp.png
 
-datasheet: $(DATASHEET_PLOTS) layout-plot
+datasheet: $(DATASHEET_PLOTS) layout-plot model-records
 	@test -s $(DATASHEET_VALUES) || { echo "datasheet: no $(DATASHEET_VALUES), run make signoff first"; exit 1; }
 	$(PYTHON) tools/datasheet.py --values $(DATASHEET_VALUES)
 
