@@ -29,10 +29,6 @@ build/model/leira_drive.vvp: model/leira_drive.sv model/tb_leira_drive.sv
 
 netlists: $(SCHEMATICS) $(NETLISTS) $(LVS_NETLISTS)
 
-# schematics are drawn from the cell netlists
-cells/%.sch cells/%.sym: cells/%.cir tools/spice2sch.py
-	$(PYTHON) tools/spice2sch.py $< --outdir cells
-
 # xschem netlists: wire loads kept for simulation, dropped for LVS
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
