@@ -21,10 +21,6 @@ all: netlists $(PROBES) $(NODESET) benches/prbs7_source.inc layout
 
 netlists: $(SCHEMATICS) $(NETLISTS) $(LVS_NETLISTS)
 
-# schematics are drawn from the cell netlists
-cells/%.sch cells/%.sym: cells/%.cir tools/spice2sch.py
-	$(PYTHON) tools/spice2sch.py $< --outdir cells
-
 # xschem netlists: wire loads kept for simulation, dropped for LVS
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
