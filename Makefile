@@ -6,16 +6,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CHAIN_INSTANCE := xdut vcc 0 inp inn outp outn xcp xcn iswing iref leira_drive
 
-SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 PROBES := build/probes/leira_drive_npn.inc build/probes/bias_cell_npn.inc
 NODESET := build/nodeset/leira_drive.inc
 BIAS_INSTANCE := xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt bias_cell
 
-.PHONY: all model netlists layout layout-plot sim test pytest signoff pending ladder crossed plots datasheet model-records clean
+.PHONY: all model netlists layout layout-plot sim test pytest signoff pending ladder crossed plots datasheet model-records schematic-match clean
 .DELETE_ON_ERROR:
-.PRECIOUS: cells/%.sch cells/%.sym
 
 all: netlists $(PROBES) $(NODESET) benches/prbs7_source.inc layout model
 
@@ -27,7 +25,7 @@ build/model/leira_drive.vvp: model/leira_drive.sv model/tb_leira_drive.sv
 	: > $(@D)/model_parameters.svh
 	iverilog -g2012 -I $(@D) -o $@ $^
 
-netlists: $(SCHEMATICS) $(NETLISTS) $(LVS_NETLISTS)
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 # xschem netlists: wire loads kept for simulation, dropped for LVS
 build/netlist/%.spice: cells/%.sch cells/%.sym
@@ -145,6 +143,10 @@ plots: all
 	signoff sim signoff/leira_drive.toml prbs --corner tt --samples 0
 	$(PYTHON) tools/plot_eye.py build/signoff/leira_drive.sim.prbs/spec/prbs/tt/prbs.raw \
 	  --out doc/eye_tt.png --title "LEIRA-DRIVE at tt, extracted output stage, prbs bench (make plots)"
+
+# one record: the drawn cells against the generated schematics that they replaced
+schematic-match:
+	$(PYTHON) tools/schematic_match.py --revision d1d9dc8 --out doc/schematic_match.md
 
 # long records on the model, with parameters that its bench fits at tt (not part of CI)
 MODEL_RECORD_JOBS ?= 3

@@ -295,9 +295,14 @@ otherwise.
    * - The leaf schematics are drawn by a script from the SPICE netlists, as a
        grid of devices with net labels.
      - the schematic view is missing
-     - Not done yet. The drawn schematics are on the pending list
-       (``drawn_schematics``).
-     - the output stage's LVS against its layout
+     - Every leaf block is now drawn in xschem, wire by wire, with the
+       reason for each size beside its device, and the drawing is the
+       source; the generator and the hand-written netlists are gone. Each
+       drawn cell's simulation and LVS netlists match those of the generated
+       schematic at commit d1d9dc8 through netgen and by every instance's
+       nodes and parameters (``make schematic-match``).
+     - ``doc/schematic_match.md``; from then on the output stage's LVS
+       against its layout, and ``tests/test_schematics.py``
    * - Return loss had 0.94 dB of margin at slow_cold and bandwidth 12% at
        slow_hot before any layout.
      - a row can fall when the layout is extracted

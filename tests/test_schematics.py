@@ -1,6 +1,6 @@
-"""The xschem netlists match the cell netlists the schematics were drawn from."""
+"""The drawn leaf schematics: what xschem writes from them for simulation and for LVS."""
 
-import subprocess
+import re
 import sys
 from pathlib import Path
 
@@ -9,69 +9,70 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-import spice2sch  # noqa: E402
+from match_netlists import instances  # noqa: E402
 
-CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.cir"))
-
-
-def devices(text):
-    """{instance: (nodes, model, sorted parameters)} with names in lower case."""
-    result = {}
-    for line in spice2sch.logical_lines(text):
-        words = line.split()
-        if not words or words[0][0] in "*." or words[0][0] == "+":
-            continue
-        name = words[0].lower()
-        params = sorted(w.lower() for w in words[1:] if "=" in w)
-        plain = [w.lower() for w in words[1:] if "=" not in w]
-        if name.startswith("c"):
-            result[name] = (plain, "wire", params)
-        else:
-            result[name] = (plain[:-1], plain[-1], params)
-    return result
+CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
+KIT_DEVICES = {"npn13g2", "sg13_lv_nmos", "rppd", "cap_cmim"}
 
 
-def source_and_drawn(cell, folder):
-    netlist = ROOT / folder / f"{cell}.spice"
-    assert netlist.exists(), f"{netlist} is missing: run make first"
-    return devices((ROOT / "cells" / f"{cell}.cir").read_text()), devices(netlist.read_text())
+def netlist(cell, folder):
+    path = ROOT / folder / f"{cell}.spice"
+    assert path.exists(), f"{path} is missing: run make first"
+    return instances(path.read_text(), cell)
+
+
+def symbol_pins(cell):
+    text = (ROOT / "cells" / f"{cell}.sym").read_text()
+    return re.findall(r"\{name=(\w+) dir=", text)
+
+
+def subcircuit_pins(cell, folder):
+    text = (ROOT / folder / f"{cell}.spice").read_text()
+    line = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
+    return line.split()[2:]
+
+
+def test_every_block_is_drawn():
+    assert CELLS == ["bias_cell", "input_stage", "mid_limiter", "offset_servo", "output_stage",
+                     "xshift_pair"]
+    assert not list((ROOT / "cells").glob("*.cir"))
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_netlist_matches_cell(cell):
-    source, drawn = source_and_drawn(cell, "build/netlist")
-    assert source.keys() == drawn.keys()
-    for name, (nodes, model, params) in source.items():
-        assert drawn[name][0] == nodes, name
-        assert drawn[name][1] == model, name
-        assert set(params) <= set(drawn[name][2]), name
+def test_only_kit_devices_and_wire_loads(cell):
+    for name, (_, model, _) in netlist(cell, "build/netlist").items():
+        if name.startswith("c") and model.startswith("capacitor"):
+            assert name.startswith("cw"), f"{name}: a plain capacitor that is not a wire load"
+        else:
+            assert model in KIT_DEVICES, f"{name}: {model} is not a kit device"
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs_netlist_drops_only_wire_loads(cell):
-    source, drawn = source_and_drawn(cell, "build/lvs")
-    assert set(drawn) == {name for name, (_, model, _) in source.items() if model != "wire"}
+    simulated = netlist(cell, "build/netlist")
+    compared = netlist(cell, "build/lvs")
+    loads = {name for name, (_, model, _) in simulated.items() if model.startswith("capacitor")}
+    assert set(compared) == set(simulated) - loads
+    for name in compared:
+        assert compared[name] == simulated[name], name
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_committed_schematic_is_current(cell, tmp_path):
-    spice2sch.main([str(ROOT / "cells" / f"{cell}.cir"), "--outdir", str(tmp_path)])
-    committed = (ROOT / "cells" / f"{cell}.sch").read_text()
-    fresh = (tmp_path / f"{cell}.sch").read_text()
-    # the source path in the title differs with the folder it was drawn from
-    strip = [line for line in committed.splitlines() if not line.startswith("T {" + cell)]
-    assert strip == [line for line in fresh.splitlines() if not line.startswith("T {" + cell)]
+def test_wire_loads_are_marked_for_lvs(cell):
+    text = (ROOT / "cells" / f"{cell}.sch").read_text()
+    for line in text.splitlines():
+        if line.startswith("C {capa.sym}"):
+            assert "lvs_ignore=open" in line, line
 
 
-def test_ideal_elements_are_refused(tmp_path):
-    netlist = tmp_path / "bad.cir"
-    netlist.write_text(".subckt bad A B\nR1 A B 50\n.ends\n")
-    result = subprocess.run([sys.executable, str(ROOT / "tools/spice2sch.py"), str(netlist),
-                             "--outdir", str(tmp_path)], capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "only kit subcircuits" in result.stderr
+@pytest.mark.parametrize("cell", CELLS)
+def test_symbol_and_netlist_share_the_pin_order(cell):
+    assert [pin.lower() for pin in subcircuit_pins(cell, "build/netlist")] == \
+        [pin.lower() for pin in symbol_pins(cell)]
 
 
-def test_wrong_node_count_is_refused():
-    with pytest.raises(spice2sch.NetlistError, match="takes 4 nodes"):
-        spice2sch.parse(".subckt bad A B\nXQ1 A B npn13G2 Nx=1\n.ends\n")
+@pytest.mark.parametrize("cell", CELLS)
+def test_devices_are_wired(cell):
+    text = (ROOT / "cells" / f"{cell}.sch").read_text()
+    assert len(re.findall(r"^N ", text, re.M)) >= len(netlist(cell, "build/lvs")), \
+        "fewer wires than devices: the schematic is labels, not a drawing"

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, why, and what was done. Figures come from schematic simulations with estimated wire loads.
+Each note gives what failed, why, and what was done. Each note names the run behind its figures; where none is named, the run was on the schematics with estimated wire loads.
 
 ## VTERM sink over 1.6 V Vce
 
@@ -119,3 +119,11 @@ At ff, passives bcs, 2.375 V, 105 C (`make crossed`), the servo_loop bench had n
 - The chain start-up bench stopped with "timestep too small" at fast_cold, 2 ps into the run. The bench held the crossing control at VCC - 0.7 V while VCC itself started at zero, so the control forward-biased the pair's base-collector junctions. The control now follows VCC.
 - The first ac bench kept the 180 degree phase of the INN source in its single-ended run, so the INN return loss came out negative. The single-ended runs now set the phase to zero.
 - The vce_dc bench lost its operating point at ss MOS, hbt wcs, res and cap bcs and 2.625 V from 20 C up, so Vce over temperature there was unknown. Two things failed. A sweep that starts with the input stage fully switched (EMF at -0.3 V) found no operating point there even from a fresh start, and the second point of a fine sweep (0.2 mV from zero) ran out of the default 50 iterations in the VTERM sink, after which every later temperature failed from the state it left. Every sweep now starts at zero input and runs outward, with 500 iterations a point (`itl2`). The bench converges at every temperature of that corner, with the worst Vce 1.545 V at ISWING = 0.40 mA (`signoff sim tools/crossed_corners.toml vce_dc --corner slow_devices_bcs_hv_cold`, schematic, first-cut circuit), and slow_cold gives the same figures as before.
+
+## Model swing from a soft limiter
+
+The model's first fit took the output stage's limit level straight from the swing that its block run measures with the output stage driven at the middle limiter's full level. A tanh of the fitted small-signal gain (6.5 at tt) is still 0.5% short of its limit at that drive, where the switched pair is fully over, and the middle tanh was softer still, so the model's swing came out 1.2% below the chain's at tt (model bench, `signoff sim signoff/leira_drive.toml model --corner tt`, output stage extracted). The bench now drives the output stage at the middle limiter's own settled level for the PRBS7 drive at the pins, taken from the input and middle block runs, and sets the tanh's limit so that the model's own settled middle level gives the measured swing. The error at tt fell to 0.24% in the same bench.
+
+## Model bench netlist
+
+The first model bench named only the output stage in its `cell` key, and its block decks stopped at "unknown subckt" for the bias cell, because the command's netlist holds only the cells that the bench lists. The bench now lists every leaf block, so the chain run at the end has the offset servo too.

@@ -51,7 +51,7 @@ The back-termination currents come from the `output_stage` bench, which prints t
 
 ## Netlist changes for the layout
 
-Two things in `cells/output_stage.cir` were changed for the drawing. Both keep the circuit the same apart from the parasitics that the model scales with the device.
+Two things in the output stage's netlist were changed for the drawing. Both keep the circuit the same apart from the parasitics that the model scales with the device.
 
 - XQPA1/XQPA2 and XQPB1/XQPB2 (Nx=8 each) became XQPA1 to XQPA4 and XQPB1 to XQPB4 (Nx=4 each), so that the pair can be drawn as a common centroid of separate units. The emitter area per side is unchanged at 16 stripes. The kit's model scales the collector-substrate capacitance as Nx to the power 0.8, so four Nx=4 units carry about 2.4 fF more per side than two Nx=8 units.
 - XRTP and XRTN went from 8 um by 1.27 um to 10 um by 1.655 um. Both give 50 ohm with the kit's contact resistance, and the wider one is rated for 12 mA.
