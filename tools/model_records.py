@@ -133,7 +133,11 @@ def report(long_cases, swing_cases, run_name, plots):
         f"These records come from the real-number model (model/leira_drive.sv) with the parameters "
         f"that {run_name} fitted from its block runs (schematic blocks, extracted output stage). "
         "They are model figures, not transistor figures. The chain's own swing at that corner is "
-        "compared with the model's in the model_swing row of the sign-off table.",
+        "compared with the model's in the model_swing row of the sign-off table. The swing line "
+        "is fitted from output stage runs at 0.40, 0.52 and 0.60 mA, so the points outside that "
+        "range are extrapolated. The model's output stage is a symmetric tanh with two poles, so "
+        "its crossing at neutral is 50% and it carries none of the output stage's asymmetry "
+        "between rise and fall; the crossing bench on transistors holds the crossing rows.",
         "",
         f"## PRBS15 over the crossing control (2^15 - 1 bits after {SETTLE_BITS} settling bits, "
         "VCC and temperature of the fitted corner, ISWING 0.52 mA)",

@@ -127,3 +127,15 @@ The model's first fit took the output stage's limit level straight from the swin
 ## Model bench netlist
 
 The first model bench named only the output stage in its `cell` key, and its block decks stopped at "unknown subckt" for the bias cell, because the command's netlist holds only the cells that the bench lists. The bench now lists every leaf block, so the chain run at the end has the offset servo too.
+
+## Crossing range (stretch)
+
+The stretch rows ask for a crossing from 35% or less to 65% or more over the control range. With the crossing-shift pair's 1.5 mA tail steering 75 mV of differential offset into the 50 ohm middle loads, the crossing bench reaches 39.8 to 59.9% at slow_hot and 38.3 to 61.3% at slow_cold (`signoff run`, output stage extracted), and the model gives 41.2 to 58.8% at tt (`make model-records`). The crossing moves about 10 points per 75 mV at slow_hot, so the stretch needs about 112 to 125 mV. Three attempts, each run with the crossing bench at slow_hot, slow_cold and fast_hot (`signoff sim signoff/leira_drive.toml crossing`, output stage extracted), all on top of the present circuit:
+
+| Attempt | Crossing at slow_hot | Swing change at the extremes (limit 2%) | Largest Vce at the extremes (limit 1.6 V) |
+|---|---|---|---|
+| 2.5 mA crossing-shift tail (five VBN units), 40 ohm degeneration | 35.4 to 64.3% (33.4 to 66.2% at slow_cold) | 3.34% slow_hot, 3.02% slow_cold | 1.610 V slow_cold |
+| 2.0 mA tail (four units), 50 ohm degeneration | 37.4 to 62.3% | 2.46% slow_hot, 2.17% slow_cold | 1.590 V slow_cold |
+| 2.5 mA tail and a 7 mA middle tail (0.35 V per side), so that the weaker state keeps more drive | 36.2 to 63.5% | 2.72% slow_cold, 2.34% slow_hot | 1.629 V slow_cold |
+
+Every attempt that widens the range breaks the project's crossing_swing row, and the larger ones the Vce row at the extremes too. A larger offset on one middle load moves that side's level further, and the output stage's settled levels then follow it, which is the same mechanism that the cascoded tail had to hold at 75 mV. The crossing-shift pair stays at 1.5 mA, and the two stretch rows stay printed as missed with the best figures above, until an output stage with more headroom (the cascoded output stage that the specification plans next) takes the larger offset.
