@@ -247,8 +247,10 @@ otherwise.
      - Offset servo around the input stage (reviewed below), and the input
        pair, middle followers and middle pair split into separate Nx=1 units
        of the same area. Over 30 samples at tt the crossing spans
-       45.9 to 54.1% (sigma 2.0%) and dj reaches 1.21 ps (``signoff run``
-       with the cascoded tail, output stage extracted).
+       44.6 to 54.4% (sigma 2.0%) and dj reaches 1.50 ps (``signoff run``
+       on the drawn schematics, output stage extracted; the generated
+       schematics listed the devices in another order and gave 45.9 to
+       54.1% and 1.21 ps for the same seeds).
      - project rows ``crossing_mismatch`` and ``dj_mismatch_30``
    * - With a fixed 4 mA VBT sink the hot output pair was in soft saturation,
        and at ISWING = 0.40 mA the output pair reached 1.603 V.
@@ -400,3 +402,56 @@ the loop.
        depending on the load, so the 30 samples cost 8 to 18 CPU-minutes, or
        1 to 2 minutes on 8 cores.
      - ``crossing_mismatch`` and ``dj_mismatch_30`` in ``signoff run``
+
+Review of the model
+-------------------
+
+The plan's reviewers left the model's structure to its landing. It was read
+against the block runs that fit it and against the chain, at every corner of
+``signoff run`` (block runs on the schematics, output stage extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 33 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The block runs connect the blocks themselves, so a slip in the top
+       level that they do not share could pass unseen, and a model fitted
+       from them would agree with itself.
+     - a wiring slip passes unseen
+     - The bench runs the chain as ``spice/leira_drive.spice`` connects it
+       and compares its swing with the model's. The planted slip
+       ``output_floor_on_vbn`` (the output stage's NB pin on VBN) moves the
+       chain 10.6 to 22.3% away from the model.
+     - row ``model_swing``; fault ``output_floor_on_vbn``
+   * - A tanh of the fitted gain is still short of its limit at the middle
+       limiter's drive, where the switched pair is fully over, so taking the
+       measured swing as the limit left the model 1.2% low at tt.
+     - costs margin on the 5% row
+     - The output stage is driven at the middle limiter's settled level for
+       the PRBS7 drive, and the tanh's limit is solved so that the model's
+       own settled middle level gives the measured swing. The error is 0.03
+       to 0.50% over the corners.
+     - row ``model_swing`` at every corner
+   * - A fit could be off by a factor of two or a sign, or read a missing or
+       cut-short run as a number.
+     - a wrong model passes
+     - Signals with known gain, limit and poles, a swapped output, a stage
+       that does not limit, and a missing and a cut-short block run are
+       tested; the bench exits non-zero on any ngspice or measurement
+       failure, so the row is then not measured and fails.
+     - ``tests/test_model_extract.py``
+   * - The model's output stage is a symmetric tanh with two poles. It has
+       no asymmetry between rise and fall and no dependence of the tail on
+       the common emitter, so its crossing at neutral is exactly 50% and it
+       moves the crossing a little less than the transistors (41.2 to 58.8%
+       at tt in ``make model-records`` against 39.1 to 60.5% in the crossing
+       bench at tt).
+     - model records are approximate on the crossing
+     - No change. Only the swing is compared with the transistors, which the
+       specification asks for; the crossing rows are held on transistors,
+       and every model plot says it is the model.
+     - the crossing bench; ``doc/model_records.md``

@@ -79,6 +79,14 @@ en {negative} common diff 0 -0.5
 """
 
 
+def sweeps(block):
+    """DC transfer and small-signal response of a block driven through vdiff."""
+    return f"""dc vdiff {-SWEEP_V} {SWEEP_V} {SWEEP_STEP_V}
+write {block}_dc.raw
+ac dec 20 100meg 300g
+write {block}_ac.raw"""
+
+
 def input_deck(env):
     """Input stage from a matched 50 ohm source, loaded by the rest of the chain less the servo."""
     return preamble(env, "input stage") + f"""
@@ -120,11 +128,7 @@ xxs vcc 0 xcp xcn moutp moutn vbn vcas xshift_pair
 xout vcc 0 moutp moutn outp outn vbt iswing nb vbn output_stage
 
 .save v(ioutp) v(ioutn) v(moutp) v(moutn)
-{CONTROL_HEAD}
-dc vdiff {-SWEEP_V} {SWEEP_V} {SWEEP_STEP_V}
-write middle_dc.raw
-ac dec 20 100meg 300g
-write middle_ac.raw
+{CONTROL_HEAD}{sweeps("middle")}
 {chr(10).join(controls)}
 .endc
 .end
@@ -138,7 +142,7 @@ def output_deck(env, common, drive):
         steps.append(f"alter vswingscale dc = {iswing / NOMINAL_ISWING_MA}")
         for sign, label in ((1, "high"), (-1, "low")):
             steps.append(f"alter vdiff dc = {sign * drive}\nop\nwrite output_iswing_{index}_{label}.raw")
-    steps.append(f"alter vswingscale dc = 1")
+    steps.append("alter vswingscale dc = 1")
     for index, temperature in enumerate(TEMPERATURES_C):
         steps.append(f"option temp = {temperature}")
         for sign, label in ((1, "high"), (-1, "low")):
@@ -148,11 +152,7 @@ def output_deck(env, common, drive):
 xout vcc 0 moutp moutn outp outn vbt iswing nb vbn output_stage
 
 .save v(moutp) v(moutn) v(outp) v(outn) v(vcc)
-{CONTROL_HEAD}
-dc vdiff {-SWEEP_V} {SWEEP_V} {SWEEP_STEP_V}
-write output_dc.raw
-ac dec 20 100meg 300g
-write output_ac.raw
+{CONTROL_HEAD}{sweeps("output")}
 {chr(10).join(steps)}
 .endc
 .end

@@ -30,9 +30,9 @@ The output stage is drawn in Magic from the kit's PCells, and every bench of the
 
 ## Results
 
-The figures below come from `signoff run signoff/leira_drive.toml` on this design (7 minutes on 8 cores), and `.ci/run` on a clean clone repeats it. It ends in SIGNOFF OPEN: the one failure, the model's swing row, is not run and is on the pending list. In every bench of the chain the output stage is its extracted layout, with its parallel MOS fingers merged (`tools/merge_parallel.py`), and the other blocks are schematics with estimated wire loads. The bias_start and bias_loop benches hold the bias cell's schematic alone. `signoff` labels every row "on the schematic", because its header lists the schematic cells only. None is from a model yet.
+The figures below come from `signoff run signoff/leira_drive.toml` on this design (10 minutes on 8 cores with the planted faults), and `.ci/run` on a clean clone repeats it. It ends in SIGNOFF PASS: every row holds at every corner and every planted fault is caught. In every bench of the chain the output stage is its extracted layout, with its parallel MOS fingers merged (`tools/merge_parallel.py`), and the other blocks are schematics with estimated wire loads. The bias_start and bias_loop benches hold the bias cell's schematic alone. `signoff` labels every row "on the schematic", because its header lists the schematic cells only. The model_swing row compares the real-number model with the chain on transistors (see The model below).
 
-This design is not signed off: the model, its bench and wiring fault, and the drawn leaf schematics are not built.
+Two items stay open in `signoff/pending`. The stretch crossing range gates nothing and is missed, and three recorded attempts show it out of reach with this output stage (`doc/failures.md`, Crossing range). The VBT sink follows the planned H_out at tt only, and spreads over process, although every Vce row holds.
 
 The table is written by `tools/datasheet.py` from that run's `values.csv` (`make datasheet`), as is the fuller one in `doc/datasheet.md`, so the two agree. Worst is the figure nearest its limit over the corners, and over the fixed-seed samples at tt for the mismatch rows. Where several corners tie, all are named.
 
@@ -45,7 +45,7 @@ The table is written by `tools/datasheet.py` from that run's `values.csv` (`make
 | Output rise time, 20 to 80 percent | at most 16 ps | 10.2 ps | slow_hot | met |
 | Output fall time, 80 to 20 percent | at most 16 ps | 7.595 ps | slow_hot | met |
 | Deterministic jitter, peak to peak, noiseless devices | at most 6 ps | 0.3738 ps | slow_cold | met |
-| Deterministic jitter with device mismatch, typical corner | at most 6 ps | 0.7042 ps | tt sample 7 | met |
+| Deterministic jitter with device mismatch, typical corner | at most 6 ps | 0.7042 ps | tt sample 9 | met |
 | Differential small-signal bandwidth, -3 dB | at least 14 GHz | 18.07 GHz | slow_hot | met |
 | Input return loss up to 12.5 GHz | at least 10 dB | 10.93 dB | slow_cold | met |
 | Swing change from -40 to 105 C at a fixed control current | -10 to 10 % | 0.9732 % | fast_cold and fast_hot | met |
@@ -54,7 +54,7 @@ The table is written by `tools/datasheet.py` from that run's `values.csv` (`make
 | Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 V | 1.574 V | slow_cold | met |
 | Bias cell settling after the supply ramp | at most 1 us | 0.1578 us | slow_hot | met |
 | Phase margin of the bias cell loop | at least 45 deg | 80.47 deg | fast_hot | met |
-| Model against transistors, output swing | at most 5 % | not run | – | not run, pending: the real-number SystemVerilog model and its command bench are not built yet, so there is no model.swing_error_pct to judge |
+| Model against transistors, output swing | at most 5 % | 0.502 % | slow_cold | met |
 | Output swing per side, stretch | at least 0.6 V | 0.6785 V | slow_hot | met (stretch) |
 | Lowest eye crossing over the control range | at most 35 % | 39.76 % | slow_hot | missed (stretch) |
 | Highest eye crossing over the control range | at least 65 % | 59.91 % | slow_hot | missed (stretch) |
@@ -65,17 +65,17 @@ The table is written by `tools/datasheet.py` from that run's `values.csv` (`make
 | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 V | 1.539 V | slow_cold | met |
 | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 V | 1.542 V | slow_cold | met |
 | Swing change per side with the crossing control at either extreme, against neutral | at most 2 % | 1.703 % | slow_hot | met |
-| Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 % | 45.86 % | tt sample 13 | met |
-| Deterministic jitter, every one of 30 mismatch samples | at most 6 ps | 1.211 ps | tt sample 13 | met |
+| Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 % | 44.62 % | tt sample 13 | met |
+| Deterministic jitter, every one of 30 mismatch samples | at most 6 ps | 1.498 ps | tt sample 13 | met |
 | Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 deg | 78.49 deg | fast_cold | met |
 | Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.752 | slow_hot | met |
 | Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 mV | 1.511 mV | slow_hot | met |
 | High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 MHz | 0.7381 MHz | fast_cold | met |
 <!-- end of results table -->
 
-Both planted circuit faults were caught (`servo_injection_swapped` fails the servo gain row, `vbn_amplifier_inputs_swapped` the bias start-up row). `signoff run signoff/output_stage.toml` passed on the drawn stage: zero DRC errors, LVS match, stage swing at least 0.674 V at slow_cold against 0.5 V, and the via-slip fault fails LVS.
+The three planted circuit faults were caught: `servo_injection_swapped` fails the servo gain row, `vbn_amplifier_inputs_swapped` the bias start-up row, and the top-level wiring slip `output_floor_on_vbn` the model's swing row (10.6 to 22.3% over the corners). `signoff run signoff/output_stage.toml` passed on the drawn stage: zero DRC errors, LVS match, stage swing at least 0.674 V at slow_cold against 0.5 V, and the via-slip fault fails LVS.
 
-Rows not met, and parts not built, stand in `signoff/pending`, which `make test` prints. `make crossed` runs every bench at four crossed corners (process against supply and temperature, transistors against passives) into `doc/crossed_corners.md`. There every row holds as at the locked corners, with the swing change at the control's extremes at most 1.72% (ff, passives bcs, 2.375 V, 105 C) and the lv devices at most 1.08 V; only the stretch crossing range falls short there too (39.1 to 60.5%). The first crossed run, on the circuit before the cascoded tail, had found three cases, all since mended: the swing change at 3.1 to 4.8%, the bias cell's reference copy at 1.325 V against the 1.32 V lv rating during the fast supply ramp (now held by a diode-connected unit on each drain), and the servo_loop bench, which did not finish at ff, passives bcs, 2.375 V, 105 C. `doc/ladder.md` is from `make ladder` on this circuit, with the schematic of every block.
+Rows not met, and parts not built, stand in `signoff/pending`, which `make test` prints. `make crossed` runs every bench at four crossed corners (process against supply and temperature, transistors against passives) into `doc/crossed_corners.md`; it was last run before the model bench existed, on the same netlists. There every row holds as at the locked corners, with the swing change at the control's extremes at most 1.72% (ff, passives bcs, 2.375 V, 105 C) and the lv devices at most 1.08 V; only the stretch crossing range falls short there too (39.1 to 60.5%). The first crossed run, on the circuit before the cascoded tail, had found three cases, all since mended: the swing change at 3.1 to 4.8%, the bias cell's reference copy at 1.325 V against the 1.32 V lv rating during the fast supply ramp (now held by a diode-connected unit on each drain), and the servo_loop bench, which did not finish at ff, passives bcs, 2.375 V, 105 C. `doc/ladder.md` is from `make ladder` on this circuit, with the schematic of every block.
 
 ngspice needs help to find this chain's operating point. 10 Gohm from every node to ground (`rshunt`, in the configuration's SPICE options) moved the outputs by 0.16 mV at tt when it was added (op of the prbs deck, before the cascoded tail), and every bench of the chain seeds its operating point with the node voltages of the chain settled after a supply ramp (`build/nodeset/leira_drive.inc`, written by `tools/nodeset.py`). The reasons are in `doc/failures.md`.
 
@@ -87,7 +87,7 @@ The offset servo (`cells/offset_servo.sch`) senses the middle followers' outputs
 
 The servo_loop bench breaks the loop at the sense inputs with both Middlebrook injections. It prints the phase margin, the signed return ratio at 1 kHz (a reversed servo fails it), the corner, and what is left 4 us after 50 mV is put across the sense capacitor with a static input. The planted fault `servo_injection_swapped` swaps the injection bases and fails the gain row.
 
-With the servo and the split instances, the crossing at neutral spreads over 45.9 to 54.1% in the same 30 samples (sigma 2.0%, against 5.9% before), and the deterministic jitter is at most 1.21 ps (4.8 ps before), in the `signoff run` above.
+With the servo and the split instances, the crossing at neutral spreads over 44.6 to 54.4% in 30 samples (sigma 2.0%, against 5.9% before), and the deterministic jitter is at most 1.50 ps (4.8 ps before), in the `signoff run` above. The kit draws each instance's mismatch in the order of the netlist, so the drawn schematics, which list the same devices in another order, give other samples for the same seeds: on the generated schematics the same run gave 45.9 to 54.1% and 1.21 ps.
 
 In DC the servo answers a static input, which a data stream never lets it do. The vce_dc bench therefore sweeps the input twice in one transient for each setting: first in a few hundred nanoseconds, far faster than the servo, so that its sense capacitor keeps its zero-input voltage as under data, and then over tens of microseconds, so that the servo answers as in DC.
 
@@ -101,6 +101,32 @@ The back-terminations return to VBT, and the output's idle-high level sits H_out
 
 The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at full steer, through cascodes on VCAS. At an extreme the middle output's offset makes the output pair's common emitter step by about 60 mV between the two data states, and a plain lv NMOS tail followed that step by about 2% of its current (crossing deck with the output stage's schematic, settled levels at tt). The tail is therefore cascoded: 50 units of L = 0.13 um whose gate comes from one such unit on 1.2 kohm, fed through 5 kohm from VCC and held by 5 pF, so that at the crossing point the 55 tail units sit at 0.23 to 0.34 V over the cold corners and tt (`make ladder`, schematic). The headroom is least at slow_cold, where the cascode then has 0.11 V across it, so it holds the tail firmly only in the settled states, which is where the swing is judged. With the middle swing at 0.3 V per side, the output pair also stays fully switched in the state with less drive. The swing changes by at most 1.70% at the extremes (slow_hot, `signoff run` above), against 4.7% before. The attempts that led here are in `doc/failures.md`.
 
+## The model
+
+`model/leira_drive.sv` is a real-number model for Icarus (`iverilog -g2012`). The signal is differential and passes three stages, each a limiter y = L tanh(A x / L) followed by two real poles at a fixed 0.25 ps step. The input stage takes the pin voltage, so its poles include the pins' network. The crossing-shift pair adds SHIFT x (XCP - XCN) at the middle limiter's loads, after the middle pair has limited. The output stage's limit is the swing per side, linear in ISWING and in temperature, and the outputs sit H_out below VCC when high.
+
+The `model` bench (`model/bench.py`, a command bench that lists every leaf block) fits the model at the corner that it is given, from block runs made in the same run, and then compares the model with the chain:
+
+| Block run | Parameters |
+|---|---|
+| input stage from a matched 50 ohm source, loaded by the rest of the chain without the servo: DC sweep and AC | input gain and limit, two poles, the common mode that drives the next run |
+| middle limiter and crossing-shift pair driven at that common mode: DC sweep, AC, and the control at -0.2, 0 and +0.2 V | middle gain and limit, two poles, offset per control volt, the settled level for the PRBS7 drive |
+| output stage driven at the middle limiter's settled levels: DC sweep, AC, ISWING at 0.40, 0.52 and 0.60 mA, and -40 and 105 C | output gain, two poles, swing per mA and at zero, its temperature coefficient, H_out |
+
+The model then runs the PRBS7 stimulus, the chain as `spice/leira_drive.spice` connects it runs the same pattern on transistors, and both swings are measured by the same settled-level code as the prbs bench. The bench prints every fitted parameter and `swing_error_pct`, held by the row model_swing (at most 5%). A tanh is still short of its limit at the middle limiter's drive, so the output limit is set to give the measured swing at the model's own settled middle level. In the `signoff run` above (block runs on the schematics with the output stage extracted):
+
+| Corner | Input gain | Middle gain | Output gain | Output poles (GHz) | Swing per mA (V) | Model swing (V) | Chain swing (V) | Error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.13 | 1.75 | 6.54 | 23.1, 87.9 | 1.213 | 0.6909 | 0.6926 | 0.24% |
+| slow_cold | 3.34 | 1.78 | 6.52 | 21.8, 83.2 | 1.209 | 0.6795 | 0.6829 | 0.50% |
+| slow_hot | 2.71 | 1.58 | 5.23 | 21.4, 65.5 | 1.155 | 0.6751 | 0.6785 | 0.50% |
+| fast_cold | 3.77 | 1.95 | 8.11 | 24.4, 131.5 | 1.179 | 0.6859 | 0.6877 | 0.25% |
+| fast_hot | 2.75 | 1.66 | 6.21 | 24.4, 98.1 | 1.231 | 0.6958 | 0.6955 | 0.03% |
+
+The block runs wire the blocks themselves, so a slip in the top level shows only as a gap between the model and the chain. The planted fault `output_floor_on_vbn` connects the output stage's NB pin to VBN in `spice/leira_drive.spice`, so the tail's 1 mA floor device takes its gate from the npn base line; the chain's swing then sits 10.6 to 22.3% away from the model's, and model_swing fails at every corner.
+
+`make model-records` fits the model at tt and runs what is too long for CI on it: PRBS15 over the crossing control's range (eye, DJ and crossing at nine settings) and PRBS7 over ISWING from 0.30 to 0.70 mA. Its tables are in `doc/model_records.md` and its plots are in the datasheet, each marked as the model.
+
 ## Building and testing
 
 ```
@@ -108,14 +134,16 @@ make test     # netlists, the output stage layout and extraction, the measuremen
 make sim      # the prbs bench at tt, with its figures
 make layout   # the output stage GDS in build/layout (part of make all)
 make crossed  # every bench at the crossed corners, into doc/crossed_corners.md (not part of make test)
-make datasheet  # the datasheet's runs and curves, then its tables and the one above from the last signoff run
+make datasheet  # the datasheet's runs and curves, the model records, then its tables and the one above from the last signoff run
+make model-records  # PRBS15 and ISWING records on the model, fitted at tt (part of make datasheet)
+make schematic-match  # the drawn cells against the generated schematics they replaced, into doc/schematic_match.md
 ```
 
 `make ladder` records every npn13G2's Vbe and Vce, each lv device's Vds, each stage's idle-high level and swing, and the pole budget in `doc/ladder.md`, and is not part of `make test`. `make plots` redraws `doc/eye_tt.png` from the prbs bench at tt, and needs matplotlib. `make layout-plot` redraws `doc/output_stage_layout.png` with KLayout's Python module. `make datasheet` runs the prbs, ac and swing_temp benches into `build/datasheet` (about 2.5 minutes on two cores, `DATASHEET_JOBS` sets the cores), draws the curves of `doc/datasheet.md` with matplotlib, and regenerates the two tables from `build/signoff/leira_drive/spec/values.csv`, which `make signoff` writes.
 
 ![Differential eye and outputs at tt, prbs bench](doc/eye_tt.png)
 
-The project needs `signoff`, its sign-off command, together with ngspice, xschem, Magic, KLayout's Python module (in `$PYTHON_EXE`) and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run` judges every bench against the locked limits at every corner and prints a verdict as its last line. Only `SIGNOFF PASS` there is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where this design stands.
+The project needs `signoff`, its sign-off command, together with ngspice, xschem, Magic, Icarus Verilog (`iverilog`, installed by `.ci/run`), KLayout's Python module (in `$PYTHON_EXE`) and the IHP SG13G2 kit under `PDK_ROOT`. `make schematic-match` also needs netgen, and the plots need matplotlib. `signoff run` judges every bench against the locked limits at every corner and prints a verdict as its last line. Only `SIGNOFF PASS` there is signed off, and the last `signoff run` of this design ends in it. `SIGNOFF OPEN` would mean that everything that failed is on the pending list.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 LEIRA-DRIVE is a 25 Gb/s NRZ limiting modulator driver for the transmitter of an optical link, delivered as transistor-level IP on IHP SG13G2. It takes 300 mVppd at matched 50 ohm inputs and drives at least 0.5 Vpp per side (1.0 Vppd) into 50 ohm per side, from one supply of 2.375 to 2.625 V over -40 to 105 C. A crossing-shift pair (XCP, XCN) moves the eye crossing without touching the swing, and an offset servo keeps device mismatch from moving it. There is no logic in the IP. Every control is an analog current or voltage.
 
-Every figure in this datasheet comes from transistor simulation in ngspice. The output stage is its extracted layout (parasitic capacitance only, parallel MOS fingers merged by `tools/merge_parallel.py`), and the other five blocks are schematics with estimated wire loads. The two bias cell benches (bias_start and bias_loop) simulate the bias cell's schematic alone.
+Every figure in this datasheet comes from transistor simulation in ngspice, except the model_swing row, which compares the real-number model with the transistors, and the model curves, which say so. The output stage is its extracted layout (parasitic capacitance only, parallel MOS fingers merged by `tools/merge_parallel.py`), and the other five blocks are schematics with estimated wire loads. The two bias cell benches (bias_start and bias_loop) simulate the bias cell's schematic alone.
 
 ## Block diagram
 
@@ -79,7 +79,7 @@ Every figure is from `signoff run signoff/leira_drive.toml`, in the bench named 
 | `rise` | Output rise time, 20 to 80 percent | at most 16 | 7.842 | 8.851 | 10.2 | – | ps | met | transistors, output stage extracted | prbs |
 | `fall` | Output fall time, 80 to 20 percent | at most 16 | 4.857 | 6.025 | 7.595 | – | ps | met | transistors, output stage extracted | prbs |
 | `dj` | Deterministic jitter, peak to peak, noiseless devices | at most 6 | 0.1596 | 0.2323 | 0.3738 | – | ps | met | transistors, output stage extracted | prbs |
-| `dj_mismatch` | Deterministic jitter with device mismatch, typical corner | at most 6 | – | – | – | 0.2557 to 0.7042 (10 samples) | ps | met | transistors, output stage extracted | prbs |
+| `dj_mismatch` | Deterministic jitter with device mismatch, typical corner | at most 6 | – | – | – | 0.1732 to 0.7042 (10 samples) | ps | met | transistors, output stage extracted | prbs |
 | `bandwidth` | Differential small-signal bandwidth, -3 dB | at least 14 | 18.07 | 21.16 | 24 | – | GHz | met | transistors, output stage extracted | ac |
 | `return_loss` | Input return loss up to 12.5 GHz | at least 10 | 10.93 | 12.04 | 13.47 | – | dB | met | transistors, output stage extracted | ac |
 | `swing_temp` | Swing change from -40 to 105 C at a fixed control current | -10 to 10 | -0.7292 | 0.8434 | 0.9732 | – | % | met | transistors, output stage extracted | swing_temp |
@@ -88,7 +88,7 @@ Every figure is from `signoff run signoff/leira_drive.toml`, in the bench named 
 | `vce_crossing` | Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 | 1.434 | 1.434 | 1.574 | – | V | met | transistors, output stage extracted | crossing |
 | `bias_startup` | Bias cell settling after the supply ramp | at most 1 | 0.09458 | 0.1188 | 0.1578 | – | us | met | transistors, schematic | bias_start |
 | `bias_stability` | Phase margin of the bias cell loop | at least 45 | 80.47 | 81.38 | 82.16 | – | deg | met | transistors, schematic | bias_loop |
-| `model_swing` | Model against transistors, output swing | at most 5 | – | – | – | – | % | not run, pending: the real-number SystemVerilog model and its command bench are not built yet, so there is no model.swing_error_pct to judge | model | model |
+| `model_swing` | Model against transistors, output swing | at most 5 | 0.03264 | 0.2395 | 0.502 | – | % | met | model | model |
 | `swing_stretch` | Output swing per side, stretch | at least 0.6 | 0.6785 | 0.6926 | 0.6955 | – | V | met (stretch) | transistors, output stage extracted | prbs |
 | `crossing_low` | Lowest eye crossing over the control range | at most 35 | 38.26 | 39.11 | 39.76 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
 | `crossing_high` | Highest eye crossing over the control range | at least 65 | 59.91 | 60.47 | 61.33 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
@@ -99,11 +99,11 @@ Every figure is from `signoff run signoff/leira_drive.toml`, in the bench named 
 | `vce_iswing_low` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 | 1.406 | 1.406 | 1.539 | – | V | met | transistors, output stage extracted | vce_dc |
 | `vce_iswing_high` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 | 1.371 | 1.371 | 1.542 | – | V | met | transistors, output stage extracted | vce_dc |
 | `crossing_swing` | Swing change per side with the crossing control at either extreme, against neutral | at most 2 | 0.8303 | 1.03 | 1.703 | – | % | met | transistors, output stage extracted | crossing |
-| `crossing_mismatch` | Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 | – | – | – | 45.86 to 54.06 (30 samples) | % | met | transistors, output stage extracted | prbs |
-| `dj_mismatch_30` | Deterministic jitter, every one of 30 mismatch samples | at most 6 | – | – | – | 0.214 to 1.211 (30 samples) | ps | met | transistors, output stage extracted | prbs |
+| `crossing_mismatch` | Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 | – | – | – | 44.62 to 54.38 (30 samples) | % | met | transistors, output stage extracted | prbs |
+| `dj_mismatch_30` | Deterministic jitter, every one of 30 mismatch samples | at most 6 | – | – | – | 0.15 to 1.498 (30 samples) | ps | met | transistors, output stage extracted | prbs |
 | `servo_stability` | Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 | 78.49 | 88.71 | 100.2 | – | deg | met | transistors, output stage extracted | servo_loop |
 | `servo_gain` | Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.752 | 11.49 | 21.82 | – |  | met | transistors, output stage extracted | servo_loop |
-| `servo_settle` | Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 | 1.44e-05 | 0.07571 | 1.511 | – | mV | met | transistors, output stage extracted | servo_loop |
+| `servo_settle` | Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 | 1.443e-05 | 0.07571 | 1.511 | – | mV | met | transistors, output stage extracted | servo_loop |
 | `servo_corner` | High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 | 0.1373 | 0.3476 | 0.7381 | – | MHz | met | transistors, output stage extracted | servo_loop |
 <!-- end of datasheet table -->
 
@@ -129,11 +129,15 @@ The eyes, the small-signal curves and the swing against temperature are from the
 
 ![Output swing against ISWING, model](model_swing_iswing.png)
 
-*Output swing against ISWING, from the model (`make model-records`).*
+*Output swing per side against ISWING on the model, PRBS7 at tt (`make model-records`, with the parameters that the model bench fitted at tt from its block runs). The swing line is fitted from output stage runs at 0.40, 0.52 and 0.60 mA, so the points outside the stated range are extrapolated. Model, not transistors.*
 
 ![Eye crossing against the crossing control, model](model_crossing_control.png)
 
-*Eye crossing against XCP - XCN, from the model (`make model-records`).*
+*Eye crossing and deterministic jitter against XCP - XCN on the model, PRBS15 at tt (`make model-records`). The model's output stage is a symmetric tanh with two poles, so it moves the crossing a little less than the transistors do; the crossing_low and crossing_high rows above are the transistor figures. Model, not transistors.*
+
+![PRBS15 eyes on the model](model_eye_prbs15.png)
+
+*PRBS15 eyes on the model at both ends of the control range and at neutral (`make model-records`). Model, not transistors. The records are tabulated in `model_records.md`.*
 
 ![Output stage layout](output_stage_layout.png)
 
@@ -143,6 +147,5 @@ The eyes, the small-signal curves and the swing against temperature are from the
 
 - Noise is not run. The testbenches' devices are silent in transient, so the jitter in the table is deterministic jitter only.
 - Only the output stage is extracted. The input stage, middle limiter, crossing-shift pair, offset servo and bias cell are schematics with estimated wire loads.
-- The stretch crossing range (35 to 65%) is missed at every corner. The rows `crossing_low` and `crossing_high` give the range reached.
-- The model's swing row is not run, because the model and its bench are not built yet.
+- The stretch crossing range (35 to 65%) is missed at every corner. The rows `crossing_low` and `crossing_high` give the range reached. A larger crossing-shift current widens it, but in three recorded attempts it cost more swing at the control's extremes than the project's 2% allows (`failures.md`, Crossing range).
 - The idle-high level of the outputs spreads much further over process than planned. It is on the project's pending list (`signoff/pending`, vbt_sink_temperature). The rows of the table are judged with the sink as it is.
