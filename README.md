@@ -139,7 +139,7 @@ make model-records  # PRBS15 and ISWING records on the model, fitted at tt (part
 make schematic-match  # the drawn cells against the generated schematics they replaced, into doc/schematic_match.md
 ```
 
-`make ladder` records every npn13G2's Vbe and Vce, each lv device's Vds, each stage's idle-high level and swing, and the pole budget in `doc/ladder.md`, and is not part of `make test`. `make plots` redraws `doc/eye_tt.png` from the prbs bench at tt, and needs matplotlib. `make layout-plot` redraws `doc/output_stage_layout.png` with KLayout's Python module. `make datasheet` runs the prbs, ac and swing_temp benches into `build/datasheet` (about 2.5 minutes on two cores, `DATASHEET_JOBS` sets the cores), then `make model-records` (9.5 minutes with three jobs, most of it measuring the PRBS15 records), draws the curves of `doc/datasheet.md` with matplotlib, and regenerates the two tables from `build/signoff/leira_drive/spec/values.csv`, which `make signoff` writes.
+`make ladder` records every npn13G2's Vbe and Vce, each lv device's Vds, each stage's idle-high level and swing, and the pole budget in `doc/ladder.md`, and is not part of `make test`. `make plots` redraws `doc/eye_tt.png` from the prbs bench at tt, and needs matplotlib. `make layout-plot` redraws `doc/output_stage_layout.png` with KLayout's Python module. `make datasheet` runs the prbs, ac and swing_temp benches into `build/datasheet` (about 2.5 minutes on two cores, `DATASHEET_JOBS` sets the cores), then `make model-records` (the whole target took 9.5 minutes with three cores for the benches and three model jobs, most of it in the model records), draws the curves of `doc/datasheet.md` with matplotlib, and regenerates the two tables from `build/signoff/leira_drive/spec/values.csv`, which `make signoff` writes.
 
 ![Differential eye and outputs at tt, prbs bench](doc/eye_tt.png)
 
