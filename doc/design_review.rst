@@ -5,9 +5,10 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked
 concrete cases through it by hand from the model cards. A second set of cases
 came later from another reading of the plan and the specification. This table
 keeps each case, what it would have cost, what was done about it, and the bench
-or run that now covers it. Figures are from schematic simulations of the whole
-driver with estimated wire loads (``signoff run signoff/leira_drive.toml``, or
-``make ladder`` where noted).
+or run that now covers it. In the first table, figures are from schematic
+simulations of the whole driver with estimated wire loads at the first cut's
+landing (``signoff run signoff/leira_drive.toml``, or ``make ladder`` where
+noted), unless a row names another run. The later sections name their runs.
 
 Findings on the plan
 --------------------
@@ -422,14 +423,16 @@ against the block runs that fit it and against the chain, at every corner of
        level that they do not share could pass unseen, and a model fitted
        from them would agree with itself.
      - a wiring slip passes unseen
-     - The bench runs the chain as ``spice/leira_drive.spice`` connects it
-       and compares its swing with the model's. The planted slip
+     - The bench runs the prbs bench's deck, whose chain is connected by
+       ``spice/leira_drive.spice``, and compares its swing with the model's. The planted slip
        ``output_floor_on_vbn`` (the output stage's NB pin on VBN) moves the
        chain 10.6 to 22.3% away from the model.
      - row ``model_swing``; fault ``output_floor_on_vbn``
    * - A tanh of the fitted gain is still short of its limit at the middle
        limiter's drive, where the switched pair is fully over, so taking the
-       measured swing as the limit left the model 1.2% low at tt.
+       measured swing as the limit left the model 1.2% low at tt (model
+       bench, ``signoff sim signoff/leira_drive.toml model --corner tt``,
+       output stage extracted).
      - costs margin on the 5% row
      - The output stage is driven at the middle limiter's settled level for
        the PRBS7 drive, and the tanh's limit is solved so that the model's

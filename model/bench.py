@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, rawfile  # noqa: E402
+from measure import MeasureError, ngspice, rawfile  # noqa: E402
 from measure.post import PrbsRun, PrbsWave  # noqa: E402
 from model import extract  # noqa: E402
 
@@ -160,48 +160,10 @@ xout vcc 0 moutp moutn outp outn vbt iswing nb vbn output_stage
 
 
 def chain_deck(env):
-    """The whole driver as connected in spice/leira_drive.spice, one PRBS7 period."""
-    return f"""LEIRA-DRIVE model bench, the chain on transistors
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/leira_drive.spice
-.include {ROOT}/benches/fixture.inc
-.include {ROOT}/build/nodeset/leira_drive.inc
-vcc vcc 0 {{vdd}}
-.include {ROOT}/benches/prbs7_source.inc
-
-* source, 50 ohm per side returned to ground, AC-coupled to the pins
-rsp emfp sp 50
-rsn emfn sn 50
-cdcp sp inp 10n
-cdcn sn inn 10n
-
-.save v(outp) v(outn)
-.control
-set num_threads=1
-set filetype=binary
-option method=gear reltol=1e-3
-tran 0.5p 6.4n 0 1p
-write chain_prbs.raw
-.endc
-.end
-"""
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                             stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if run.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {run.returncode}), see {log}")
-    for line in output.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "singular matrix" in lowered or "timestep too small" in lowered:
-            raise BenchError(f"{deck.name}: {line.strip()}")
+    """The prbs bench's own deck, whose chain is connected by spice/leira_drive.spice."""
+    title, body = (ROOT / "benches/prbs.sp").read_text().split("\n", 1)
+    return (f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+            + body.replace("$ROOT", str(ROOT)))
 
 
 def read(folder, name):
@@ -346,14 +308,15 @@ def run_model(folder, out_name, vcc, temperature, order=7, bits=190, control=0.0
     return output
 
 
-def model_wave(path):
+def model_wave(path, **pattern):
+    """The model's outputs as a PrbsWave; pattern gives bits and first for other than PRBS7."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable model output ({error})") from None
     if table.shape[1] != 3:
         raise MeasureError(f"{path}: expected time, outp and outn")
-    return PrbsWave(table[:, 0], table[:, 1], table[:, 2])
+    return PrbsWave(table[:, 0], table[:, 1], table[:, 2], **pattern)
 
 
 def figure(name, value):
@@ -367,19 +330,19 @@ def main():
         vcc = float(env["SIGNOFF_VDD"])
         temperature = float(env["SIGNOFF_TEMP"])
 
-        simulate(folder, "input", input_deck(env))
+        ngspice.run(folder, "input", input_deck(env))
         inp = fit_input(folder)
-        simulate(folder, "middle", middle_deck(env, inp["common"]))
+        ngspice.run(folder, "middle", middle_deck(env, inp["common"]))
         mid = fit_middle(folder, inp["settled"])
-        simulate(folder, "output", output_deck(env, mid["common"], mid["settled"]))
+        ngspice.run(folder, "output", output_deck(env, mid["common"], mid["settled"]))
         out = fit_output(folder, temperature, model_middle_level(inp, mid))
         values = parameters((inp, mid, out))
         write_parameters(folder, values)
 
         wave = model_wave(run_model(folder, "model_prbs.txt", vcc, temperature))
         model_swing = wave.swing()
-        simulate(folder, "chain", chain_deck(env))
-        chain = PrbsRun(folder / "chain_prbs.raw")
+        ngspice.run(folder, "chain", chain_deck(env))
+        chain = PrbsRun(folder / "prbs.raw")
         chain_swing = chain.swing()
     except (BenchError, MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -11,7 +11,6 @@ and the driving-point resistance and capacitance of each signal node.
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -22,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, rawfile  # noqa: E402
+from measure import MeasureError, ngspice, rawfile  # noqa: E402
 from measure.post import node_voltage, read_probes  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -84,17 +83,6 @@ def deck(corner, body, seed=True):
     ])
 
 
-def run(text, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                            text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
-    output = result.stdout + result.stderr
-    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {name}: {errors[:1] or result.returncode}")
-
-
 def levels(corner, folder, npn, mos):
     saves = "\n".join(f".save @q.{name}.qnpn13g2[ic]" for name, *_ in npn)
     # the servo's sense capacitor is held at its zero-input voltage, as under data
@@ -119,7 +107,7 @@ def levels(corner, folder, npn, mos):
         "write ladder_dc_fine.raw",
         ".endc",
     ])
-    run(deck(corner, body), folder, "ladder_levels")
+    ngspice.run(folder, "ladder_levels", deck(corner, body))
     point = rawfile.read(folder / "ladder_op.raw")
     coarse = rawfile.read(folder / "ladder_dc.raw")
     fine = rawfile.read(folder / "ladder_dc_fine.raw")
@@ -163,7 +151,7 @@ def poles(corner, folder):
     body.append(".endc")
     # With the operating-point seed this deck ended in a segmentation fault of ngspice at tt,
     # and it solves without it.
-    run(deck(corner, "\n".join(sources + body), seed=False), folder, "ladder_poles")
+    ngspice.run(folder, "ladder_poles", deck(corner, "\n".join(sources + body), seed=False))
     rows = []
     for index, (label, node) in enumerate(SIGNAL_NODES):
         vectors = rawfile.read(folder / f"pole_{index}.raw")

@@ -11,22 +11,13 @@ import sys
 import tempfile
 from pathlib import Path
 
+from probes import logical_lines
+
 SETUP = "ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl"
 
 
 class MatchError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def instances(text, cell):

@@ -14,18 +14,23 @@ NPN = "npn13g2"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined, stripped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def read_subckts(paths):
     subckts = {}
     for path in paths:
         current = None
-        lines = []
-        for raw in Path(path).read_text().splitlines():
-            line = raw.strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
+        for line in logical_lines(Path(path).read_text()):
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue

@@ -113,7 +113,7 @@ The `model` bench (`model/bench.py`, a command bench that lists every leaf block
 | middle limiter and crossing-shift pair driven at that common mode: DC sweep, AC, and the control at -0.2, 0 and +0.2 V | middle gain and limit, two poles, offset per control volt, the settled level for the PRBS7 drive |
 | output stage driven at the middle limiter's settled levels: DC sweep, AC, ISWING at 0.40, 0.52 and 0.60 mA, and -40 and 105 C | output gain, two poles, swing per mA and at zero, its temperature coefficient, H_out |
 
-The model then runs the PRBS7 stimulus, the chain as `spice/leira_drive.spice` connects it runs the same pattern on transistors, and both swings are measured by the same settled-level code as the prbs bench. The bench prints every fitted parameter and `swing_error_pct`, held by the row model_swing (at most 5%). A tanh is still short of its limit at the middle limiter's drive, so the output limit is set to give the measured swing at the model's own settled middle level. In the `signoff run` above (block runs on the schematics with the output stage extracted):
+The model then runs the PRBS7 stimulus, the prbs bench's own deck runs the chain as `spice/leira_drive.spice` connects it on transistors, and both swings are measured by the prbs bench's settled-level code. The bench prints every fitted parameter and `swing_error_pct`, held by the row model_swing (at most 5%). A tanh is still short of its limit at the middle limiter's drive, so the output limit is set to give the measured swing at the model's own settled middle level. In the `signoff run` above (block runs on the schematics with the output stage extracted):
 
 | Corner | Input gain | Middle gain | Output gain | Output poles (GHz) | Swing per mA (V) | Model swing (V) | Chain swing (V) | Error |
 |---|---|---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The model then runs the PRBS7 stimulus, the chain as `spice/leira_drive.spice` c
 | fast_cold | 3.77 | 1.95 | 8.11 | 24.4, 131.5 | 1.179 | 0.6859 | 0.6877 | 0.25% |
 | fast_hot | 2.75 | 1.66 | 6.21 | 24.4, 98.1 | 1.231 | 0.6958 | 0.6955 | 0.03% |
 
-The block runs wire the blocks themselves, so a slip in the top level shows only as a gap between the model and the chain. The planted fault `output_floor_on_vbn` connects the output stage's NB pin to VBN in `spice/leira_drive.spice`, so the tail's 1 mA floor device takes its gate from the npn base line; the chain's swing then sits 10.6 to 22.3% away from the model's, and model_swing fails at every corner.
+The block runs wire the blocks themselves, so a slip in the top level shows only as a gap between the model and the chain. The planted fault `output_floor_on_vbn` connects the output stage's NB pin to VBN in `spice/leira_drive.spice`, so the tail's 1 mA floor device takes its gate from the npn base line; the chain's swing then sits 10.6 to 22.3% away from the model's, and model_swing fails at every corner (fault check of the same `signoff run`, output stage extracted).
 
 `make model-records` fits the model at tt and runs what is too long for CI on it: PRBS15 over the crossing control's range (eye, DJ and crossing at nine settings) and PRBS7 over ISWING from 0.30 to 0.70 mA. Its tables are in `doc/model_records.md` and its plots are in the datasheet, each marked as the model.
 
