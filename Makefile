@@ -64,9 +64,11 @@ layout: build/layout/output_stage.gds
 layout-plot: build/layout/output_stage.gds tools/plot_layout.py
 	$(KLAYOUT_PYTHON) tools/plot_layout.py $< --out doc/output_stage_layout.png
 
+# The kit's PCell library writes a fixed file name under the temporary folder, so each
+# PCell gets a folder of its own, which lets make -j and several trees build at once.
 build/layout/cells/%.gds: tools/pcell.py
-	@mkdir -p $(@D)
-	$(KLAYOUT_PYTHON) tools/pcell.py $* $(PCELL_$*) --out $@
+	@mkdir -p $(@D)/tmp.$*
+	TMPDIR=$(abspath $(@D))/tmp.$* $(KLAYOUT_PYTHON) tools/pcell.py $* $(PCELL_$*) --out $@
 
 build/layout/output_stage.gds: layout/output_stage.tcl $(PCELLS)
 	rm -f $@
