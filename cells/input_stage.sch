@@ -12,9 +12,10 @@ T {50 ohm feed,
 T {2.4 pF holds VTERM
 under 50 ohm above
 10 MHz} -800 205 0 0 0.2 0.2 {}
-T {RCTA, RCTB 150 ohm take 0.6 V,
-so the sinks stay under 1.6 V
-Vce at 2.625 V} -230 110 0 0 0.2 0.2 {}
+T {QDA, QDB diodes take one Vbe
+whatever the sink current, so the
+sink's Vce does not follow its
+current (about 1.1 to 1.4 V)} -230 90 0 0 0.2 0.2 {}
 T {8 mA VTERM sink
 as two 4 mA halves} -230 270 0 0 0.2 0.2 {}
 T {400/8 ohm per half} -230 330 0 0 0.2 0.2 {}
@@ -63,6 +64,12 @@ N -880 80 -760 80 {lab=VTERM}
 N -760 80 -620 80 {lab=VTERM}
 N -620 80 -300 80 {lab=VTERM}
 N -760 170 -760 190 {lab=VSS}
+N -660 150 -660 100 {lab=VTERM}
+N -660 100 -620 100 {lab=VTERM}
+N -260 150 -260 100 {lab=VTERM}
+N -260 100 -300 100 {lab=VTERM}
+N -620 150 -580 150 {lab=VSS}
+N -300 150 -340 150 {lab=VSS}
 N -620 180 -620 220 {lab=CTA}
 N -300 180 -300 220 {lab=CTB}
 N -620 280 -620 310 {lab=ETA}
@@ -116,10 +123,10 @@ C {sg13g2_pr/rppd.sym} -1200 20 0 0 {name=RTN model=rppd spiceprefix=X body=VSS 
 C {sg13g2_pr/rppd.sym} -1040 20 0 0 {name=RTP model=rppd spiceprefix=X body=VSS w=4e-6 l=0.5e-6 b=0 m=1}
 C {sg13g2_pr/rppd.sym} -880 20 0 0 {name=RTERM model=rppd spiceprefix=X body=VSS w=10e-6 l=1.65e-6 b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -760 140 0 0 {name=CT1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -620 150 0 0 {name=RCTA model=rppd spiceprefix=X body=VSS w=10e-6 l=5.5e-6 b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} -640 150 0 0 {name=QDA model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/npn13G2.sym} -640 250 0 0 {name=QTA model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/rppd.sym} -620 340 0 0 {name=RTA model=rppd spiceprefix=X body=VSS w=10e-6 l=1.65e-6 b=0 m=1}
-C {sg13g2_pr/rppd.sym} -300 150 0 1 {name=RCTB model=rppd spiceprefix=X body=VSS w=10e-6 l=5.5e-6 b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} -280 150 0 1 {name=QDB model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/npn13G2.sym} -280 250 0 1 {name=QTB model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/rppd.sym} -300 340 0 1 {name=RTB model=rppd spiceprefix=X body=VSS w=10e-6 l=1.65e-6 b=0 m=1}
 C {capa.sym} -1300 -10 0 0 {name=Cwinn value=8f m=1 lvs_ignore=open}
@@ -142,6 +149,8 @@ C {lab_pin.sym} -80 -140 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 960 -140 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -540 250 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 250 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -580 150 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -340 150 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 -100 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 -100 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 -100 0 0 {name=l11 sig_type=std_logic lab=VSS}
