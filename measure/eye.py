@@ -1,5 +1,7 @@
 """Eye and edge figures from a PRBS7 transient."""
 
+from typing import NamedTuple
+
 import numpy as np
 
 from . import MeasureError
@@ -23,27 +25,82 @@ def _check(time, *signals):
     return time
 
 
-def align(time, differential, bits, first_bit, search_ps=400.0, step_ps=0.5):
-    """Chain delay that best matches the sampled output to the pattern, and its errors.
+class Alignment(NamedTuple):
+    """Sampling delay at the eye centre, the errors there, and the open span about it."""
 
-    Bit k of the source starts its edge at k x BIT_PS; the output is sampled at the
-    middle of each settled bit plus the trial delay.
+    delay: float
+    errors: int
+    first: float
+    last: float
+    step: float
+    bounded: bool
+
+    def width_ps(self):
+        """Span of delays with the fewest errors, each delay standing for one step, in ps."""
+        if not self.bounded:
+            raise MeasureError("the eye runs past the end of the delay search")
+        return (self.last - self.first + self.step) / PS
+
+
+def sample_time(bit, delay):
+    """Sampling instant of a bit: the middle of the settled source bit, plus the delay."""
+    return (bit * BIT_PS + 0.5 * (BIT_PS + EDGE_PS)) * PS + delay
+
+
+def bit_samples(time, signal, count, first_bit, delay):
+    return np.interp(sample_time(first_bit + np.arange(count), delay), time, signal)
+
+
+def align(time, differential, bits, first_bit, earliest_ps=-BIT_PS, latest_ps=400.0,
+          step_ps=0.5):
+    """Chain delay at the centre of the widest span of delays with the fewest errors.
+
+    Bit k of the source starts its edge at k x BIT_PS. The output is sampled at the middle
+    of each settled bit plus a trial delay, from earliest_ps to latest_ps at step_ps. The
+    search starts a bit early because a fast chain opens its eye before the middle of the
+    source bit.
     """
     time = _check(time, differential)
     expected = np.asarray(bits, dtype=int)
-    centres = (first_bit + np.arange(expected.size)) * BIT_PS * PS + 0.5 * (BIT_PS + EDGE_PS) * PS
-    best = None
-    for delay in np.arange(0.0, search_ps + step_ps, step_ps) * PS:
-        sample_times = centres + delay
-        if sample_times[-1] > time[-1]:
+    if sample_time(first_bit, earliest_ps * PS) < time[0]:
+        raise MeasureError("waveform starts after the measured period")
+    delays, counts = [], []
+    for delay in np.arange(earliest_ps, latest_ps + step_ps, step_ps) * PS:
+        if sample_time(first_bit + expected.size - 1, delay) > time[-1]:
             break
-        samples = np.interp(sample_times, time, differential)
-        errors = int(np.sum((samples > 0).astype(int) != expected))
-        if best is None or errors < best[1]:
-            best = (delay, errors)
-    if best is None:
+        samples = bit_samples(time, differential, expected.size, first_bit, delay)
+        delays.append(delay)
+        counts.append(int(np.sum((samples > 0).astype(int) != expected)))
+    if not delays:
         raise MeasureError("waveform ends before the measured period")
-    return best
+
+    # longest run of the fewest errors, the earliest one on a tie
+    fewest = min(counts)
+    best = None
+    start = None
+    for index, count in enumerate(counts + [None]):
+        if count == fewest and start is None:
+            start = index
+        elif count != fewest and start is not None:
+            if best is None or index - start > best[1] - best[0] + 1:
+                best = (start, index - 1)
+            start = None
+    first, last = delays[best[0]], delays[best[1]]
+    centre = 0.5 * (first + last)
+    samples = bit_samples(time, differential, expected.size, first_bit, centre)
+    errors = int(np.sum((samples > 0).astype(int) != expected))
+    bounded = 0 < best[0] and best[1] < len(delays) - 1
+    return Alignment(centre, errors, first, last, step_ps * PS, bounded)
+
+
+def eye_height(time, differential, bits, first_bit, delay):
+    """Vertical opening at the sampling delay: lowest one less highest zero."""
+    time = _check(time, differential)
+    expected = np.asarray(bits, dtype=int)
+    if not np.any(expected == 1) or not np.any(expected == 0):
+        raise MeasureError("the pattern lacks ones or zeros")
+    samples = bit_samples(time, differential, expected.size, first_bit, delay)
+    return float(samples[expected == 1].min() - samples[expected == 0].max())
 
 
 def settled_levels(time, signal, bits, first_bit, delay, high_when=1):
@@ -55,8 +112,7 @@ def settled_levels(time, signal, bits, first_bit, delay, high_when=1):
         if bits[index] == bits[index - 1] == bits[index - 2]:
             if index + 1 < len(bits) and bits[index + 1] == bits[index]:
                 continue
-            centre = ((first_bit + index) * BIT_PS + 0.5 * (BIT_PS + EDGE_PS)) * PS + delay
-            value = float(np.interp(centre, time, signal))
+            value = float(np.interp(sample_time(first_bit + index, delay), time, signal))
             (highs if bits[index] == high_when else lows).append(value)
     if not highs or not lows:
         raise MeasureError("no settled run of three bits at each level")
@@ -119,13 +175,14 @@ def jitter_pp(crossings):
     return float((offset.max() - offset.min()) / PS)
 
 
-def crossing_percent(time, differential, bits, first_bit, delay, high, low):
-    """Eye crossing level of the differential output as a share of its swing, in percent.
+def crossing_percent(time, signal, bits, first_bit, delay, high, low, high_when=1):
+    """Eye crossing level of an output as a share of its swing, in percent.
 
-    Rising and falling transitions are averaged on a common time axis; the crossing is
-    where the two averages meet.
+    Rising and falling transitions are averaged on a common time axis about the bit
+    boundary, and the crossing is where the two averages meet. The signal is either the
+    differential output or one side, whose high level comes with bits equal to high_when.
     """
-    time = _check(time, differential)
+    time = _check(time, signal)
     if high <= low:
         raise MeasureError("high level is not above low level")
     axis = np.linspace(-0.5, 0.5, 201) * BIT_PS * PS
@@ -134,18 +191,18 @@ def crossing_percent(time, differential, bits, first_bit, delay, high, low):
         if bits[index] == bits[index - 1]:
             continue
         boundary = (first_bit + index) * BIT_PS * PS + delay + 0.5 * EDGE_PS * PS
-        trace = np.interp(boundary + axis, time, differential)
-        (rising if bits[index] == 1 else falling).append(trace)
+        trace = np.interp(boundary + axis, time, signal)
+        (rising if bits[index] == high_when else falling).append(trace)
     if not rising or not falling:
         raise MeasureError("no rising or no falling edge in the pattern")
-    difference = np.mean(rising, axis=0) - np.mean(falling, axis=0)
+    rising = np.mean(rising, axis=0)
+    difference = rising - np.mean(falling, axis=0)
     flips = np.nonzero(np.signbit(difference[:-1]) != np.signbit(difference[1:]))[0]
     if flips.size == 0:
         raise MeasureError("rising and falling edges never meet")
     centre = flips[np.argmin(np.abs(axis[flips]))]
     fraction = -difference[centre] / (difference[centre + 1] - difference[centre])
-    level = np.mean(rising, axis=0)[centre] + fraction * (
-        np.mean(rising, axis=0)[centre + 1] - np.mean(rising, axis=0)[centre])
+    level = rising[centre] + fraction * (rising[centre + 1] - rising[centre])
     return float(100.0 * (level - low) / (high - low))
 
 

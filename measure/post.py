@@ -92,7 +92,7 @@ def mos_max(vectors, probes, path, mask=None):
 
 class PrbsWave:
     """One pattern period at the outputs (PRBS7 unless told): its alignment to the pattern,
-    and its levels."""
+    its eye and its levels, all taken at the eye centre."""
 
     def __init__(self, time, outp, outn, bits=None, first=SETTLE_BITS):
         self.time = np.asarray(time, dtype=float)
@@ -104,8 +104,12 @@ class PrbsWave:
             bits = [pattern[k] for k in window_bits()]
         self.bits = list(bits)
         self.first = first
-        self.delay, self.errors = eye.align(self.time, self.differential, self.bits, self.first)
-        self.start = self.first * BIT_PS * PS + self.delay
+        self.alignment = eye.align(self.time, self.differential, self.bits, self.first)
+        self.delay, self.errors = self.alignment.delay, self.alignment.errors
+
+        # window from the eye centre of the bit ahead of the period, so that every
+        # crossing of the period lies half a bit inside it
+        self.start = eye.sample_time(self.first - 1, self.delay)
         self.stop = self.start + len(self.bits) * BIT_PS * PS
 
     def window(self):
@@ -115,6 +119,10 @@ class PrbsWave:
         positive = eye.settled_levels(self.time, self.outp, self.bits, self.first, self.delay, 1)
         negative = eye.settled_levels(self.time, self.outn, self.bits, self.first, self.delay, 0)
         return positive, negative
+
+    def differential_levels(self):
+        return eye.settled_levels(self.time, self.differential, self.bits, self.first,
+                                  self.delay, 1)
 
     def swing(self):
         (ph, pl), (nh, nl) = self.side_levels()
@@ -133,10 +141,40 @@ class PrbsWave:
         return eye.jitter_pp(crossings)
 
     def crossing(self):
-        high, low = eye.settled_levels(self.time, self.differential, self.bits, self.first,
-                                       self.delay, 1)
+        high, low = self.differential_levels()
         return eye.crossing_percent(self.time, self.differential, self.bits, self.first,
                                     self.delay, high, low)
+
+    def eye_width(self):
+        return self.alignment.width_ps()
+
+    def eye_height(self):
+        return eye.eye_height(self.time, self.differential, self.bits, self.first, self.delay)
+
+    def eye_height_percent(self):
+        high, low = self.differential_levels()
+        if high <= low:
+            raise MeasureError("differential high level is not above low level")
+        return 100.0 * self.eye_height() / (high - low)
+
+    def _side(self, side):
+        signal, high_when = {"outp": (self.outp, 1), "outn": (self.outn, 0)}[side]
+        high, low = eye.settled_levels(self.time, signal, self.bits, self.first, self.delay,
+                                       high_when)
+        return signal, high_when, high, low
+
+    def side_crossing(self, side):
+        """Single-ended crossing of one output as a share of its own settled swing."""
+        signal, high_when, high, low = self._side(side)
+        return eye.crossing_percent(self.time, signal, self.bits, self.first, self.delay,
+                                    high, low, high_when)
+
+    def side_jitter(self, side):
+        """Spread of one output's crossings of its own mid level about the bit grid."""
+        signal, _, high, low = self._side(side)
+        crossings = eye.zero_crossings(self.time, signal - 0.5 * (high + low),
+                                       self.start, self.stop)
+        return eye.jitter_pp(crossings)
 
 
 class PrbsRun(PrbsWave):
@@ -178,7 +216,26 @@ def prbs(folder, probes_path):
     figures.put("crossing_pct", run.crossing)
     figures.put("vce_max_v", lambda: run.vce(read_probes(probes_path)))
     figures.put("power_mw", run.power_mw)
+
+    figures.put("eye_width_ps", run.eye_width)
+    figures.put("eye_height_v", run.eye_height)
+    figures.put("eye_height_pct", run.eye_height_percent)
+
+    # each side's own eye, as a modulator arm sees it
+    crossings = [figures.put(f"{side}_crossing_pct", lambda side=side: run.side_crossing(side))
+                 for side in ("outp", "outn")]
+    if None not in crossings:
+        figures.put("side_crossing_pct", lambda: farthest_from_middle(crossings))
+    jitters = [figures.put(f"{side}_dj_ps", lambda side=side: run.side_jitter(side))
+               for side in ("outp", "outn")]
+    if None not in jitters:
+        figures.put("side_dj_ps", lambda: max(jitters))
     return 1 if figures.failed else 0
+
+
+def farthest_from_middle(percents):
+    """The crossing, in percent, that lies farther from 50."""
+    return max(percents, key=lambda percent: abs(percent - 50.0))
 
 
 def swing_change(neutral, extremes):

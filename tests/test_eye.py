@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, eye
-from measure.prbs import PERIOD_BITS, SETTLE_BITS, prbs7, window_bits
-from signals import outputs, pattern
+from measure.post import PrbsWave
+from measure.prbs import BIT_PS, PERIOD_BITS, SETTLE_BITS, prbs7, window_bits
+from signals import first_bits_short, outputs, pattern
 
 PS = 1e-12
 
@@ -11,8 +12,8 @@ PS = 1e-12
 def measured(time, outp, outn):
     bits = [pattern()[k] for k in window_bits()]
     differential = outp - outn
-    delay, errors = eye.align(time, differential, bits, SETTLE_BITS)
-    return bits, differential, delay, errors
+    alignment = eye.align(time, differential, bits, SETTLE_BITS)
+    return bits, differential, alignment.delay, alignment.errors
 
 
 def test_prbs7_period_and_balance():
@@ -69,8 +70,64 @@ def test_delay_is_found():
     time, outp, outn = outputs(delay_ps=83.0)
     _, _, delay, errors = measured(time, outp, outn)
     assert errors == 0
-    # edges start at boundary + 83 ps, 20 ps long, so their middle is near 93 ps
-    assert 50.0 <= delay / PS <= 120.0
+    # output crossings 93 ps after the source boundaries, against 10 ps at the source
+    assert delay / PS == pytest.approx(83.0, abs=0.3)
+
+
+def test_eye_centre_and_width_of_a_clean_eye():
+    # output crossings 47 ps after each source boundary, the source's own 10 ps after it,
+    # so the zero-error span of delays runs from 17 to 57 ps
+    time, outp, outn = outputs(delay_ps=37.0)
+    alignment = eye.align(time, outp - outn, [pattern()[k] for k in window_bits()], SETTLE_BITS)
+    assert alignment.errors == 0
+    assert alignment.delay / PS == pytest.approx(37.0, abs=0.3)
+    assert alignment.width_ps() == pytest.approx(BIT_PS, abs=0.6)
+
+
+def test_late_edges_narrow_the_eye_and_move_its_centre():
+    # OUTP rising 4 ps late moves the differential crossing of rising data by 2 ps, so the
+    # span is 19 to 57 ps: 38 ps wide about 38 ps
+    time, outp, outn = outputs(delay_ps=37.0, late_p_ps=4.0)
+    wave = PrbsWave(time, outp, outn)
+    assert wave.errors == 0
+    assert wave.delay / PS == pytest.approx(38.0, abs=0.3)
+    assert wave.eye_width() == pytest.approx(BIT_PS - 2.0, abs=0.6)
+    assert wave.jitter() == pytest.approx(2.0, abs=0.1)
+
+
+def test_eye_height_takes_the_worst_bits():
+    # the first bit of each run reaches 60% of the settled differential swing of 1 V
+    time, outp, outn = first_bits_short(swing=1.0, first=0.6)
+    wave = PrbsWave(time, outp, outn)
+    assert wave.errors == 0
+    assert wave.eye_height() == pytest.approx(0.6, abs=2e-3)
+    assert wave.eye_height_percent() == pytest.approx(60.0, abs=0.2)
+    # crossings 10 or 12.5 ps into the edges, so the eye is 37.5 ps wide
+    assert wave.eye_width() == pytest.approx(BIT_PS - 2.5, abs=0.6)
+
+
+def test_clean_eye_is_as_high_as_its_swing():
+    time, outp, outn = outputs(swing=0.5)
+    wave = PrbsWave(time, outp, outn)
+    assert wave.eye_height() == pytest.approx(1.0, abs=1e-3)
+    assert wave.eye_height_percent() == pytest.approx(100.0, abs=0.1)
+
+
+def test_closed_eye_has_negative_height():
+    time, outp, outn = first_bits_short(swing=1.0, first=0.6)
+    bits = [pattern()[k] for k in window_bits()]
+    # sampling on the edges, 20 ps off the centre
+    centre = eye.align(time, outp - outn, bits, SETTLE_BITS).delay
+    assert eye.eye_height(time, outp - outn, bits, SETTLE_BITS, centre + 20 * PS) < 0
+
+
+def test_eye_past_the_search_has_no_width():
+    time, outp, outn = outputs(delay_ps=37.0)
+    bits = [pattern()[k] for k in window_bits()]
+    alignment = eye.align(time, outp - outn, bits, SETTLE_BITS, earliest_ps=30.0)
+    assert alignment.errors == 0
+    with pytest.raises(MeasureError, match="delay search"):
+        alignment.width_ps()
 
 
 def test_slow_fall_moves_crossing_up():
@@ -88,7 +145,7 @@ def test_slow_fall_moves_crossing_up():
 
 
 def test_jitter_of_known_offsets():
-    period = 40 * PS
+    period = BIT_PS * PS
     crossings = np.array([1, 2, 3, 4]) * period + np.array([0, 3, -2, 1]) * PS
     assert eye.jitter_pp(crossings) == pytest.approx(5.0, abs=1e-6)
     assert eye.jitter_pp(crossings[::-1]) == pytest.approx(5.0, abs=1e-6)

@@ -39,6 +39,11 @@ def test_prbs_figures(tmp_path, capsys):
     assert values["power_mw"] == pytest.approx(200.0, rel=1e-3)
     # conducting only while outp is high, at 2.25 V - 1.05 V
     assert values["vce_max_v"] == pytest.approx(1.2, abs=1e-3)
+    assert values["eye_width_ps"] == pytest.approx(40.0, abs=0.6)
+    assert values["eye_height_v"] == pytest.approx(1.0, abs=1e-3)
+    assert values["eye_height_pct"] == pytest.approx(100.0, abs=0.1)
+    assert values["side_crossing_pct"] == pytest.approx(50.0, abs=1.0)
+    assert values["side_dj_ps"] < 0.3
 
 
 def test_missing_raw_fails_with_no_figure(tmp_path, capsys):
@@ -205,3 +210,51 @@ def test_crossing_without_its_neutral_run_fails(tmp_path, capsys):
 def test_swing_change_refuses_a_dead_neutral_run():
     with pytest.raises(MeasureError):
         post.swing_change(0.0, [0.5, 0.5])
+
+
+# OUTP crosses at fall / (rise + fall) of its swing, OUTN at rise / (rise_n + rise)
+@pytest.mark.parametrize("rise, fall, rise_n, outp, outn, worst", [
+    (10.0, 30.0, 10.0, 75.0, 50.0, 75.0),
+    (30.0, 30.0, 10.0, 50.0, 75.0, 75.0),
+    (30.0, 10.0, 20.0, 25.0, 60.0, 25.0),
+    (10.0, 15.0, 30.0, 60.0, 25.0, 25.0),
+])
+def test_side_crossing_takes_the_one_farther_from_the_middle(tmp_path, capsys, rise, fall,
+                                                             rise_n, outp, outn, worst):
+    probes = prbs_raw(tmp_path, rise_ps=rise, fall_ps=fall, rise_n_ps=rise_n)
+    status = post.main(["prbs", "--dir", str(tmp_path), "--probes", str(probes)])
+    values = figures(capsys.readouterr().out)
+    assert status == 0
+    assert values["outp_crossing_pct"] == pytest.approx(outp, abs=1.0)
+    assert values["outn_crossing_pct"] == pytest.approx(outn, abs=1.0)
+    assert values["side_crossing_pct"] == pytest.approx(worst, abs=1.0)
+
+
+@pytest.mark.parametrize("late_p, late_n", [(3.0, 1.0), (1.0, 3.0)])
+def test_side_dj_takes_the_larger(tmp_path, capsys, late_p, late_n):
+    probes = prbs_raw(tmp_path, late_p_ps=late_p, late_n_ps=late_n)
+    post.main(["prbs", "--dir", str(tmp_path), "--probes", str(probes)])
+    values = figures(capsys.readouterr().out)
+    assert values["outp_dj_ps"] == pytest.approx(late_p, abs=0.1)
+    assert values["outn_dj_ps"] == pytest.approx(late_n, abs=0.1)
+    assert values["side_dj_ps"] == pytest.approx(3.0, abs=0.1)
+    # the differential crossing moves by half of each
+    assert values["dj_ps"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_dead_side_drops_only_its_own_figures(tmp_path, capsys):
+    prbs_raw(tmp_path)
+    vectors = rawfile.read(tmp_path / "prbs.raw")
+    names = list(vectors)
+    # OUTN held at OUTP's low level, so the differential still carries the data
+    vectors["v(outn)"] = np.full(vectors["time"].shape, 1.75)
+    write_raw(tmp_path / "prbs.raw", names, [vectors[name] for name in names])
+    status = post.main(["prbs", "--dir", str(tmp_path), "--probes", str(tmp_path / "probes.txt")])
+    captured = capsys.readouterr()
+    values = figures(captured.out)
+    assert status != 0
+    assert values["bit_errors"] == 0
+    assert values["outp_crossing_pct"] == pytest.approx(50.0, abs=1.0)
+    for name in ("outn_crossing_pct", "side_crossing_pct", "outn_dj_ps", "side_dj_ps"):
+        assert name not in values
+    assert "outn_dj_ps" in captured.err
