@@ -8,7 +8,8 @@ CHAIN_INSTANCE := xdut vcc 0 inp inn outp outn xcp xcn iswing iref leira_drive
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
-PROBES := build/probes/leira_drive_npn.inc build/probes/bias_cell_npn.inc
+PROBES := build/probes/leira_drive_npn.inc build/probes/leira_drive_rppd.inc \
+  build/probes/bias_cell_npn.inc
 NODESET := build/nodeset/leira_drive.inc
 BIAS_INSTANCE := xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt bias_cell
 
@@ -88,6 +89,11 @@ build/extracted/output_stage_merged.spice: build/extracted/output_stage.spice to
 build/probes/leira_drive_npn.inc: spice/leira_drive.spice $(CHAIN_NETLISTS) tools/probes.py
 	$(PYTHON) tools/probes.py --instance '$(CHAIN_INSTANCE)' --save $@ \
 	  --list $(@D)/leira_drive_npn.txt spice/leira_drive.spice $(CHAIN_NETLISTS)
+
+# rppd currents in an include of their own, for the ratings bench only
+build/probes/leira_drive_rppd.inc: spice/leira_drive.spice $(CHAIN_NETLISTS) tools/probes.py
+	$(PYTHON) tools/probes.py --kind rppd --instance '$(CHAIN_INSTANCE)' --save $@ \
+	  --list $(@D)/leira_drive_rppd.txt spice/leira_drive.spice $(CHAIN_NETLISTS)
 
 # operating-point seed for the driver's benches, the chain settled after a supply ramp at tt
 $(NODESET): spice/leira_drive.spice $(CHAIN_NETLISTS) benches/fixture.inc tools/nodeset.py

@@ -29,16 +29,32 @@ def bandwidth(frequency, gain, reference_hz=100e6):
     return float(np.exp(f0 + (f1 - f0) * (m0 - threshold) / (m0 - m1)))
 
 
-def return_loss(frequency, reflection, stop_hz):
-    """Worst return loss in dB from the lowest frequency up to stop_hz."""
+def return_loss(frequency, reflection, stop_hz, start_hz=0.0):
+    """Worst return loss in dB from start_hz (the lowest frequency unless told) to stop_hz.
+
+    Return loss is -20 log10 |S|, so a reflection that gains (|S| above 1) reads negative.
+    """
     frequency = np.asarray(frequency, dtype=float).real
     reflection = np.abs(np.asarray(reflection))
     if frequency.size < 2 or reflection.shape != frequency.shape:
         raise MeasureError("reflection curve is empty or garbled")
-    mask = frequency <= stop_hz * (1 + 1e-9)
-    if frequency[0] > stop_hz or not np.any(mask):
-        raise MeasureError("no point below the stop frequency")
+    tolerance = 1e-9
+    mask = (frequency >= start_hz * (1 - tolerance)) & (frequency <= stop_hz * (1 + tolerance))
+    if not np.any(mask):
+        raise MeasureError(f"no point from {start_hz:.4g} to {stop_hz:.4g} Hz")
     worst = reflection[mask].max()
     if not np.isfinite(worst):
         raise MeasureError("reflection is non-finite")
     return float(-20.0 * np.log10(max(worst, 1e-12)))
+
+
+def check_band(frequency, start_hz, stop_hz, step=1.1):
+    """Refuse a sweep that stops more than one step short of either end of a band."""
+    frequency = np.asarray(frequency, dtype=float).real
+    if frequency.size == 0 or frequency.min() > start_hz * step or frequency.max() * step < stop_hz:
+        raise MeasureError(f"the sweep does not cover {start_hz:.4g} to {stop_hz:.4g} Hz")
+
+
+def decibels(values):
+    """20 log10 of a magnitude, floored at -240 dB."""
+    return 20.0 * np.log10(np.maximum(np.abs(np.asarray(values)), 1e-12))

@@ -8,6 +8,7 @@ import argparse
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -39,18 +40,27 @@ def read_probes(path, kind="npn"):
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read probe list {path}: {error.strerror}") from None
-    widths = {"npn": 6, "mos": 6}
+    widths = {"npn": 6, "mos": 6, "rppd": 7}
     for number, line in enumerate(lines, 1):
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
         if words[0] not in widths or len(words) != widths[words[0]]:
             raise MeasureError(f"{path}:{number}: unreadable probe line")
+        if words[0] == "rppd" and not _positive_size(words[5], words[6]):
+            raise MeasureError(f"{path}:{number}: rppd width or unit count is not positive")
         if words[0] == kind:
             probes.append(words[1:])
     if not probes:
         raise MeasureError(f"{path}: no {kind} devices listed")
     return probes
+
+
+def _positive_size(width, count):
+    try:
+        return float(width) > 0 and int(count) >= 1
+    except ValueError:
+        return False
 
 
 def node_voltage(vectors, name, path):
@@ -308,6 +318,177 @@ def small_signal(folder):
     return 1 if figures.failed else 0
 
 
+class OutputReflection(NamedTuple):
+    frequency: np.ndarray
+    sdd22_db: np.ndarray
+    scc22_db: np.ndarray
+
+
+def output_reflections(folder):
+    """Sdd22 and Scc22 of the outputs from the s22 bench's raw files, as complex arrays.
+
+    Each output is driven through 50 ohm from 0.5 V, in antiphase for s22_diff.raw and in
+    phase for s22_common.raw, so that S = 2 (v(outp) -+ v(outn)) - 1 in either mode.
+    """
+    curves = {}
+    for mode, sign in (("diff", -1.0), ("common", 1.0)):
+        path = Path(folder) / f"s22_{mode}.raw"
+        vectors = rawfile.read(path)
+        frequency = rawfile.vector(vectors, "frequency", path).real
+        reflection = 2.0 * (rawfile.vector(vectors, "v(outp)", path)
+                            + sign * rawfile.vector(vectors, "v(outn)", path)) - 1.0
+        if not np.iscomplexobj(reflection):
+            raise MeasureError(f"{path}: not an AC sweep")
+        curves[mode] = (frequency, reflection)
+    return curves["diff"], curves["common"]
+
+
+def output_reflection_curves(folder):
+    """Frequency and |Sdd22|, |Scc22| in dB from one s22 run, for a datasheet plot."""
+    (frequency, s_dd), (common_frequency, s_cc) = output_reflections(folder)
+    if frequency.shape != common_frequency.shape or not np.allclose(frequency,
+                                                                    common_frequency):
+        raise MeasureError("the two s22 sweeps have different frequencies")
+    return OutputReflection(frequency, ac.decibels(s_dd), ac.decibels(s_cc))
+
+
+def s22(folder):
+    figures = Figures()
+    try:
+        (dd_frequency, s_dd), (cc_frequency, s_cc) = output_reflections(folder)
+    except MeasureError as error:
+        print(f"measure: s22: {error}", file=sys.stderr)
+        return 1
+
+    def worst(frequency, reflection, start, stop):
+        ac.check_band(frequency, start, stop)
+        return ac.return_loss(frequency, reflection, stop, start_hz=start)
+
+    figures.put("cm_rl_db", lambda: worst(cc_frequency, s_cc, 1e9, 12.5e9))
+    figures.put("dd_rl_db", lambda: worst(dd_frequency, s_dd, 10e6, 12.5e9))
+
+    def passive():
+        both = [worst(dd_frequency, s_dd, 10e6, 40e9), worst(cc_frequency, s_cc, 10e6, 40e9)]
+        print(f"* return loss to 40 GHz: differential {both[0]:.2f} dB, "
+              f"common mode {both[1]:.2f} dB")
+        return min(both)
+    figures.put("passive_rl_db", passive)
+    return 1 if figures.failed else 0
+
+
+RATINGS_RAWS = ("ratings_one_low.raw", "ratings_zero_low.raw", "ratings_one_high.raw",
+                "ratings_zero_high.raw")
+BACK_TERMINATION = "v(xdut.vbt)"
+OUTPUTS = ("v(outp)", "v(outn)")
+
+
+def rppd_density(probes, runs):
+    """Largest |ibody| / w in mA/um over every rppd and run: (density, name, run)."""
+    worst = None
+    for name, current, _, _, width, _ in probes:
+        for vectors, path in runs:
+            ibody = np.abs(rawfile.vector(vectors, current, path).real).max()
+            density = 1e3 * ibody / float(width)
+            if worst is None or density > worst[0]:
+                worst = (float(density), name, Path(path).name)
+    if worst is None:
+        raise MeasureError("no rppd to measure")
+    return worst
+
+
+def back_termination_current(probes, runs):
+    """Largest current through either back-termination in mA: (current, output, run).
+
+    The rppd units between xdut.vbt and one output are summed with their orientation,
+    because ibody flows from the second terminal to the first.
+    """
+    worst = None
+    for output in OUTPUTS:
+        units = [probe for probe in probes if {probe[2], probe[3]} == {BACK_TERMINATION, output}]
+        if not units:
+            raise MeasureError(f"no rppd between {BACK_TERMINATION} and {output}")
+        for vectors, path in runs:
+            total = 0.0
+            for _, current, first, _, _, count in units:
+                ibody = rawfile.vector(vectors, current, path).real
+                total = total + (-1.0 if first == BACK_TERMINATION else 1.0) * int(count) * ibody
+            value = 1e3 * float(np.abs(total).max())
+            if worst is None or value > worst[0]:
+                worst = (value, output, Path(path).name)
+    return worst
+
+
+def output_pair_settled(probes, runs):
+    """Smallest Vce and largest Vbc of the output pair's units where each carries at least
+    half of its own largest current over the runs: ((vce, name, run), (vbc, name, run))."""
+    lowest_vce, highest_vbc = None, None
+    units = [probe for probe in probes if probe[2] in OUTPUTS]
+    if not units:
+        raise MeasureError("no npn13G2 with its collector on outp or outn")
+    for name, current, collector, emitter, base in units:
+        pieces = []
+        for vectors, path in runs:
+            ic = rawfile.vector(vectors, current, path).real
+            vc = node_voltage(vectors, collector, path)
+            pieces.append((Path(path).name, ic, vc - node_voltage(vectors, emitter, path),
+                           node_voltage(vectors, base, path) - vc))
+        peak = max(ic.max() for _, ic, _, _ in pieces)
+        if peak <= 0:
+            raise MeasureError(f"{name} carries no current in any run")
+        for run, ic, vce, vbc in pieces:
+            settled = ic >= 0.5 * peak
+            if not np.any(settled):
+                continue
+            value = float(vce[settled].min())
+            if lowest_vce is None or value < lowest_vce[0]:
+                lowest_vce = (value, name, run)
+            value = float(vbc[settled].max())
+            if highest_vbc is None or value > highest_vbc[0]:
+                highest_vbc = (value, name, run)
+    return lowest_vce, highest_vbc
+
+
+def ratings(folder, probes_path, rppd_path):
+    """Device ratings from the DC operating points in both data states at both ends of
+    ISWING."""
+    figures = Figures()
+    runs = []
+    try:
+        for name in RATINGS_RAWS:
+            runs.append((rawfile.read(Path(folder) / name), Path(folder) / name))
+    except MeasureError as error:
+        print(f"measure: ratings: {error}", file=sys.stderr)
+        return 1
+
+    def density():
+        value, name, run = rppd_density(read_probes(rppd_path, "rppd"), runs)
+        print(f"* largest rppd current density in {name} ({run})")
+        return value
+
+    def back_termination():
+        value, output, run = back_termination_current(read_probes(rppd_path, "rppd"), runs)
+        print(f"* largest back-termination current to {output} ({run})")
+        return value
+
+    def settled(index, what):
+        value, name, run = output_pair_settled(read_probes(probes_path), runs)[index]
+        print(f"* {what} of the output pair in {name} ({run})")
+        return value
+
+    def vce():
+        value, name = npn_vce_max(read_probes(probes_path),
+                                  [(vectors, path, slice(None)) for vectors, path in runs])
+        print(f"* worst Vce in {name}")
+        return value
+
+    figures.put("rppd_density_ma_um", density)
+    figures.put("bt_current_ma", back_termination)
+    figures.put("settled_vce_v", lambda: settled(0, "smallest settled Vce"))
+    figures.put("settled_vbc_v", lambda: settled(1, "largest settled Vbc"))
+    figures.put("vce_max_v", vce)
+    return 1 if figures.failed else 0
+
+
 def stress(folder, probes_path, raws):
     """mos_max_v over every raw file named, each a DC point or a transient."""
     figures = Figures()
@@ -347,13 +528,16 @@ def dc_vce(folder, probes_path, groups):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["prbs", "crossing", "ac", "stress", "vce"])
+    parser.add_argument("bench", choices=["prbs", "crossing", "ac", "s22", "ratings", "stress",
+                                          "vce"])
     parser.add_argument("raws", nargs="*",
                         help="raw files for stress; FIGURE=RAW[,RAW...] groups for vce, "
                              "where a RAW may be a glob")
     parser.add_argument("--dir", type=Path, default=None,
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--probes", default="build/probes/leira_drive_npn.txt")
+    parser.add_argument("--rppd", default="build/probes/leira_drive_rppd.txt",
+                        help="rppd probe list for ratings")
     args = parser.parse_args(argv)
     folder = args.dir or (Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ
                           else None)
@@ -364,6 +548,10 @@ def main(argv=None):
         return prbs(folder, args.probes)
     if args.bench == "crossing":
         return crossing(folder, args.probes)
+    if args.bench == "s22":
+        return s22(folder)
+    if args.bench == "ratings":
+        return ratings(folder, args.probes, args.rppd)
     if args.bench == "stress":
         if not args.raws:
             print("measure: stress needs at least one raw file", file=sys.stderr)
