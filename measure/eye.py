@@ -51,6 +51,20 @@ def bit_samples(time, signal, count, first_bit, delay):
     return np.interp(sample_time(first_bit + np.arange(count), delay), time, signal)
 
 
+def widest_run(counts):
+    """First and last index of the longest run of the smallest count, the earliest on a tie."""
+    fewest = min(counts)
+    runs = []
+    for index, count in enumerate(counts):
+        if count != fewest:
+            continue
+        if runs and runs[-1][1] == index - 1:
+            runs[-1][1] = index
+        else:
+            runs.append([index, index])
+    return tuple(max(runs, key=lambda run: run[1] - run[0]))
+
+
 def align(time, differential, bits, first_bit, earliest_ps=-BIT_PS, latest_ps=400.0,
           step_ps=0.5):
     """Chain delay at the centre of the widest span of delays with the fewest errors.
@@ -74,23 +88,12 @@ def align(time, differential, bits, first_bit, earliest_ps=-BIT_PS, latest_ps=40
     if not delays:
         raise MeasureError("waveform ends before the measured period")
 
-    # longest run of the fewest errors, the earliest one on a tie
-    fewest = min(counts)
-    best = None
-    start = None
-    for index, count in enumerate(counts + [None]):
-        if count == fewest and start is None:
-            start = index
-        elif count != fewest and start is not None:
-            if best is None or index - start > best[1] - best[0] + 1:
-                best = (start, index - 1)
-            start = None
-    first, last = delays[best[0]], delays[best[1]]
-    centre = 0.5 * (first + last)
+    start, stop = widest_run(counts)
+    centre = 0.5 * (delays[start] + delays[stop])
     samples = bit_samples(time, differential, expected.size, first_bit, centre)
     errors = int(np.sum((samples > 0).astype(int) != expected))
-    bounded = 0 < best[0] and best[1] < len(delays) - 1
-    return Alignment(centre, errors, first, last, step_ps * PS, bounded)
+    bounded = 0 < start and stop < len(delays) - 1
+    return Alignment(centre, errors, delays[start], delays[stop], step_ps * PS, bounded)
 
 
 def eye_height(time, differential, bits, first_bit, delay):

@@ -327,8 +327,9 @@ class OutputReflection(NamedTuple):
 def output_reflections(folder):
     """Sdd22 and Scc22 of the outputs from the s22 bench's raw files, as complex arrays.
 
-    Each output is driven through 50 ohm from 0.5 V, in antiphase for s22_diff.raw and in
-    phase for s22_common.raw, so that S = 2 (v(outp) -+ v(outn)) - 1 in either mode.
+    Each output is driven through 50 ohm from 0.5 V, in antiphase in s22_diff.raw and in
+    phase in s22_common.raw. A matched port sits at half its source, so
+    Sdd22 = 2 (v(outp) - v(outn)) - 1 and Scc22 = 2 (v(outp) + v(outn)) - 1.
     """
     curves = {}
     for mode, sign in (("diff", -1.0), ("common", 1.0)):

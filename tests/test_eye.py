@@ -130,6 +130,16 @@ def test_eye_past_the_search_has_no_width():
         alignment.width_ps()
 
 
+@pytest.mark.parametrize("counts, run", [
+    ([3, 0, 0, 1, 0, 0, 0, 2], (4, 6)),
+    ([2, 0, 0, 0, 1, 0, 0, 3], (1, 3)),
+    ([5, 2, 2, 4, 2, 2, 2, 2], (4, 7)),
+    ([0, 0, 1, 0, 0], (0, 1)),
+])
+def test_widest_run_of_the_fewest_errors(counts, run):
+    assert eye.widest_run(counts) == run
+
+
 def test_slow_fall_moves_crossing_up():
     time, outp, outn = outputs(rise_ps=10.0, fall_ps=30.0)
     bits, differential, delay, _ = measured(time, outp, outn)
