@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""List the devices of a bench's device under test, with their nodes, for the deck and for
-measure.post.
+"""List the npn13G2 and lv MOS devices, or the rppd resistors, of a bench's device under test.
 
-The hierarchy is flattened from the netlists given, starting at one instance line of the
-bench. The npn kind lists every npn13G2 (collector current, collector and emitter saved)
-and lv MOS device; the rppd kind lists every rppd with its drawn width and unit count and
-saves its per-unit current.
+Writes a .save include for the deck and a probe list for measure.post, from the hierarchy
+flattened below one instance line of the bench.
 """
 
 import argparse
