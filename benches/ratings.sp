@@ -21,11 +21,12 @@ set filetype=binary
 option method=gear reltol=1e-4
 
 * ISWING at 0.40 and 0.60 mA, each with the input held high and low
-foreach end low high
-  if $end = low
-    alter vswingscale dc = 0.7692
+foreach scale 0.7692 1.1538
+  alter vswingscale dc = $scale
+  if $scale < 1
+    set end = low
   else
-    alter vswingscale dc = 1.1538
+    set end = high
   end
   alter vemf dc = 0.6
   op

@@ -230,3 +230,25 @@ def vce_max(devices):
     if worst is None:
         raise MeasureError("no conducting device")
     return worst
+
+
+def vce_above(devices):
+    """Largest Vce of any device while its collector current is above a limit of its own.
+
+    devices: iterable of (name, collector current, vce, current limit). A device that never
+    passes its limit gives nothing; if none does, the figure is 0 with no device named.
+    """
+    worst = (0.0, None)
+    for name, current, vce, limit in devices:
+        current = np.asarray(current, dtype=float)
+        vce = np.asarray(vce, dtype=float)
+        if current.shape != vce.shape or current.size == 0:
+            raise MeasureError(f"{name}: current and Vce differ in length")
+        if not (np.all(np.isfinite(current)) and np.all(np.isfinite(vce))):
+            raise MeasureError(f"{name}: a non-finite current or Vce")
+        above = current > limit
+        if np.any(above):
+            value = float(vce[above].max())
+            if worst[1] is None or value > worst[0]:
+                worst = (value, name)
+    return worst

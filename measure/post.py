@@ -486,24 +486,57 @@ def ratings(folder, probes_path, rppd_path):
     figures.put("bt_current_ma", back_termination)
     figures.put("settled_vce_v", lambda: settled(0, "smallest settled Vce"))
     figures.put("settled_vbc_v", lambda: settled(1, "largest settled Vbc"))
+    def mos():
+        results = [mos_max(vectors, read_probes(probes_path, "mos"), path)
+                   for vectors, path in runs]
+        value, name = max(results)
+        print(f"* largest lv device voltage in {name}")
+        return value
+
     figures.put("vce_max_v", vce)
+    figures.put("mos_max_v", mos)
     return 1 if figures.failed else 0
+
+
+def ramp(folder, probes_path, nominal_raw, ramp_raws):
+    """Ratings through supply ramps with a bias missing: the largest Vce of any npn13G2 while
+    it carries over 10% of its nominal current (the last point of a ramp with every bias
+    present), and the largest voltage across any lv device."""
+    figures = Figures()
+
+    def worst_vce():
+        nominal = rawfile.read(folder / nominal_raw)
+        ramps = [(rawfile.read(folder / raw), folder / raw) for raw in ramp_raws]
+        devices = []
+        for name, current, collector, emitter, _ in read_probes(probes_path):
+            limit = 0.1 * abs(float(rawfile.vector(nominal, current,
+                                                     folder / nominal_raw).real[-1]))
+            for vectors, path in ramps:
+                vce = (node_voltage(vectors, collector, path)
+                       - node_voltage(vectors, emitter, path))
+                devices.append((name, rawfile.vector(vectors, current, path).real, vce, limit))
+        value, name = eye.vce_above(devices)
+        print(f"* worst Vce above 10% of nominal current in {name or 'no device'}")
+        return value
+
+    figures.put("vce_max_v", worst_vce)
+    figures.put("mos_max_v", lambda: stress_worst(folder, probes_path, ramp_raws))
+    return 1 if figures.failed else 0
+
+
+def stress_worst(folder, probes_path, raws):
+    probes = read_probes(probes_path, "mos")
+    results = [mos_max(rawfile.read(folder / raw), probes, folder / raw) for raw in raws]
+    value, name = max(results)
+    print(f"* largest lv device voltage in {name}")
+    return value
 
 
 def stress(folder, probes_path, raws):
     """mos_max_v over every raw file named, each a DC point or a transient."""
     figures = Figures()
 
-    def worst():
-        probes = read_probes(probes_path, "mos")
-        results = []
-        for raw in raws:
-            vectors = rawfile.read(folder / raw)
-            results.append(mos_max(vectors, probes, folder / raw))
-        value, name = max(results)
-        print(f"* largest lv device voltage in {name}")
-        return value
-    figures.put("mos_max_v", worst)
+    figures.put("mos_max_v", lambda: stress_worst(folder, probes_path, raws))
     return 1 if figures.failed else 0
 
 
@@ -530,10 +563,10 @@ def dc_vce(folder, probes_path, groups):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=["prbs", "crossing", "ac", "s22", "ratings", "stress",
-                                          "vce"])
+                                          "ramp", "vce"])
     parser.add_argument("raws", nargs="*",
-                        help="raw files for stress; FIGURE=RAW[,RAW...] groups for vce, "
-                             "where a RAW may be a glob")
+                        help="raw files for stress; for ramp the nominal run, then the ramps; "
+                             "FIGURE=RAW[,RAW...] groups for vce, where a RAW may be a glob")
     parser.add_argument("--dir", type=Path, default=None,
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--probes", default="build/probes/leira_drive_npn.txt")
@@ -558,6 +591,11 @@ def main(argv=None):
             print("measure: stress needs at least one raw file", file=sys.stderr)
             return 2
         return stress(folder, args.probes, args.raws)
+    if args.bench == "ramp":
+        if len(args.raws) < 2:
+            print("measure: ramp needs the nominal run and at least one ramp", file=sys.stderr)
+            return 2
+        return ramp(folder, args.probes, args.raws[0], args.raws[1:])
     if args.bench == "vce":
         groups = []
         for word in args.raws:

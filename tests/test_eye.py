@@ -190,3 +190,26 @@ def test_garbled_waveforms_fail():
         eye.vce_max([])
     with pytest.raises(MeasureError):
         eye.jitter_pp([1e-12])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vce_above_nominal_in_both_orders(order):
+    current = np.array([0.0, 0.05e-3, 0.3e-3, 0.05e-3])
+    quiet = ("quiet", current, np.array([1.9, 1.8, 1.2, 1.9]), 0.1e-3)
+    loud = ("loud", current, np.array([0.2, 0.2, 1.7, 0.2]), 0.1e-3)
+    value, name = eye.vce_above([quiet, loud][::order])
+    assert name == "loud"
+    assert value == pytest.approx(1.7)
+
+
+def test_vce_above_nominal_ignores_a_device_under_its_limit():
+    current = np.array([0.0, 0.09e-3, 0.05e-3])
+    value, name = eye.vce_above([("off", current, np.array([2.2, 2.1, 2.0]), 0.1e-3)])
+    assert (value, name) == (0.0, None)
+
+
+def test_vce_above_nominal_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        eye.vce_above([("a", np.zeros(3), np.zeros(2), 1e-4)])
+    with pytest.raises(MeasureError):
+        eye.vce_above([("a", np.array([1e-3, np.nan]), np.ones(2), 1e-4)])

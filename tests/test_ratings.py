@@ -11,6 +11,7 @@ NPN_LIST = """\
 npn xdut.xout.qa i(@q.qa[ic]) v(outp) v(xdut.xout.tail) v(xdut.xout.fn)
 npn xdut.xout.qb i(@q.qb[ic]) v(outn) v(xdut.xout.tail) v(xdut.xout.fp)
 npn xdut.xmid.qc i(@q.qc[ic]) v(xdut.moutp) v(xdut.xmid.e) v(xdut.vcas)
+mos xdut.xout.mtail v(xdut.xout.tail) v(xdut.nb) 0 0
 """
 
 # the back-termination to OUTN is listed with its terminals the other way round
@@ -45,6 +46,7 @@ def write_ratings(folder, pair=None, resistors=None, npn=NPN_LIST, rppd=RPPD_LIS
             "v(xdut.xout.fn)": outp + vbca, "v(xdut.xout.fp)": outn + vbcb,
             "i(@q.qa[ic])": ica, "i(@q.qb[ic])": icb,
             "i(@q.qc[ic])": 1e-3, "v(xdut.moutp)": 2.0, "v(xdut.xmid.e)": 0.7,
+            "v(xdut.nb)": 0.9 if name == "zero_high" else 0.6,
             "i(@n.rbtp.nr1[ibody])": bodies[0], "i(@n.rbtn.nr1[ibody])": bodies[1],
             "i(@n.rnarrow.nr1[ibody])": bodies[2],
         }
@@ -67,6 +69,8 @@ def test_known_ratings(tmp_path, capsys):
     assert status == 0
     # 8 mA in 10 um against 0.1 mA in 1 um
     assert values["rppd_density_ma_um"] == pytest.approx(0.8)
+    # the tail's gate to ground, in one raw only
+    assert values["mos_max_v"] == pytest.approx(0.9)
     assert "xdut.xout.rbtp" in text
     assert values["bt_current_ma"] == pytest.approx(8.0)
     assert values["settled_vce_v"] == pytest.approx(0.9)
