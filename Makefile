@@ -175,10 +175,11 @@ DATASHEET_VALUES := build/signoff/leira_drive/spec/values.csv
 DATASHEET_CORNERS_prbs := tt,slow_hot
 DATASHEET_CORNERS_ac := tt,slow_hot,fast_cold
 DATASHEET_CORNERS_swing_temp := tt,slow_cold,slow_hot,fast_cold,fast_hot
+DATASHEET_CORNERS_s22 := tt,slow_hot,fast_cold
 DATASHEET_INPUTS := $(NETLISTS) $(CHAIN_NETLISTS) $(PROBES) $(NODESET) benches/prbs7_source.inc \
   spice/leira_drive.spice benches/fixture.inc signoff/leira_drive.toml
 DATASHEET_PLOTS := doc/datasheet_eye_tt.png doc/datasheet_eye_slow_hot.png doc/datasheet_ac.png \
-  doc/datasheet_swing_temp.png
+  doc/datasheet_s22.png doc/datasheet_swing_temp.png
 
 datasheet: $(DATASHEET_PLOTS) layout-plot model-records
 	@test -s $(DATASHEET_VALUES) || { echo "datasheet: no $(DATASHEET_VALUES), run make signoff first"; exit 1; }
@@ -198,13 +199,17 @@ build/datasheet/%/done: benches/%.sp $(DATASHEET_INPUTS)
 
 # one signoff sim at a time, so the runs keep to DATASHEET_JOBS cores under make -j
 build/datasheet/ac/done: | build/datasheet/prbs/done
-build/datasheet/swing_temp/done: | build/datasheet/ac/done
+build/datasheet/s22/done: | build/datasheet/ac/done
+build/datasheet/swing_temp/done: | build/datasheet/s22/done
 
 doc/datasheet_eye_%.png: build/datasheet/prbs/done tools/plot_datasheet.py tools/datasheet.py tools/plot_eye.py
 	$(PYTHON) tools/plot_datasheet.py eye build/datasheet/prbs --corner $* --out $@
 
 doc/datasheet_ac.png: build/datasheet/ac/done tools/plot_datasheet.py tools/datasheet.py
 	$(PYTHON) tools/plot_datasheet.py ac build/datasheet/ac --corners $(DATASHEET_CORNERS_ac) --out $@
+
+doc/datasheet_s22.png: build/datasheet/s22/done tools/plot_datasheet.py tools/datasheet.py
+	$(PYTHON) tools/plot_datasheet.py s22 build/datasheet/s22 --corners $(DATASHEET_CORNERS_s22) --out $@
 
 doc/datasheet_swing_temp.png: build/datasheet/swing_temp/done tools/plot_datasheet.py tools/datasheet.py
 	$(PYTHON) tools/plot_datasheet.py swing-temp build/datasheet/swing_temp \

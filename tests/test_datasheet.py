@@ -114,3 +114,17 @@ def test_missing_markers_fail_and_write_nothing(tmp_path):
     result = run(tmp_path, readme="# Case\n\nNo table here.\n")
     assert result.returncode != 0 and "found 0" in result.stderr
     assert (tmp_path / "datasheet.md").read_text() == DATASHEET
+
+
+def test_settings_of_a_row_count_at_their_corner(tables):
+    rows = table_rows(tables[0])
+    assert rows["`offset_range`"][2:5] == ["0.1", "0.2 to 0.6", "2.5"]
+    assert rows["`offset_range`"][7] == "not run at fast"
+    readme = table_rows(tables[1])
+    assert readme["Offset magnitude at both ends of IREF"][1:3] == ["2.5 mV", "slow iref_scale=0.9"]
+
+
+def test_samples_at_several_corners_are_all_counted(tables):
+    rows = table_rows(tables[0])
+    assert rows["`offset_mismatch`"][5] == "0.2 to 0.4 (3 samples)"
+    assert rows["`offset_mismatch`"][7] == "not run at 1 of 4 samples"

@@ -94,7 +94,10 @@ def read_values(path, corners):
         raise DatasheetError(f"cannot read {path}: {error}") from None
     if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise DatasheetError(f"{path}: not a values.csv from signoff (header {lines[:1]})")
-    sample = re.compile(rf"^({'|'.join(map(re.escape, corners))}) sample (\d+)$")
+    names = '|'.join(map(re.escape, corners))
+    sample = re.compile(rf"^({names}) sample (\d+)$")
+    # a row with `at` gives one value for each setting at each corner, as "tt iref_scale=0.9"
+    setting = re.compile(rf"^({names})( [A-Za-z_]\w*=\S+)+$")
     values = {}
     for number, line in enumerate(lines[1:], 2):
         if len(line) != 5:
@@ -105,7 +108,7 @@ def read_values(path, corners):
         except ValueError:
             raise DatasheetError(f"{path}:{number}: {text!r} is not a number") from None
         at_corners, samples = values.setdefault(row, ({}, []))
-        if where in corners:
+        if where in corners or setting.match(where):
             if where in at_corners:
                 raise DatasheetError(f"{path}:{number}: {row} at {where} appears twice")
             at_corners[where] = value
@@ -177,11 +180,14 @@ class Row:
         at_corners, self.samples = values.get(self.name, ({}, []))
         self.samples = sorted(self.samples, key=lambda item: int(item[0].split()[-1]))
         wanted = [] if spec.get("samples") else spec.get("corners", configuration.corners)
-        self.at_corners = {corner: at_corners[corner] for corner in configuration.corners
-                           if corner in at_corners}
-        self.missing = [corner for corner in wanted if corner not in at_corners]
-        if spec.get("samples") and len(self.samples) < spec["samples"]:
-            self.missing.append(f"{spec['samples'] - len(self.samples)} of {spec['samples']} samples")
+        self.at_corners = {where: value for where, value in at_corners.items()
+                           if where.split()[0] in configuration.corners}
+        reached = {where.split()[0] for where in self.at_corners}
+        self.missing = [corner for corner in wanted if corner not in reached]
+        if spec.get("samples"):
+            expected = spec["samples"] * len(spec.get("corners", [configuration.corners[0]]))
+            if len(self.samples) < expected:
+                self.missing.append(f"{expected - len(self.samples)} of {expected} samples")
         self.pending = pending.get(self.name) or next(
             (reason for pattern, reason in pending.items() if fnmatch.fnmatch(self.name, pattern)), None)
 
@@ -223,7 +229,14 @@ class Row:
         if not self.at_corners:
             return ["–", "–", "–"]
         numbers = list(self.at_corners.values())
-        typ = number(self.at_corners[typical]) if typical in self.at_corners else "–"
+        typical_values = [value for where, value in self.at_corners.items()
+                          if where.split()[0] == typical]
+        if not typical_values:
+            typ = "–"
+        elif len(typical_values) == 1:
+            typ = number(typical_values[0])
+        else:
+            typ = f"{number(min(typical_values))} to {number(max(typical_values))}"
         return [number(min(numbers)), typ, number(max(numbers))]
 
     def sample_cell(self):

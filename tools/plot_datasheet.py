@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import datasheet  # noqa: E402
 import plot_eye  # noqa: E402
-from measure import MeasureError, ac, rawfile  # noqa: E402
+from measure import MeasureError, ac, post, rawfile  # noqa: E402
 
 MAKER = "make datasheet (tools/plot_datasheet.py)"
 SWING_LINE = re.compile(r"^\* swing per side at (\S+) C: (\S+) V\s*$", re.M)
@@ -133,6 +133,36 @@ def small_signal(args):
     save(figure, args.out, f"LEIRA-DRIVE, ac bench at {', '.join(folders)}, {label}\n({MAKER})")
 
 
+def output_match(args):
+    folders, label = checked_runs(args.out_dir, "s22", args.corners, args.config)
+    figure, axis = plt.subplots(figsize=(7, 4), dpi=90)
+    keys = []
+    for corner, folder in folders.items():
+        try:
+            curves = post.output_reflection_curves(folder)
+        except MeasureError as error:
+            raise RunError(f"{folder}: {error}") from None
+        line, = axis.semilogx(curves.frequency / 1e9, curves.sdd22_db)
+        axis.semilogx(curves.frequency / 1e9, curves.scc22_db, color=line.get_color(),
+                      linestyle="--")
+        keys.append(Line2D([], [], color=line.get_color(), label=corner))
+    axis.plot([1, 12.5], [-6, -6], color="tab:red", linewidth=1.2)
+    axis.axhline(0, color="tab:red", linewidth=0.8, linestyle=":")
+    keys += [Line2D([], [], color="black", label="Sdd22"),
+             Line2D([], [], color="black", linestyle="--", label="Scc22"),
+             Line2D([], [], color="tab:red", label="Scc22 limit, 1 to 12.5 GHz"),
+             Line2D([], [], color="tab:red", linestyle=":", label="passive, to 40 GHz")]
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("|S| (dB)")
+    axis.set_title("output reflection, each output through 50 ohm to VCC, 50 fF pad, 100 fF "
+                   "modulator", fontsize=9)
+    axis.set_xlim(0.01, 40)
+    axis.set_ylim(-40, 3)
+    axis.legend(handles=keys, fontsize=7, loc="lower right")
+    axis.grid(alpha=0.3, which="both")
+    save(figure, args.out, f"LEIRA-DRIVE, s22 bench at {', '.join(folders)}, {label}\n({MAKER})")
+
+
 def swing_temperature(args):
     folders, label = checked_runs(args.out_dir, "swing_temp", args.corners, args.config)
     figure, axis = plt.subplots(figsize=(7, 4), dpi=90)
@@ -163,7 +193,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/leira_drive.toml")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("eye", "ac", "swing-temp"):
+    for name in ("eye", "ac", "s22", "swing-temp"):
         command = commands.add_parser(name)
         command.add_argument("out_dir", type=Path, help="the --out folder of signoff sim")
         command.add_argument("--out", type=Path, required=True, help="PNG to write")
@@ -172,7 +202,8 @@ def main(argv=None):
         else:
             command.add_argument("--corners", type=lambda text: text.split(","), required=True)
     args = parser.parse_args(argv)
-    draw = {"eye": eye, "ac": small_signal, "swing-temp": swing_temperature}[args.command]
+    draw = {"eye": eye, "ac": small_signal, "s22": output_match,
+            "swing-temp": swing_temperature}[args.command]
     try:
         draw(args)
     except (RunError, datasheet.DatasheetError) as error:

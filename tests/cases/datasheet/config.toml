@@ -32,3 +32,21 @@ figure = "bias.offset_mv"
 max = 2
 unit = "mV"
 about = "Offset magnitude"
+
+[[spec]]
+name = "offset_range"
+figure = "bias.offset_mv"
+max = 2
+unit = "mV"
+at = {iref_scale = [0.9, 1.1]}
+about = "Offset magnitude at both ends of IREF"
+
+[[spec]]
+name = "offset_mismatch"
+figure = "bias.offset_mv"
+max = 2
+unit = "mV"
+samples = 2
+corners = ["slow", "fast"]
+reason = "the offset spreads most at the extremes"
+about = "Offset magnitude with mismatch at the extreme corners"
