@@ -139,3 +139,11 @@ The stretch rows ask for a crossing from 35% or less to 65% or more over the con
 | 2.5 mA tail and a 7 mA middle tail (0.35 V per side), so that the weaker state keeps more drive | 36.2 to 63.5% | 2.72% slow_cold, 2.34% slow_hot | 1.629 V slow_cold |
 
 Every attempt that widens the range breaks the project's crossing_swing row, and the larger ones the Vce row at the extremes too. A larger offset on one middle load moves that side's level further, and the output stage's settled levels then follow it, which is the same mechanism that the cascoded tail had to hold at 75 mV. The crossing-shift pair stays at 1.5 mA, and the two stretch rows stay printed as missed with the best figures above, until an output stage with more headroom (the cascoded output stage that the specification plans next) takes the larger offset.
+
+## VTERM sinks over mismatch
+
+The 150 ohm collector resistors of the VTERM sinks (see the first note) turned the sinks' current error into Vce at about 0.26 V per mA, and every VBN current follows one IREF copy. Over 30 mismatch samples of the prbs bench the sink xin.xqta reached 1.638 V at fast_cold, and 1.6 V with IREF 7% low. Each resistor is now a diode-connected npn13G2 (Nx=8, the sink's own size), which takes one Vbe whatever the current, so the sink's Vce moves by millivolts per mA. The prbs bench at fast_cold then named the output stage's follower sink as the worst device, at 1.436 V, and no longer the VTERM sink (`signoff sim signoff/leira_drive.toml prbs --corner fast_cold --samples 0`, output stage extracted, before the bias cell's repairs).
+
+## Supply ramp with IREF at zero
+
+The first iref_zero deck took its nominal currents from an operating point before the ramps, with the supply written as `dc {vdd} pwl(...)` so that the operating point saw the full supply. ngspice then stopped every corner at the ramp's first time point ("timestep too small; initial timepoint", in the VTERM diode), because the DC value also seeded the ramp's start. Runs of the same deck by hand passed or failed on small changes (a smaller first step, one more saved vector), so the cure was not taken from them. The supply is now a plain ramp, as in chain_start, and the nominal currents come from the last point of a third ramp with IREF present, 2 us after the supply settles. The bench runs at all five corners (`signoff sim signoff/leira_drive.toml iref_zero`, output stage extracted).
