@@ -211,13 +211,27 @@ N 2820 -720 2960 -720 {lab=e1}
 N 2820 -720 2820 -690 {lab=e1}
 C {sg13g2_pr/npn13G2.sym} 2800 -660 0 0 {name=Qtail1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2820 -660 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {about 100 uA from
-the filtered VBN} 2900 -650 0 0 0.2 0.2 {}
+T {cascode only: the NB copy
+below sets the tail, so it
+falls with IREF} 2900 -680 0 0 0.2 0.2 {}
 N 2820 -630 2820 -600 {lab=t1}
-C {sg13g2_pr/rppd.sym} 2820 -570 0 0 {name=Rtail1 model=rppd spiceprefix=X body=VSS w=1e-6 l=9.07e-6 b=0 m=1}
-T {2.4 kohm sets the
-tail near 100 uA} 2960 -560 0 0 0.2 0.2 {}
+N 2820 -600 2980 -600 {lab=t1}
+N 2980 -600 2980 -585 {lab=t1}
+N 2980 -585 2980 -570 {lab=t1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -570 0 0 {name=Mtail1 model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=2}
+N 2780 -570 2760 -570 {lab=NB}
+C {lab_pin.sym} 2760 -570 0 0 {name=l12a sig_type=std_logic lab=NB}
+N 2820 -570 2820 -540 {lab=VSS}
 N 2820 -540 2820 -200 {lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2960 -540 0 0 {name=Qt1clamp model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2980 -540 0 1 {name=l12b sig_type=std_logic lab=VSS}
+N 2940 -540 2920 -540 {lab=t1}
+N 2920 -540 2920 -585 {lab=t1}
+N 2920 -585 2980 -585 {lab=t1}
+N 2980 -510 2980 -200 {lab=VSS}
+T {clamp as Qmclamp} 3000 -520 0 0 0.2 0.2 {}
+T {two NB units,
+100 uA} 2740 -560 0 1 0.2 0.2 {}
 
 N 3300 -840 3300 -860 {lab=VCAS}
 C {lab_pin.sym} 3300 -860 0 0 {name=l13 sig_type=std_logic lab=VCAS}
@@ -296,15 +310,26 @@ N 4260 -720 4400 -720 {lab=e2}
 N 4260 -720 4260 -690 {lab=e2}
 C {sg13g2_pr/npn13G2.sym} 4240 -660 0 0 {name=Qtail2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 4260 -660 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {about 100 uA from
-the filtered VBN} 4300 -540 0 0 0.2 0.2 {}
+T {cascode, as Qtail1} 4300 -680 0 0 0.2 0.2 {}
 N 4220 -660 4200 -660 {lab=vbnf}
 C {lab_pin.sym} 4200 -660 0 0 {name=l21 sig_type=std_logic lab=vbnf}
 N 4260 -630 4260 -600 {lab=t2}
-C {sg13g2_pr/rppd.sym} 4260 -570 0 0 {name=Rtail2 model=rppd spiceprefix=X body=VSS w=1e-6 l=9.07e-6 b=0 m=1}
-T {2.4 kohm sets the
-tail near 100 uA} 4300 -480 0 0 0.2 0.2 {}
+N 4260 -600 4400 -600 {lab=t2}
+N 4400 -600 4400 -585 {lab=t2}
+N 4400 -585 4400 -570 {lab=t2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4240 -570 0 0 {name=Mtail2 model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=2}
+T {two NB units,
+100 uA} 4080 -560 0 1 0.2 0.2 {}
+N 4220 -570 4200 -570 {lab=NB}
+C {lab_pin.sym} 4200 -570 0 0 {name=l21a sig_type=std_logic lab=NB}
+N 4260 -570 4260 -540 {lab=VSS}
 N 4260 -540 4260 -200 {lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 4380 -540 0 0 {name=Qt2clamp model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4400 -540 0 1 {name=l21b sig_type=std_logic lab=VSS}
+N 4360 -540 4340 -540 {lab=t2}
+N 4340 -540 4340 -585 {lab=t2}
+N 4340 -585 4400 -585 {lab=t2}
+N 4400 -510 4400 -200 {lab=VSS}
 
 N 4400 -900 4880 -900 {lab=yo}
 N 4880 -900 4880 -780 {lab=yo}
@@ -377,7 +402,7 @@ T {1 kohm keeps the driver under
 N 5500 -1060 5500 -1000 {lab=ocol}
 
 T {VBT sink reference} 200 40 0 0 0.3 0.3 {}
-T {PTAT pull-down, a Widlar sink of 1 to 1.7 mA} 880 130 0 0 0.25 0.25 {}
+T {PTAT pull-down, a Widlar sink of about 0.8 mA} 880 130 0 0 0.25 0.25 {}
 T {ISWING tap} 1700 40 0 0 0.3 0.3 {}
 T {cascode base line, 1.5 Vbe} 2120 40 0 0 0.3 0.3 {}
 T {VBT sink, four cascoded legs of 4 units} 2700 40 0 0 0.3 0.3 {}
@@ -398,24 +423,28 @@ N 3000 1000 3300 1000 {lab=VSS}
 N 3300 1000 3600 1000 {lab=VSS}
 
 N 300 100 300 140 {lab=VCC}
-C {sg13g2_pr/rppd.sym} 300 170 0 0 {name=Rtcf model=rppd spiceprefix=X body=VSS w=4e-6 l=2.3e-6 b=0 m=1}
-T {166 ohm feed leaves about
-1 mA in the multiplier
-at slow_cold} 440 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 170 0 0 {name=Rtcf model=rppd spiceprefix=X body=VSS w=8e-6 l=14.58e-6 b=0 m=1}
+T {480 ohm feed, 2 to 3 mA;
+8 um wide keeps it far
+under the rppd rating} 440 130 0 0 0.2 0.2 {}
 N 300 200 300 260 {lab=vtc}
 N 300 260 560 260 {lab=vtc}
 N 560 260 860 260 {lab=vtc}
 N 860 260 1600 260 {lab=vtc}
 N 300 260 300 290 {lab=vtc}
-C {sg13g2_pr/rppd.sym} 300 320 0 0 {name=Rtc1 model=rppd spiceprefix=X body=VSS w=1e-6 l=12.2e-6 b=0 m=1}
-T {3.2 kohm over 3.6 kohm
-sets the ratio} 280 300 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 320 0 0 {name=Rtc1 model=rppd spiceprefix=X body=VSS w=1e-6 l=12.63e-6 b=0 m=1}
+T {3.3 kohm: Mcc's 100 uA lifts
+VTC by the ISWING tap's drop
+on Rtg, so the tap's standing
+pull cancels in any resistor
+corner} 280 300 0 1 0.2 0.2 {}
 N 300 350 300 380 {lab=tcb}
 N 300 380 300 410 {lab=tcb}
 N 300 380 520 380 {lab=tcb}
-C {sg13g2_pr/rppd.sym} 300 440 0 0 {name=Rtc2 model=rppd spiceprefix=X body=VSS w=1e-6 l=13.75e-6 b=0 m=1}
-T {3.6 kohm, 0.25 mA
-through the divider} 280 430 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 440 0 0 {name=Rtc2 model=rppd spiceprefix=X body=VSS w=1e-6 l=50.17e-6 b=0 m=1}
+T {13 kohm: a quarter Vbe
+over the one the sink
+takes back} 280 430 0 1 0.2 0.2 {}
 N 300 470 300 1000 {lab=VSS}
 N 560 260 560 270 {lab=vtc}
 C {sg13g2_pr/rppd.sym} 560 300 0 0 {name=Rtcc model=rppd spiceprefix=X body=VSS w=4e-6 l=2.04e-6 b=0 m=1}
@@ -425,16 +454,18 @@ Vce at -40 C} 600 180 0 0 0.2 0.2 {}
 N 560 330 560 350 {lab=tcc}
 C {sg13g2_pr/npn13G2.sym} 540 380 0 0 {name=Qtc model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 560 380 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {multiplier, about 1.9 Vbe,
-so the sink current falls
-with temperature; 4 units
-for 1 to 4 mA} 580 430 0 0 0.2 0.2 {}
+T {multiplier, 1.25 Vbe plus
+the offset, so the sink
+falls with temperature;
+4 units for 0.5 to 1.5 mA} 580 430 0 0 0.2 0.2 {}
 N 560 410 560 1000 {lab=VSS}
 
-N 860 260 860 290 {lab=vtc}
-C {sg13g2_pr/rppd.sym} 860 320 0 0 {name=Rw1 model=rppd spiceprefix=X body=VSS w=2e-6 l=5.4e-6 b=0 m=1}
-T {730 ohm, about 1 mA
-in the reference diode} 1000 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 290 0 0 {name=l103 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/rppd.sym} 860 320 0 0 {name=Rw1 model=rppd spiceprefix=X body=VSS w=2e-6 l=41.53e-6 b=0 m=1}
+T {5.4 kohm from VCC, 0.3 mA:
+a higher VCC lifts the Widlar
+current, which offsets the
+multiplier's own rise} 1000 290 0 0 0.2 0.2 {}
 N 860 350 860 380 {lab=wdio}
 N 860 380 860 410 {lab=wdio}
 C {sg13g2_pr/npn13G2.sym} 840 440 0 0 {name=Qw1 model=npn13G2 spiceprefix=X Nx=1}
@@ -454,8 +485,8 @@ T {Widlar output,
 10 of the 20 units} 1090 560 0 1 0.2 0.2 {}
 N 1200 530 1200 450 {lab=vbtg}
 N 1200 590 1200 630 {lab=wema}
-C {sg13g2_pr/rppd.sym} 1200 660 0 1 {name=Rw2a model=rppd spiceprefix=X body=VSS w=4e-6 l=1.54e-6 b=0 m=1}
-T {118 ohm, one per half
+C {sg13g2_pr/rppd.sym} 1200 660 0 1 {name=Rw2a model=rppd spiceprefix=X body=VSS w=4e-6 l=2.18e-6 b=0 m=1}
+T {150 ohm, one per half
 so they cannot hog} 1060 660 0 1 0.2 0.2 {}
 N 1200 690 1200 1000 {lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1420 560 0 0 {name=Qw2b model=npn13G2 spiceprefix=X Nx=10}
@@ -464,8 +495,8 @@ T {the other
 10 units} 1510 560 0 0 0.2 0.2 {}
 N 1440 530 1440 450 {lab=vbtg}
 N 1440 590 1440 630 {lab=wemb}
-C {sg13g2_pr/rppd.sym} 1440 660 0 0 {name=Rw2b model=rppd spiceprefix=X body=VSS w=4e-6 l=1.54e-6 b=0 m=1}
-T {118 ohm} 1590 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 660 0 0 {name=Rw2b model=rppd spiceprefix=X body=VSS w=4e-6 l=2.18e-6 b=0 m=1}
+T {150 ohm} 1590 660 0 0 0.2 0.2 {}
 N 1440 690 1440 1000 {lab=VSS}
 N 1200 450 1440 450 {lab=vbtg}
 N 1440 450 1600 450 {lab=vbtg}
@@ -507,7 +538,7 @@ control extreme from 8.8 to 5.8 % at tt} 1990 760 0 0 0.2 0.2 {}
 N 1800 790 1800 1000 {lab=VSS}
 
 N 2200 100 2200 130 {lab=VCC}
-C {sg13g2_pr/rppd.sym} 2200 160 0 0 {name=Rcbf model=rppd spiceprefix=X body=VSS w=1e-6 l=3.6e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 160 0 0 {name=Rcbf model=rppd spiceprefix=X body=VSS w=2e-6 l=7.31e-6 b=0 m=1}
 T {1 kohm feed,
 about 1 mA} 2060 130 0 1 0.2 0.2 {}
 N 2200 190 2200 220 {lab=vcb}
@@ -627,14 +658,14 @@ C {lab_wire.sym} 2580 -300 0 0 {name=l55 sig_type=std_logic lab=vbnf}
 C {lab_wire.sym} 2680 -920 0 0 {name=l56 sig_type=std_logic lab=ya}
 C {lab_wire.sym} 2960 -940 0 1 {name=l57 sig_type=std_logic lab=yb}
 C {lab_wire.sym} 2820 -720 0 0 {name=l58 sig_type=std_logic lab=e1}
-C {lab_wire.sym} 2820 -600 0 0 {name=l59 sig_type=std_logic lab=t1}
+C {lab_wire.sym} 2900 -600 0 0 {name=l59 sig_type=std_logic lab=t1}
 C {lab_wire.sym} 3300 -760 0 1 {name=l60 sig_type=std_logic lab=zref}
 C {lab_wire.sym} 3300 -640 0 0 {name=l61 sig_type=std_logic lab=cref}
 C {lab_wire.sym} 3300 -540 0 0 {name=l62 sig_type=std_logic lab=rdrain}
 C {lab_wire.sym} 4120 -880 0 0 {name=l63 sig_type=std_logic lab=yd}
 C {lab_wire.sym} 4400 -900 0 1 {name=l64 sig_type=std_logic lab=yo}
 C {lab_wire.sym} 4260 -720 0 0 {name=l65 sig_type=std_logic lab=e2}
-C {lab_wire.sym} 4260 -630 0 0 {name=l66 sig_type=std_logic lab=t2}
+C {lab_wire.sym} 4330 -600 0 0 {name=l66 sig_type=std_logic lab=t2}
 C {lab_wire.sym} 4660 -720 0 0 {name=l67 sig_type=std_logic lab=ymilb}
 C {lab_wire.sym} 4960 -720 0 0 {name=l68 sig_type=std_logic lab=ymila}
 C {lab_wire.sym} 4960 -1000 0 0 {name=l69 sig_type=std_logic lab=ocol}
@@ -656,3 +687,49 @@ C {lab_wire.sym} 3300 470 0 0 {name=l84 sig_type=std_logic lab=vbte3}
 C {lab_wire.sym} 3600 470 0 0 {name=l85 sig_type=std_logic lab=vbte4}
 C {lab_wire.sym} 2200 220 0 0 {name=l86 sig_type=std_logic lab=vcb}
 C {lab_wire.sym} 2200 330 0 0 {name=l87 sig_type=std_logic lab=cbb}
+
+T {VBN held down without IREF} 5800 -1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 6000 -1000 0 0 {name=Rkill model=rppd spiceprefix=X body=VSS w=1e-6 l=240e-6 b=0 m=1}
+C {lab_pin.sym} 6000 -1030 0 0 {name=l90 sig_type=std_logic lab=VCC}
+T {62 kohm, about 27 uA} 6040 -1030 0 0 0.2 0.2 {}
+N 6000 -970 6000 -900 {lab=kb}
+N 6000 -900 6000 -850 {lab=kb}
+N 6000 -900 6160 -900 {lab=kb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5980 -820 0 0 {name=Mkill model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+N 5960 -820 5940 -820 {lab=NB}
+C {lab_pin.sym} 5940 -820 0 0 {name=l91 sig_type=std_logic lab=NB}
+N 6000 -820 6000 -790 {lab=VSS}
+C {lab_pin.sym} 6000 -790 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {one NB unit takes the
+27 uA once IREF passes
+about a quarter of its
+value, and holds kb
+near VSS} 5760 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 6180 -900 0 0 {name=Qkill model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6200 -930 0 1 {name=l93 sig_type=std_logic lab=VBNDRV}
+C {lab_pin.sym} 6200 -900 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6200 -870 0 1 {name=l95 sig_type=std_logic lab=VSS}
+T {Without IREF the amplifier's tails are off and its
+loads lift yo, which would drive VBN to VCC - 2 Vbe.
+Qkill then takes the driver's current, at most 2.4 mA
+through Rvbnc, and holds VBN near VSS. It sits on VBN
+rather than yo because yo is near VCC, and an off device
+there would read as over 1.6 V Vce on its leakage.} 6240 -1000 0 0 0.2 0.2 {}
+C {lab_wire.sym} 6080 -900 0 0 {name=l96 sig_type=std_logic lab=kb}
+
+T {IREF offset} 640 560 0 0 0.25 0.25 {}
+T {two NB units under a
+VBN cascode, as the
+ISWING tap; off without
+IREF, which then takes
+the VBT sink down too} 760 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 700 640 0 0 {name=Qcc model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 720 610 0 0 {name=l97 sig_type=std_logic lab=tcb}
+C {lab_pin.sym} 680 640 0 0 {name=l98 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 720 640 0 1 {name=l99 sig_type=std_logic lab=VSS}
+N 720 670 720 700 {lab=ccm}
+C {lab_wire.sym} 720 685 0 1 {name=l100 sig_type=std_logic lab=ccm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 730 0 0 {name=Mcc model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=2}
+C {lab_pin.sym} 680 730 0 0 {name=l101 sig_type=std_logic lab=NB}
+N 720 730 720 760 {lab=VSS}
+C {lab_pin.sym} 720 760 0 0 {name=l102 sig_type=std_logic lab=VSS}
