@@ -61,7 +61,9 @@ With the servo, the split pairs and the extracted output stage together, the ac 
 - The temperature reference is a Vbe multiplier. With its collector on the reference line it reached 1.61 V Vce at tt in the prbs bench. A 150 ohm collector rppd brings it to 1.54 V or less.
 - The sink's cascode first took its base from the reference line, which sits above VBT when cold, so the cascode saturated, and the swing_temp operating point found a false solution with a swing of -1.31 V. The cascode now has its own 1.5 Vbe base line.
 - With two self-heating sink halves on one emitter resistor (and the two Widlar halves on another), ngspice lost the operating point at -4 C at the slow corners in swing_temp and at ISWING = 0.60 mA at tt in vce_dc. Each leg now has its own ballast resistor.
-- The sink follows the plan at tt only. H_out is 0.555, 0.454 and 0.391 V at -40, 27 and 105 C at tt, but 0.421 to 0.339 V at the slow corners and 0.722 to 0.470 V at the fast ones (schematic DC runs of the chain). The hbt corner and the supply feed of the reference multiplier set most of the spread, and it stays on the pending list.
+- The ISWING tap's standing drop (0.83 mA on 312 ohm) was a fixed current on an absolute resistance, so the resistor corner moved the sink's base by about 26 mV against a bracket of about 80 mV. A 100 uA NB copy (Mcc, under a VBN cascode) now pulls the multiplier's base node, which lifts VTC by the same drop on Rtc1, so the standing part cancels in every resistor corner and the sink falls with IREF. With the multiplier at 1.25 Vbe, a 0.8 mA Widlar and the Widlar diode fed from VCC (which offsets the multiplier's own rise with VCC), the sink runs 5.37 mA at slow_cold and 7.32 mA at fast_cold, 1.08 and 1.70 mA hot, 3.51 mA at tt (prbs bench at nominal ISWING, schematic blocks with the output stage extracted, `signoff sim` into a scratch folder). A VCC step of 0.25 V still moves it by 0.47 mA at -40 C.
+- The first hold-down for VBN without IREF pulled the second stage's output (yo). That device is off in normal use with yo near VCC, and the prbs bench read its leakage as a conducting npn13G2 at 1.87 to 2.02 V Vce. It now sits on VBNDRV, about 1 V, and takes the line driver's current (at most 2.4 mA through Rvbnc) when IREF is missing.
+- The sink followed the plan at tt only. H_out is 0.555, 0.454 and 0.391 V at -40, 27 and 105 C at tt, but 0.421 to 0.339 V at the slow corners and 0.722 to 0.470 V at the fast ones (schematic DC runs of the chain). The hbt corner and the supply feed of the reference multiplier set most of the spread, and it stays on the pending list.
 
 ## Swing at the crossing control's extremes
 
