@@ -25,7 +25,7 @@ cpadoutn outn 0 50f
 cmodn outn 0 100f
 rloadn vcc outn 50
 
-.save v(outp) v(outn) v(vbt)
+.save v(outp) v(outn)
 
 .control
 set num_threads=1
@@ -35,8 +35,6 @@ meas tran high_p avg v(outp) from=0.8n to=1.0n
 meas tran low_n avg v(outn) from=0.8n to=1.0n
 meas tran low_p avg v(outp) from=1.6n to=1.8n
 meas tran high_n avg v(outn) from=1.6n to=1.8n
-meas tran vbt_a avg v(vbt) from=0.8n to=1.0n
-meas tran vbt_b avg v(vbt) from=1.6n to=1.8n
 let swing_p = high_p - low_p
 let swing_n = high_n - low_n
 let swing = swing_p
@@ -44,10 +42,5 @@ if swing_n < swing_p
   let swing = swing_n
 end
 echo "swing_vpp = $&swing"
-
-* back-termination currents in both states, for the width of XRTP and XRTN
-let bt_high = 1000 * (high_p - vbt_a) / 50
-let bt_low = 1000 * (low_p - vbt_b) / 50
-echo "* back-termination current, side high: $&bt_high mA, side low: $&bt_low mA"
 .endc
 .end

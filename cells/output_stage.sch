@@ -160,11 +160,21 @@ N 1080 -280 2900 -280 {lab=OUTP}
 C {sg13g2_pr/rppd.sym} 230 -250 2 1 {name=RTN model=rppd spiceprefix=X body=VSS w=10e-6 l=1.655e-6 b=0 m=1}
 T {50 ohm, as RTP} 210 -260 0 1 0.2 0.2 {}
 N 230 -220 230 -140 {lab=OUTN}
+
+C {sg13g2_pr/cap_cmim.sym} 40 -400 2 0 {name=CB1 model=cap_cmim spiceprefix=X w=57.7e-6 l=57.7e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 120 -400 2 0 {name=CB2 model=cap_cmim spiceprefix=X w=57.7e-6 l=57.7e-6 m=1}
+T {2 x 5 pF (9 pF at the low cmim
+corner), top plates on VBT: the VBT
+sink alone left the common mode
+unterminated, 0 dB output return loss} -420 -520 0 0 0.2 0.2 {}
+N 40 -430 40 -440 {lab=VCC}
+N 40 -370 40 -360 {lab=VBT}
+N 120 -430 120 -440 {lab=VCC}
+N 120 -370 120 -360 {lab=VBT}
 N 230 -280 230 -360 {lab=VBT}
 C {sg13g2_pr/rppd.sym} 870 -250 2 1 {name=RTP model=rppd spiceprefix=X body=VSS w=10e-6 l=1.655e-6 b=0 m=1}
-T {50 ohm, 10 um wide: 9.0 mA DC
-at most (high side, fast_hot)
-against 1.2 mA/um at 105 C} 850 -270 0 1 0.2 0.2 {}
+T {50 ohm, 10 um wide, rated
+12 mA at 1.2 mA/um (105 C)} 850 -270 0 1 0.2 0.2 {}
 N 870 -220 870 -140 {lab=OUTP}
 N 870 -280 870 -360 {lab=VBT}
 

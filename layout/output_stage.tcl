@@ -1,14 +1,12 @@
-# LEIRA-DRIVE output stage layout, drawn by Magic from the kit's PCells in build/layout/cells
+# LEIRA-DRIVE output stage, drawn by Magic from the kit's PCells in build/layout/cells
 #
 # Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> output_stage.tcl
 # Coordinates are um. The N half mirrors the P half about x = 42.5, the centre of the pair row.
 #
-# Current ratings, SG13G2 Process Specification Rev. 1.2 (11 years at 105 C):
-#   section 2.8 Rppd, IMRPPD 1.2 mA per um of width
-#   section 2.15 Maximum Current Densities: Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um,
-#   Via1 to Via4 0.4 mA per via, TopVia1 1.4 mA per via
-# The back-terminations carry at most 9.0 mA DC (the side that is high, output_stage bench
-# at fast_hot) and 7.4 mA RMS in PRBS, so XRTP and XRTN are 10 um wide (12 mA).
+# Current ratings, SG13G2 Process Specification Rev. 1.2 (11 years at 105 C): section 2.8
+# rates rppd at 1.2 mA per um of width, and section 2.15 gives Metal1 1 mA/um, Metal2 to
+# Metal5 2 mA/um, TopMetal1 15 mA/um, Contact 0.3 mA, Via1 to Via4 0.4 mA and TopVia1 1.4 mA
+# per cut.
 
 set axis 85.0
 set mirrored 0
@@ -103,22 +101,37 @@ rect metal6 -0.4 [lindex $outp_bus 0] 85.4 [lindex $outp_bus 1]
 pin OUTN metal6 42.5 5.42
 pin OUTP metal6 42.5 11.42
 
-# back-terminations, 50 ohm rppd 10 um wide, each strapped down onto the collector strap
-# of one pair unit and from there onto its bus
+# Back-terminations, 50 ohm rppd 10 um wide from each output to the VBT bar. Every via and
+# metal between the output bus and the bar is drawn for at least 15 mA, and each termination
+# lands on its bus through a TopVia1 array of its own, clear of the collector straps.
+set termination_y 14.0
+set out_head [expr {$termination_y - 0.28}]
+set vbt_head [expr {$termination_y + 1.935}]
 
-# XRTN, OUTN to VBT, over unit 3
-place rppd_w10_l1p655 32.05 14.0
-stack {via1 via2 via3 via4} 32.15 13.59 41.95 13.85
-rect metal5 34.55 [expr {$outn_via_top - 1.0}] 39.3 13.85
-stack {via1 via2 via3 via4} 32.15 15.805 41.95 16.065
+# Via1 to Via4 stacked over a head, centred on its contact bar. Metal1 runs out over the
+# resistor body on one side, so the current reaches the bar from both of its long edges.
+proc head_stack {x y} {
+    stack {metal1 metal2 metal3 metal4 metal5} [expr {$x + 0.05}] [expr {$y - 0.7}] [expr {$x + 9.95}] [expr {$y + 0.7}]
+    stack {via1 via2 via3 via4} [expr {$x + 0.1}] [expr {$y - 0.65}] [expr {$x + 9.9}] [expr {$y + 0.65}]
+}
 
-# XRTP, OUTP to VBT, over unit 4
-place rppd_w10_l1p655 43.4 14.0
-stack {via1 via2 via3 via4} 43.5 13.59 53.3 13.85
-rect metal5 45.9 [expr {$outp_via_top - 1.0}] 50.65 13.85
-stack {via1 via2 via3 via4} 43.5 15.805 53.3 16.065
+# XRTN over unit 3, its Metal5 drop passing under the OUTP bus to a tab on the OUTN bus
+place rppd_w10_l1p655 32.05 $termination_y
+head_stack 32.05 $out_head
+head_stack 32.05 $vbt_head
+rect metal5 32.1 6.2 42.0 $out_head
+rect metal6 31.83 [lindex $outn_bus 0] 42.27 8.9
+rect via5 32.15 6.3 41.95 8.58
 
-rect metal5 32.15 15.785 53.35 20.3
+# XRTP over unit 4, its TopVia1 array on a tab of the OUTP bus under the OUTP head
+place rppd_w10_l1p655 43.4 $termination_y
+head_stack 43.4 $out_head
+head_stack 43.4 $vbt_head
+rect metal5 43.45 12.2 53.35 $out_head
+rect metal6 43.18 [lindex $outp_bus 0] 53.62 14.69
+rect via5 43.5 12.3 53.3 14.37
+
+rect metal5 32.1 [expr {$vbt_head - 0.7}] 53.35 20.3
 pin VBT metal5 42.7 18.0
 
 # tail bleed, TAIL to VSS
@@ -150,6 +163,18 @@ foreach half {P N} {
     place npn13g2_nx10 $fx 0 [expr {9 * $emitter_pitch}]
     stack {via1 via2 via3 via4} [expr {$fx - 0.85}] 1.04 [expr {$fx + 17.5}] 1.44
     rect metal5 $fx 1.04 [expr {$fx + 16.6}] 25.0
+
+    # Substrate contacts on the follower ring and on the pair rings, joined by a Metal1 plate
+    # in the gap between them and taken down to the VSS line on Metal2
+    set middle [expr {$axis / 2}]
+    rect psc [expr {$fx + 19.4}] -2.8 [expr {$fx + 19.7}] 3.25
+    rect psc -3.05 -2.8 -2.75 3.25
+    rect psc -3.05 -3.03 $middle -2.73
+    rect metal1 [expr {$fx + 19.35}] -6.6 -2.7 3.3
+    rect metal1 -2.7 -3.1 $middle -2.66
+    rect metal2 -6.0 -10.1 -0.6 -5.3
+    rect metal2 -2.6 -11.5 -0.6 -10.1
+    rect via1 -5.9 -6.5 -2.8 -5.4
 
     # emitter plate, the follower output, down to the collector stoppers
     rect metal2 [expr {$fx - 0.925}] -5.9 [expr {$fx + 17.575}] 0.77
@@ -206,6 +231,10 @@ foreach half {P N} {
         rect via1 [expr {$rx + 0.1}] [expr {$y - 1.19}] [expr {$rx + 3.9}] [expr {$y - 0.93}]
         rect metal2 [expr {$rx + 0.05}] [expr {$y - 1.24}] -1.0 [expr {$y - 0.88}]
 
+        # substrate contacts on the ring's right side, tied to the VSS end of the emitter resistor
+        rect psc [expr {$sx + 15.7}] [expr {$y - 2.8}] [expr {$sx + 16.0}] [expr {$y + 3.25}]
+        rect metal1 [expr {$sx + 15.7}] [expr {$y - 1.21}] [expr {$rx + 0.1}] [expr {$y - 0.91}]
+
         rect metal1 [expr {$fx - 4.5}] [expr {$y - 1.26}] [expr {$sx - 0.975}] [expr {$y - 1.02}]
         rect metal2 [expr {$fx - 4.8}] [expr {$y - 1.26}] [expr {$fx - 3.9}] [expr {$y - 1.02}]
         stack {via1 via2} [expr {$fx - 4.5}] [expr {$y - 1.26}] [expr {$fx - 4.0}] [expr {$y - 1.02}]
@@ -220,6 +249,17 @@ foreach half {P N} {
 set mirrored 0
 rect metal5 $fx 21.0 [expr {$axis - $fx}] 25.0
 pin VCC metal5 42.5 23.0
+
+# XCB1 and XCB2, 5 pF each from VBT to VCC, above the back-terminations. The kit allows at
+# most 5625 um2 of MIM per device, so 10 pF takes two. Their Metal5 plates overlap the VCC
+# bar, and a TopMetal1 tab from each top plate lands on the VBT bar through TopVia1.
+set cap_y 25.4
+place cmim_w57p7 [expr {$axis / 2 - 58.7}] $cap_y
+place cmim_w57p7 [expr {$axis / 2 + 1.0}] $cap_y
+rect metal6 32.1 16.43 41.0 [expr {$cap_y + 1.5}]
+rect via5 32.42 16.75 40.68 19.95
+rect metal6 44.0 16.43 53.4 [expr {$cap_y + 1.5}]
+rect via5 44.32 16.75 53.08 19.95
 
 # Every unit is a 10-finger lv NMOS with its sources on the even fingers. Kinds: D dummy,
 # T tail (XMST), R master (XMSR), F floor (XMSF), C cascode (XMSC), G cascode gate
