@@ -56,6 +56,7 @@ PCELL_rppd_w1_l4p4 := rppd w=1u l=4.4u b=0
 PCELL_rppd_w1_l7 := rppd w=1u l=7u b=0
 PCELL_rppd_w1_l19p19 := rppd w=1u l=19.19u b=0
 PCELL_cmim_w57p7 := cmim w=57.7u l=57.7u
+PCELL_cmim_w23_l53 := cmim w=23u l=53u
 PCELLS := $(patsubst PCELL_%,build/layout/cells/%.gds,$(filter PCELL_%,$(.VARIABLES)))
 
 layout: build/layout/output_stage.gds

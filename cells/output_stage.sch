@@ -171,6 +171,19 @@ N 40 -430 40 -440 {lab=VCC}
 N 40 -370 40 -360 {lab=VBT}
 N 120 -430 120 -440 {lab=VCC}
 N 120 -370 120 -360 {lab=VBT}
+
+C {sg13g2_pr/rppd.sym} 180 -310 0 0 {name=RD model=rppd spiceprefix=X body=VSS w=1e-6 l=19.19e-6 b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 180 -240 0 0 {name=CD model=cap_cmim spiceprefix=X w=23e-6 l=53e-6 m=1}
+T {5 kohm and 1.8 pF damper: self-heating
+makes the pair's collectors a negative
+conductance in common mode (-7.4 uS a
+side at tt) up to a few MHz, and 10 pF
+alone grounds VBT only above 13 MHz} -420 -330 0 0 0.2 0.2 {}
+N 180 -360 180 -340 {lab=VBT}
+N 180 -280 180 -270 {lab=VD}
+N 180 -210 180 -200 {lab=VSS}
+C {lab_pin.sym} 180 -200 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 180 -275 0 0 {name=l39 sig_type=std_logic lab=VD}
 N 230 -280 230 -360 {lab=VBT}
 C {sg13g2_pr/rppd.sym} 870 -250 2 1 {name=RTP model=rppd spiceprefix=X body=VSS w=10e-6 l=1.655e-6 b=0 m=1}
 T {50 ohm, 10 um wide, rated

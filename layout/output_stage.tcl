@@ -261,6 +261,23 @@ rect via5 32.42 16.75 40.68 19.95
 rect metal6 44.0 16.43 53.4 [expr {$cap_y + 1.5}]
 rect via5 44.32 16.75 53.08 19.95
 
+# XRD and XCD, the common-mode damper from VBT to VSS, in the free corner under the N sinks.
+# A Metal4 line from the VBT bar feeds the top of XRD, and a TopMetal1 tab takes its lower
+# end to the top plate of XCD, whose Metal5 plate lands on the bottom VSS bus.
+set damper_x 88.3
+rect via4 52.5 19.0 53.2 19.6
+rect metal4 52.4 18.95 [expr {$damper_x + 0.8}] 19.65
+rect metal4 [expr {$damper_x + 0.2}] -23.66 [expr {$damper_x + 0.8}] 19.65
+place rppd_w1_l19p19 $damper_x -43.0
+stack {via1 via2 via3} [expr {$damper_x + 0.1}] -23.66 [expr {$damper_x + 0.9}] -23.4
+stack {via1 via2 via3 via4} [expr {$damper_x + 0.1}] -43.41 [expr {$damper_x + 0.9}] -43.15
+rect metal5 $damper_x -44.2 [expr {$damper_x + 1.0}] -43.0
+rect via5 [expr {$damper_x + 0.05}] -44.15 [expr {$damper_x + 0.95}] -43.25
+rect metal6 [expr {$damper_x - 0.3}] -44.5 91.5 -42.7
+place cmim_w23_l53 90.3 -77.5
+stack {metal4 metal5} 90.0 -80.5 113.6 -77.5
+stack {via3 via4} 90.2 -80.4 113.4 -78.3
+
 # Every unit is a 10-finger lv NMOS with its sources on the even fingers. Kinds: D dummy,
 # T tail (XMST), R master (XMSR), F floor (XMSF), C cascode (XMSC), G cascode gate
 # reference (XMSD). D, T, R and F sources go down to the tie strip below the row, C and G
