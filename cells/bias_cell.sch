@@ -689,22 +689,22 @@ C {lab_wire.sym} 2200 220 0 0 {name=l86 sig_type=std_logic lab=vcb}
 C {lab_wire.sym} 2200 330 0 0 {name=l87 sig_type=std_logic lab=cbb}
 
 T {VBN held down without IREF} 5800 -1300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 6000 -1000 0 0 {name=Rkill model=rppd spiceprefix=X body=VSS w=1e-6 l=240e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} 6000 -1000 0 0 {name=Rkill model=rppd spiceprefix=X body=VSS w=1e-6 l=60e-6 b=0 m=1}
 C {lab_pin.sym} 6000 -1030 0 0 {name=l90 sig_type=std_logic lab=VCC}
-T {62 kohm, about 27 uA} 6040 -1030 0 0 0.2 0.2 {}
+T {15.5 kohm, about 110 uA of base
+drive for the three hold-downs} 6040 -1030 0 0 0.2 0.2 {}
 N 6000 -970 6000 -900 {lab=kb}
 N 6000 -900 6000 -850 {lab=kb}
 N 6000 -900 6160 -900 {lab=kb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5980 -820 0 0 {name=Mkill model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5980 -820 0 0 {name=Mkill model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=4}
 N 5960 -820 5940 -820 {lab=NB}
 C {lab_pin.sym} 5940 -820 0 0 {name=l91 sig_type=std_logic lab=NB}
 N 6000 -820 6000 -790 {lab=VSS}
 C {lab_pin.sym} 6000 -790 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {one NB unit takes the
-27 uA once IREF passes
-about a quarter of its
-value, and holds kb
-near VSS} 5760 -780 0 0 0.2 0.2 {}
+T {four NB units take the
+110 uA once IREF passes
+about 60% of its value,
+and hold kb near VSS} 5760 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 6180 -900 0 0 {name=Qkill model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 6200 -930 0 1 {name=l93 sig_type=std_logic lab=VBNDRV}
 C {lab_pin.sym} 6200 -900 0 1 {name=l94 sig_type=std_logic lab=VSS}
@@ -733,3 +733,34 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 730 0 0 {name=Mcc model=sg13_lv_nmos spicepre
 C {lab_pin.sym} 680 730 0 0 {name=l101 sig_type=std_logic lab=NB}
 N 720 730 720 760 {lab=VSS}
 C {lab_pin.sym} 720 760 0 0 {name=l102 sig_type=std_logic lab=VSS}
+
+C {sg13g2_pr/npn13G2.sym} 7400 -900 0 0 {name=Qkill2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 7420 -930 0 1 {name=l103 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 7380 -900 0 0 {name=l104 sig_type=std_logic lab=kb}
+C {lab_pin.sym} 7420 -900 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7420 -870 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {Qkill2 pulls the VBT sink's cascode
+line down with VBN, so the sink is off
+without IREF. About 2.5 mA through Rcbf,
+so two stripes} 7460 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 560 730 0 1 {name=Qccclamp model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 540 700 0 0 {name=l107 sig_type=std_logic lab=ccm}
+C {lab_pin.sym} 580 730 0 1 {name=l108 sig_type=std_logic lab=ccm}
+C {lab_pin.sym} 540 730 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 760 0 0 {name=l110 sig_type=std_logic lab=VSS}
+T {clamp, as on
+the master} 420 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 7400 -700 0 0 {name=Qkill3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7420 -730 0 1 {name=l111 sig_type=std_logic lab=ISWING}
+C {lab_pin.sym} 7380 -700 0 0 {name=l112 sig_type=std_logic lab=kb}
+C {lab_pin.sym} 7420 -700 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7420 -670 0 1 {name=l114 sig_type=std_logic lab=VSS}
+T {Qkill3 shunts the ISWING current, so the
+output tail is off without IREF. With its
+followers' sinks off, the output pair would
+otherwise pass 1.6 V Vce in the ramp} 7460 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5860 -960 0 0 {name=Ckb model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5860 -990 0 0 {name=l115 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 5860 -930 0 0 {name=l116 sig_type=std_logic lab=kb}
+T {200 fF lifts kb with a fast
+supply ramp, before Rkill can} 5640 -1080 0 0 0.2 0.2 {}
