@@ -402,7 +402,7 @@ T {1 kohm keeps the driver under
 N 5500 -1060 5500 -1000 {lab=ocol}
 
 T {VBT sink reference} 200 40 0 0 0.3 0.3 {}
-T {PTAT pull-down, a Widlar sink of about 0.8 mA} 880 130 0 0 0.25 0.25 {}
+T {PTAT pull-down, a Widlar sink of about 0.65 mA} 880 130 0 0 0.25 0.25 {}
 T {ISWING tap} 1700 40 0 0 0.3 0.3 {}
 T {cascode base line, 1.5 Vbe} 2120 40 0 0 0.3 0.3 {}
 T {VBT sink, four cascoded legs of 4 units} 2700 40 0 0 0.3 0.3 {}
@@ -485,8 +485,8 @@ T {Widlar output,
 10 of the 20 units} 1090 560 0 1 0.2 0.2 {}
 N 1200 530 1200 450 {lab=vbtg}
 N 1200 590 1200 630 {lab=wema}
-C {sg13g2_pr/rppd.sym} 1200 660 0 1 {name=Rw2a model=rppd spiceprefix=X body=VSS w=4e-6 l=2.18e-6 b=0 m=1}
-T {150 ohm, one per half
+C {sg13g2_pr/rppd.sym} 1200 660 0 1 {name=Rw2a model=rppd spiceprefix=X body=VSS w=4e-6 l=2.75e-6 b=0 m=1}
+T {185 ohm, one per half
 so they cannot hog} 1060 660 0 1 0.2 0.2 {}
 N 1200 690 1200 1000 {lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1420 560 0 0 {name=Qw2b model=npn13G2 spiceprefix=X Nx=10}
@@ -495,8 +495,8 @@ T {the other
 10 units} 1510 560 0 0 0.2 0.2 {}
 N 1440 530 1440 450 {lab=vbtg}
 N 1440 590 1440 630 {lab=wemb}
-C {sg13g2_pr/rppd.sym} 1440 660 0 0 {name=Rw2b model=rppd spiceprefix=X body=VSS w=4e-6 l=2.18e-6 b=0 m=1}
-T {150 ohm} 1590 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 660 0 0 {name=Rw2b model=rppd spiceprefix=X body=VSS w=4e-6 l=2.75e-6 b=0 m=1}
+T {185 ohm} 1590 660 0 0 0.2 0.2 {}
 N 1440 690 1440 1000 {lab=VSS}
 N 1200 450 1440 450 {lab=vbtg}
 N 1440 450 1600 450 {lab=vbtg}
@@ -588,7 +588,9 @@ N 3540 400 3560 400 {lab=vbtg}
 N 2700 200 3000 200 {lab=VBT}
 N 3000 200 3300 200 {lab=VBT}
 N 3300 200 3600 200 {lab=VBT}
-N 3600 200 3900 200 {lab=VBT}
+N 3600 200 3800 200 {lab=VBT}
+N 3800 200 3900 200 {lab=VBT}
+N 3800 170 3800 200 {lab=VBT}
 
 C {sg13g2_pr/npn13G2.sym} 2680 280 0 0 {name=Qvbtc1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 2700 280 0 1 {name=l39 sig_type=std_logic lab=VSS}
@@ -764,3 +766,12 @@ C {lab_pin.sym} 5860 -990 0 0 {name=l115 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 5860 -930 0 0 {name=l116 sig_type=std_logic lab=kb}
 T {200 fF lifts kb with a fast
 supply ramp, before Rkill can} 5640 -1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3800 140 0 0 {name=Rpu model=rppd spiceprefix=X body=VSS w=4e-6 l=4.5e-6 b=0 m=1}
+C {lab_pin.sym} 3800 110 0 0 {name=l117 sig_type=std_logic lab=VCC}
+T {Rpu, 310 ohm from VCC: feeds VBT about
+2 to 3 mA and acts as a conductance on it,
+so H_out can sit below the tail's own
+25 ohm x I_tail/2 when hot (settled pair
+Vce at least 0.5 V) and its spread over
+process is compressed by about 14%.
+4 um wide for 1.2 mA/um} 3840 20 0 0 0.2 0.2 {}
