@@ -485,8 +485,8 @@ T {Widlar output,
 10 of the 20 units} 1090 560 0 1 0.2 0.2 {}
 N 1200 530 1200 450 {lab=vbtg}
 N 1200 590 1200 630 {lab=wema}
-C {sg13g2_pr/rppd.sym} 1200 660 0 1 {name=Rw2a model=rppd spiceprefix=X body=VSS w=4e-6 l=2.75e-6 b=0 m=1}
-T {185 ohm, one per half
+C {sg13g2_pr/rppd.sym} 1200 660 0 1 {name=Rw2a model=rppd spiceprefix=X body=VSS w=4e-6 l=2.95e-6 b=0 m=1}
+T {195 ohm, one per half
 so they cannot hog} 1060 660 0 1 0.2 0.2 {}
 N 1200 690 1200 1000 {lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1420 560 0 0 {name=Qw2b model=npn13G2 spiceprefix=X Nx=10}
@@ -495,8 +495,8 @@ T {the other
 10 units} 1510 560 0 0 0.2 0.2 {}
 N 1440 530 1440 450 {lab=vbtg}
 N 1440 590 1440 630 {lab=wemb}
-C {sg13g2_pr/rppd.sym} 1440 660 0 0 {name=Rw2b model=rppd spiceprefix=X body=VSS w=4e-6 l=2.75e-6 b=0 m=1}
-T {185 ohm} 1590 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 660 0 0 {name=Rw2b model=rppd spiceprefix=X body=VSS w=4e-6 l=2.95e-6 b=0 m=1}
+T {195 ohm} 1590 660 0 0 0.2 0.2 {}
 N 1440 690 1440 1000 {lab=VSS}
 N 1200 450 1440 450 {lab=vbtg}
 N 1440 450 1600 450 {lab=vbtg}
@@ -775,3 +775,17 @@ so H_out can sit below the tail's own
 Vce at least 0.5 V) and its spread over
 process is compressed by about 14%.
 4 um wide for 1.2 mA/um} 3840 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4400 60 0 0 {name=Qpd model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 4420 30 0 1 {name=l118 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 4380 60 0 0 {name=l119 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 4420 60 0 1 {name=l120 sig_type=std_logic lab=VSS}
+N 4420 90 4420 110 {lab=vpd}
+C {sg13g2_pr/rppd.sym} 4420 140 0 0 {name=Rpd model=rppd spiceprefix=X body=VSS w=4e-6 l=0.8e-6 b=0 m=1}
+C {lab_pin.sym} 4420 170 0 0 {name=l121 sig_type=std_logic lab=VBT}
+C {lab_wire.sym} 4420 100 0 1 {name=l122 sig_type=std_logic lab=vpd}
+T {Qpd, a diode from VCC into VBT through
+about 60 ohm. It conducts when VCC - VBT
+(2 H_out) passes its Vbe, which falls with
+temperature, so it pulls H_out down hot
+and at the fast corner's high level, and
+hardly at all at slow_cold} 4480 -20 0 0 0.2 0.2 {}
