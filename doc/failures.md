@@ -63,7 +63,7 @@ With the servo, the split pairs and the extracted output stage together, the ac 
 - With two self-heating sink halves on one emitter resistor (and the two Widlar halves on another), ngspice lost the operating point at -4 C at the slow corners in swing_temp and at ISWING = 0.60 mA at tt in vce_dc. Each leg now has its own ballast resistor.
 - The ISWING tap's standing drop (0.83 mA on 312 ohm) was a fixed current on an absolute resistance, so the resistor corner moved the sink's base by about 26 mV against a bracket of about 80 mV. A 100 uA NB copy (Mcc, under a VBN cascode) now pulls the multiplier's base node, which lifts VTC by the same drop on Rtc1, so the standing part cancels in every resistor corner and the sink falls with IREF. With the multiplier at 1.25 Vbe, a 0.8 mA Widlar and the Widlar diode fed from VCC (which offsets the multiplier's own rise with VCC), the sink runs 5.37 mA at slow_cold and 7.32 mA at fast_cold, 1.08 and 1.70 mA hot, 3.51 mA at tt (prbs bench at nominal ISWING, schematic blocks with the output stage extracted, `signoff sim` into a scratch folder). A VCC step of 0.25 V still moves it by 0.47 mA at -40 C.
 - The first hold-down for VBN without IREF pulled the second stage's output (yo). That device is off in normal use with yo near VCC, and the prbs bench read its leakage as a conducting npn13G2 at 1.87 to 2.02 V Vce. It now sits on VBNDRV, about 1 V, and takes the line driver's current (at most 2.4 mA through Rvbnc) when IREF is missing.
-- The sink followed the plan at tt only. H_out is 0.555, 0.454 and 0.391 V at -40, 27 and 105 C at tt, but 0.421 to 0.339 V at the slow corners and 0.722 to 0.470 V at the fast ones (schematic DC runs of the chain). The hbt corner and the supply feed of the reference multiplier set most of the spread, and it stays on the pending list.
+- The sink followed the plan at tt only. H_out is 0.555, 0.454 and 0.391 V at -40, 27 and 105 C at tt, but 0.421 to 0.339 V at the slow corners and 0.722 to 0.470 V at the fast ones (schematic DC runs of the chain). The hbt corner and the supply feed of the reference multiplier set most of the spread. The repairs above narrowed it, and the feeds into VBT described under "The outputs' idle-high level over process" closed it.
 
 ## Swing at the crossing control's extremes
 
@@ -149,3 +149,42 @@ The 150 ohm collector resistors of the VTERM sinks (see the first note) turned t
 ## Supply ramp with IREF at zero
 
 The first iref_zero deck took its nominal currents from an operating point before the ramps, with the supply written as `dc {vdd} pwl(...)` so that the operating point saw the full supply. ngspice then stopped every corner at the ramp's first time point ("timestep too small; initial timepoint", in the VTERM diode), because the DC value also seeded the ramp's start. Runs of the same deck by hand passed or failed on small changes (a smaller first step, one more saved vector), so the cure was not taken from them. The supply is now a plain ramp, as in chain_start, and the nominal currents come from the last point of a third ramp with IREF present, 2 us after the supply settles. The bench runs at all five corners (`signoff sim signoff/leira_drive.toml iref_zero`, output stage extracted).
+
+## VBT as an AC ground
+
+VBT hung on the bias cell's sink with about 5 fF, so it followed the outputs in common mode. The s22 bench gave |Scc22| of +0.34 dB at tt and +0.39 dB at slow_cold, and each output's own eye crossed at 62.6 to 63.4% with up to 3.9 ps of dj (prbs bench at tt, slow_hot and fast_cold, output stage extracted). Two 5 pF cap_cmim from VBT to VCC were drawn beside the back-terminations, because the kit caps one MIM plate at 5625 um². With 10 pF alone |Scc22| was still slightly above 0 dB up to about 13 MHz (+0.003 dB at tt, +0.017 dB at slow_cold), because the output pair's self-heating gives its collectors a small negative common-mode conductance (about -7.4 uS per side at tt), against which 10 pF is still about 3 kohm at 10 MHz. A damper of 5 kohm and 1.8 pF from VBT to VSS adds about 50 uS there and nothing at DC. The kit's rule Rppd.c allows only the PCell's one contact bar on an rppd head, so the back-termination path could not get more contact rows, and its rating is taken from its vias and metal, with the head covered by the rppd's own 1.2 mA/um.
+
+## Nothing held off without IREF
+
+The iref_zero bench (10 ns and 10 us ramps with IREF at zero, output stage extracted) found three paths in turn.
+
+1. VBN's amplifier had its tails on VBN itself, so without IREF its loads lifted VBN to about 0.95 V. The tails now run from NB copies, and a hold-down (Qkill) pulls the line driver's output down when NB is missing. The replica xbias.xqrep still reached 2.0 V at slow_hot, because the one hold-down transistor with 27 uA of base drive could not take the line driver's 2.4 mA there.
+2. With VBN down, the VBT sink still ran (its ISWING tap is switched by VBN), and its cascodes reached 1.85 to 2.0 V Vce. A second hold-down (Qkill2) now pulls the sink's cascode line down.
+3. ISWING still ran the output tail, and with the followers' sinks off the output pair passed 1.6 V Vce at 0.5 to 0.6 mA during both ramps (1.64 V at slow_cold, 1.63 V at fast_cold). A third hold-down (Qkill3) shunts the ISWING line.
+
+The three share one base line fed by 15.5 kohm from VCC, held down by four NB units when IREF is present, with 200 fF from VCC so that a 10 ns ramp lifts it at once. With all three in place the bench gives at most 1.03 V for any npn13G2 over 10% of its nominal current, and 1.26 V for the lv devices, at every corner (`signoff sim signoff/leira_drive.toml iref_zero`, output stage extracted). The IREF offset copy's drain (ccm) floats without IREF, and the fast_hot ramp stopped with "timestep too small" in it until it got a diode clamp like the master's.
+
+## The outputs' idle-high level over process
+
+After the bias cell's first repair the ratings bench still missed two rows: a back-termination carried 12.07 mA at fast_cold with IREF 10% high (1.207 mA/um against 1.2), and the settled conducting output pair unit sat at 0.458 to 0.474 V Vce at fast_hot against 0.5 V. At the same time the prbs bench needed H_out high enough at slow_cold for 1.53 to 1.55 V Vce, so that 30 mismatch samples stay under 1.6 V. H_out is 25 ohm times the sink current plus half the tail, so at fast_hot with ISWING at 0.60 mA the tail's own share (about 0.39 V) was already too much, whatever the sink did. Each attempt below is the ratings bench at fast_cold, fast_hot and slow_cold with IREF at 90, 100 and 110 uA, and the prbs bench at slow_cold (schematic blocks, output stage extracted, `signoff sim` in a scratch copy).
+
+| Attempt | fast_cold back-termination, IREF 110 uA | fast_hot settled Vce, worst | slow_cold Vce (prbs) |
+|---|---|---|---|
+| sink as repaired | 12.07 mA | 0.458 V | 1.532 V |
+| Widlar pull-down 28% stronger | 10.83 mA | 0.482 V | 1.580 V |
+| 310 ohm from VCC into VBT | 10.54 mA | 0.514 V | 1.583 V |
+| the same with a 20% lighter Widlar | 11.21 mA | 0.492 V | 1.554 V |
+| IREF offset halved, multiplier at 1.45 Vbe | 11.61 mA | 0.497 V | 1.560 V |
+| ISWING tap 25% stronger, multiplier at 1.29 Vbe | 10.94 mA | 0.518 V | 1.605 V |
+| 310 ohm feed and a diode (Nx=10, 60 ohm) from VCC into VBT, Widlar 28% lighter | 10.53 mA | 0.507 V | 1.555 V |
+
+The last is the circuit kept. The resistor feed acts as a conductance on VBT, which lets H_out sit below the tail's share when hot and compresses its spread over process by about 14%. The diode conducts when VCC - VBT (twice H_out) passes its Vbe, which falls with temperature, so it lowers H_out hot and at the fast corner's high level and hardly at all at slow_cold. The margins left are small (7 mV of settled Vce at fast_hot, about 20 mV of Vce over mismatch at slow_cold), because the sink still spreads over process. A sink whose reference does not follow the hbt and resistor corners would widen them.
+
+## VBN current mismatch
+
+Every VBN sink follows one IREF copy. Over 30 samples of the bias cell alone the VBN current spread with a sigma of 3.2% before the repairs and 2.6% after them, against the 1% asked for (bias cell bench with the probe sink free of mismatch). Switching mismatch off part by part gave 2.4% from the master and its reference copy, 1.7% from the replica sink, 0.42% from the resistor ratio and 0.44% from the amplifier's first stage. The kit draws lv NMOS threshold mismatch as 3.9 mV over the square root of the area in um² (m counted), so the copy needs about nine times its area at the same current density to get under 1%. With IREF fixed at 100 uA that means a longer channel, and a long-channel master moves NB against the 0.5 um copies in the other blocks by about 45 mV over the corners even at L = 1 um. This was not solved. The ratings hold over mismatch without it, because the sinks' Vce no longer follows their current (see VTERM sinks over mismatch).
+
+## Planted fault in the bias cell after its repair
+
+The planted swap of the VBN amplifier's inputs was caught by bias_startup before the repairs. With the repaired cell its faulty copy still fails the row at slow_cold, slow_hot and fast_hot (2.0 to 2.5 us), but at tt and fast_cold the 10 us ramp stops with "timestep too small" at the same time point (10.7 us at tt) whichever device ngspice names (three variants of the cell were tried). With no value at two corners the fault check counts no catch. The fault stays planted and is listed as a miss in `signoff/pending`. The hold-down added with the repair got its own planted slip (its feed resistor on VSS), which the iref_zero bench catches at every corner (1.76 to 2.52 V).
+
