@@ -458,3 +458,144 @@ against the block runs that fit it and against the chain, at every corner of
        specification asks for; the crossing rows are held on transistors,
        and every model plot says it is the model.
      - the crossing bench; ``doc/model_records.md``
+
+Review of the driver as built
+-----------------------------
+
+The driver was read again at the landing of its model and datasheet: its
+netlists, the output stage's layout and extraction, the pending list and CI,
+with further cases run on copies. Each finding below has its failing case from
+that reading, what was done, and the run that now covers it. Figures are from
+``signoff run signoff/leira_drive.toml`` after the repairs (output stage
+extracted, other blocks schematic), unless the row names another run. The
+figures before the repairs are from that reading, except where a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 33 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Over 30 mismatch samples of the prbs bench the largest conducting Vce
+       reached 1.628 V at slow_cold, 1.638 V at fast_cold (the VTERM sink,
+       whose collector resistor turned a current error into Vce) and
+       1.621 V at fast_hot. Every VBN current follows one small IREF copy.
+     - a rating broken on about one die in ten
+     - The VTERM sinks hang under diodes instead of resistors. The bias cell
+       was reworked (amplifier tails from NB copies, hold-downs, VBT feeds).
+       Over the same 30 samples the worst Vce is now 1.545 to 1.578 V at
+       slow_cold (sigma 8 mV), 1.427 to 1.462 V at fast_cold (8 mV) and
+       1.527 to 1.571 V at fast_hot (12 mV), against 1.529 to 1.628 V
+       (24 mV), 1.432 to 1.638 V (46 mV) and 1.512 to 1.621 V (24 mV)
+       before (``signoff sim`` of the prbs bench with 30 samples on the
+       circuit before the repairs). The IREF copies are not under 1%: the
+       VBN current spreads with a sigma of 2.6%, against 3.2% before (bias
+       cell alone, 30 samples), because a copy large enough needs a longer
+       channel than the other blocks' NB copies. The failure notes give the
+       figures.
+     - project row ``vce_mismatch`` (30 samples at slow_cold, fast_cold and
+       fast_hot); the lv devices keep at least 0.3 V to their rating in
+       every bench, so no lv row runs with samples
+   * - VBT followed the outputs: common-mode output return loss about 0 dB
+       with a small negative real part, 110 mV kicks of the output common
+       mode, each output's own eye crossing at 63% with 3.2 to 3.9 ps of dj.
+     - a reflection is not absorbed, and can be amplified
+     - Two 5 pF cap_cmim from VBT to VCC beside the back-terminations, and a
+       5 kohm, 1.8 pF damper to VSS for the pair's negative common-mode
+       conductance below 13 MHz. The common-mode return loss is at least
+       7.32 dB (slow_cold), the outputs are passive with 0.71 dB to spare
+       (slow_hot), and each output's own eye crosses at 58.4 to 59.8% with
+       at most 2.99 ps of dj. The crossing is inside the 40 to 60% row by
+       0.17% at slow_cold. What is left is the pair's own rise against its
+       fall.
+     - project rows ``cm_return_loss``, ``output_passive`` and
+       ``side_crossing``; s22 and prbs benches at every corner
+   * - A back-termination carried 9.0 to 9.5 mA at fast_hot through five
+       TopVia1 rated 1.4 mA each, and 14.2 mA at fast_cold against the
+       rppd's 12 mA. The layout notes took 8.9 mA from a stage bench with a
+       fixed sink.
+     - electromigration at the hot corner
+     - Each back-termination has its own 22-cut TopVia1 array, 72 cuts per
+       via level on each rppd head and a 9.9 um Metal5 drop, rated 19.8 mA
+       by the process specification's figures at 105 C. The whole chain's
+       worst is now 10.53 mA (fast_cold, IREF at 110 uA), from the ratings
+       bench, which runs the whole chain in both static data states at both
+       ISWING ends.
+     - project rows ``bt_current`` (the drawn path's 19.8 mA) and
+       ``rppd_density``; ``doc/output_stage_layout.md``
+   * - XRtcf carried 1.84 mA/um and XRcbf 1.54 mA/um at fast_hot.
+     - electromigration at the hot corner
+     - Both are wider. The largest density in any rppd of the chain is now
+       1.168 mA/um, in an output follower sink's emitter resistor at
+       slow_hot with IREF at 110 uA.
+     - project row ``rppd_density`` at every corner, both ISWING ends and
+       IREF at 90, 100 and 110 uA
+   * - The VBT sink spread 3.5 times over process, and the output pair's
+       settled on-device sat at 0.49 V Vce with its base-collector forward
+       by 0.46 V at fast_cold (0.41 V at ISWING = 0.60 mA).
+     - the fast-corner edges rest on saturation
+     - The sink's ISWING tap no longer spreads with the resistor corner, and
+       a 310 ohm resistor and a diode feed VBT from VCC, so that the
+       outputs' idle-high level H_out can sit below the tail's own share
+       when hot. H_out now stays within 0.43 to 0.48 V cold and 0.34 to
+       0.39 V hot over the process corners and ISWING ends (ratings bench).
+       The sink device's own current, which now carries the feeds too,
+       still spreads 1.19 to 1.45 times cold and up to 1.76 times hot at
+       ISWING = 0.60 mA, where it is small (1.5 against 2.7 mA). The settled
+       on-device keeps at least 0.507 V (fast_hot, IREF at 110 uA), with
+       its base-collector forward by at most 0.35 V, so the review's 0.2 V
+       aim for that junction is not met; the specification's rule is the
+       0.5 V of Vce. Seven attempts are in the failure notes.
+     - project row ``settled_vce`` at every corner, both ISWING ends and
+       IREF at 90, 100 and 110 uA
+   * - With IREF 7% low the VTERM sink reached 1.6 V; with IREF at zero VBN
+       settled near 0.95 V and the VTERM sinks conducted at 1.87 to 1.95 V.
+     - a rating broken when the reference is low or late
+     - The amplifier's tails run from NB copies, and three hold-downs on one
+       base line take VBN, the VBT sink's cascode line and the ISWING line
+       down whenever NB is missing. The stated IREF range is 90 to 110 uA.
+       At its ends the largest Vce under PRBS7 is 1.585 V (slow_cold,
+       110 uA) and the swing at least 0.675 V. With IREF at zero no npn13G2
+       passes 10% of its nominal current above 1.033 V and no lv device
+       passes 1.255 V, through both ramps at every corner. A planted slip in
+       the hold-down (its feed on VSS) fails the IREF-at-zero row.
+     - project rows ``vce_iref``, ``swing_iref``, ``vce_static``,
+       ``mos_static``, ``vce_iref_zero`` and ``mos_iref_zero``; fault
+       ``vbn_hold_down_dead``
+   * - The prbs bench counted errors at the earliest sampling delay with no
+       error, 0 to 2 ps after the latest output crossing.
+     - the function row is weaker than it reads
+     - Errors are counted at the middle of the widest span of delays with
+       the fewest errors, found from one bit before the nominal delay. The
+       bench also prints that span (39.5 to 40 ps) and the eye height at its
+       centre (at least 1.34 V differential, 97.6% of the swing, at
+       fast_cold).
+     - prbs bench; ``tests/test_eye.py``
+   * - The differential output return loss (8.6 dB at 12.5 GHz with the pad
+       alone, 5.8 dB with the modulator segment) was not stated.
+     - a figure that a user needs is missing
+     - Sdd22 and Scc22 against frequency are curves of the datasheet, from
+       the s22 bench at tt, slow_hot and fast_cold. With the bench loads the
+       differential return loss up to 12.5 GHz is 5.5 to 6.5 dB.
+     - s22 bench (``dd_rl_db`` printed, no row)
+   * - None of the 14 HBT substrate rings of the output stage had a contact.
+     - substrate noise and latch-up margin
+     - Each ring has 17 to 33 substrate contacts tied to VSS. DRC is clean
+       and LVS matches, and the via-slip fault still fails LVS.
+     - ``signoff run signoff/output_stage.toml``
+   * - At ISWING = 0.60 mA the swing change at the crossing control's
+       extremes was 2.0008% at slow_hot.
+     - a project row holds at one ISWING only
+     - No circuit change aimed at it. With the eye sampled at its centre and
+       VBT held as an AC ground the change is at most 1.60% at ISWING =
+       0.60 mA (slow_hot) and 1.40% at nominal.
+     - project row ``crossing_swing_iswing`` at both ISWING ends
+
+The bias cell's planted swap of the VBN amplifier's inputs no longer counts as
+caught. Its faulty copy still fails ``bias_startup`` at three corners, but at tt
+and fast_cold its slow ramp stops in ngspice, so the row has no value there. The
+fault stays planted and is listed as a miss in ``signoff/pending``, and the hold
+down that the repair added has a slip of its own that is caught at every corner.

@@ -57,7 +57,8 @@ def checked_runs(out, bench, corners, config):
     folders = {}
     for corner in corners:
         folder = out / "spec" / bench / corner
-        missing = [row for row in rows if corner not in values.get(row, ({}, []))[0]]
+        missing = [row for row in rows
+                   if not any(where.split()[0] == corner for where in values.get(row, ({}, []))[0])]
         if missing:
             raise RunError(f"no {', '.join(missing)} from the {bench} run at {corner}, "
                            f"so it failed; see {folder / 'run.log'}")

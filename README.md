@@ -1,6 +1,6 @@
 # LEIRA-DRIVE
 
-LEIRA-DRIVE is a 25 Gb/s NRZ limiting modulator driver for the transmitter of an optical link, delivered as transistor-level IP on IHP SG13G2. It takes 300 mVppd at its matched 50 ohm inputs and drives 1.0 Vppd, 0.5 Vpp or more per side, into 50 ohm per side from one supply of 2.375 to 2.625 V, over -40 to 105 C. A small crossing-shift pair moves the eye crossing by injecting a DC offset into the middle limiter's loads, ahead of the last limiting stage. An offset servo holds the input stage's output at zero average offset, so that device mismatch does not move the crossing.
+LEIRA-DRIVE is a 25 Gb/s NRZ limiting modulator driver for the transmitter of an optical link, delivered as transistor-level IP on IHP SG13G2. It takes 200 to 600 mVppd (300 mVppd nominal) at its matched 50 ohm inputs and drives 1.0 Vppd, 0.5 Vpp or more per side, into 50 ohm per side from one supply of 2.375 to 2.625 V, over -40 to 105 C. A small crossing-shift pair moves the eye crossing by injecting a DC offset into the middle limiter's loads, ahead of the last limiting stage. An offset servo holds the input stage's output at zero average offset, so that device mismatch does not move the crossing.
 
 ```
  INP/INN ─► input stage ─► middle limiter ────────► output stage ─► OUTP/OUTN
@@ -22,17 +22,17 @@ The output stage is drawn in Magic from the kit's PCells, and every bench of the
 | Port | Direction | Nominal | Notes |
 |---|---|---|---|
 | VCC, VSS | supply | 2.5 V, 0 | 2.375 to 2.625 V |
-| INP, INN | in | 300 mVppd at the pins | 50 ohm each to VTERM (VCC - 0.4 V), AC-coupled in the benches |
-| OUTP, OUTN | out | 0.69 Vpp per side at tt (prbs bench, `signoff run` below, output stage extracted) | open collectors with 50 ohm back-terminations to VBT; OUTP is in phase with INP |
+| INP, INN | in | 300 mVppd at the pins | stated range 200 to 600 mVppd; 50 ohm each to VTERM (VCC - 0.4 V), AC-coupled in the benches |
+| OUTP, OUTN | out | 0.69 Vpp per side at tt (prbs bench, `signoff run` below, output stage extracted) | open collectors with 50 ohm back-terminations to VBT, which 10 pF holds as an AC ground for common mode; OUTP is in phase with INP |
 | ISWING | in | 0.52 mA into the pin | output tail is about 50 times this plus a 1 mA floor; stated range 0.40 to 0.60 mA; the pin carries 30 pF of decoupling |
-| IREF | in | 100 uA into the pin | the pin sits at about 1.2 to 1.5 V, so a mirror feeding it from VCC has about 0.9 V of headroom at 2.375 V |
-| XCP, XCN | in | both VCC - 0.7 V at neutral | XCP - XCN from -0.2 to +0.2 V moves the crossing from 38.3 to 61.3% at slow_cold and 39.8 to 59.9% at slow_hot (crossing bench, `signoff run` below, output stage extracted); positive raises it |
+| IREF | in | 100 uA into the pin | stated range 90 to 110 uA; with IREF missing every bias is held off; the pin sits at about 1.2 to 1.5 V, so a mirror feeding it from VCC has about 0.9 V of headroom at 2.375 V |
+| XCP, XCN | in | both VCC - 0.7 V at neutral | XCP - XCN from -0.2 to +0.2 V moves the crossing from 38.4 to 61.3% at slow_cold and 39.9 to 59.8% at slow_hot (crossing bench, `signoff run` below, output stage extracted); positive raises it |
 
 ## Results
 
-The figures below come from `signoff run signoff/leira_drive.toml` on this design (10 minutes on 8 cores with the planted faults), and `.ci/run` on a clean clone repeats it. It ends in SIGNOFF PASS: every row holds at every corner and every planted fault is caught. In every bench of the chain the output stage is its extracted layout, with its parallel MOS fingers merged (`tools/merge_parallel.py`), and the other blocks are schematics with estimated wire loads. The bias_start and bias_loop benches hold the bias cell's schematic alone. `signoff` labels every row "on the schematic", because its header lists the schematic cells only. The model_swing row compares the real-number model with the chain on transistors (see The model below).
+The figures below come from `signoff run signoff/leira_drive.toml` on this design (12 minutes on 8 cores with the planted faults), and `.ci/run` on a clean clone repeats it. It ends in SIGNOFF OPEN: every row holds at every corner, at both ends of the ISWING and IREF ranges and in every mismatch sample that it runs, and three of the four planted circuit faults are caught. The fourth is a listed miss (below). In every bench of the chain the output stage is its extracted layout, with its parallel MOS fingers merged (`tools/merge_parallel.py`), and the other blocks are schematics with estimated wire loads. The bias_start and bias_loop benches hold the bias cell's schematic alone. `signoff` labels every row "on the schematic", because its header lists the schematic cells only. The model_swing row compares the real-number model with the chain on transistors (see The model below).
 
-Two items stay open in `signoff/pending`. The stretch crossing range gates nothing and is missed, and three recorded attempts show it out of reach with this output stage (`doc/failures.md`, Crossing range). The VBT sink follows the planned H_out at tt only, and spreads over process, although every Vce row holds.
+Two items stay open in `signoff/pending`. The stretch crossing range gates nothing and is missed, and three recorded attempts show it out of reach with this output stage (`doc/failures.md`, Crossing range). The planted swap of the bias cell's VBN amplifier inputs still fails the start-up row at three corners, but at tt and fast_cold its faulty copy stops ngspice in the slow supply ramp, so the fault check counts no catch; it stays planted as a listed miss (`doc/failures.md`, Planted fault in the bias cell after its repair).
 
 The table is written by `tools/datasheet.py` from that run's `values.csv` (`make datasheet`), as is the fuller one in `doc/datasheet.md`, so the two agree. Worst is the figure nearest its limit over the corners, and over the fixed-seed samples at tt for the mismatch rows. Where several corners tie, all are named.
 
@@ -41,39 +41,55 @@ The table is written by `tools/datasheet.py` from that run's `values.csv` (`make
 |---|---|---|---|---|
 | PRBS7 bits received wrong at the output, typical corner | at most 0 | 0 | tt | met |
 | PRBS7 bits received wrong at the output | at most 0 | 0 | every corner | met |
-| Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 V | 0.6785 V | slow_hot | met |
-| Output rise time, 20 to 80 percent | at most 16 ps | 10.2 ps | slow_hot | met |
-| Output fall time, 80 to 20 percent | at most 16 ps | 7.595 ps | slow_hot | met |
-| Deterministic jitter, peak to peak, noiseless devices | at most 6 ps | 0.3738 ps | slow_cold | met |
-| Deterministic jitter with device mismatch, typical corner | at most 6 ps | 0.7042 ps | tt sample 9 | met |
-| Differential small-signal bandwidth, -3 dB | at least 14 GHz | 18.07 GHz | slow_hot | met |
+| Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 V | 0.6797 V | slow_hot | met |
+| Output rise time, 20 to 80 percent | at most 16 ps | 11.62 ps | slow_hot | met |
+| Output fall time, 80 to 20 percent | at most 16 ps | 7.442 ps | slow_hot | met |
+| Deterministic jitter, peak to peak, noiseless devices | at most 6 ps | 0.3875 ps | slow_cold | met |
+| Deterministic jitter with device mismatch, typical corner | at most 6 ps | 1.37 ps | tt sample 3 | met |
+| Differential small-signal bandwidth, -3 dB | at least 14 GHz | 17.88 GHz | slow_hot | met |
 | Input return loss up to 12.5 GHz | at least 10 dB | 10.93 dB | slow_cold | met |
-| Swing change from -40 to 105 C at a fixed control current | -10 to 10 % | 0.9732 % | fast_cold and fast_hot | met |
-| Power at 2.5 V, 27 C, typical corner | at most 250 mW | 203.6 mW | tt | met |
-| Largest Vce of any conducting npn13G2 | at most 1.6 V | 1.559 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 V | 1.574 V | slow_cold | met |
-| Bias cell settling after the supply ramp | at most 1 us | 0.1578 us | slow_hot | met |
-| Phase margin of the bias cell loop | at least 45 deg | 80.47 deg | fast_hot | met |
-| Model against transistors, output swing | at most 5 % | 0.502 % | slow_cold | met |
-| Output swing per side, stretch | at least 0.6 V | 0.6785 V | slow_hot | met (stretch) |
-| Lowest eye crossing over the control range | at most 35 % | 39.76 % | slow_hot | missed (stretch) |
-| Highest eye crossing over the control range | at least 65 % | 59.91 % | slow_hot | missed (stretch) |
-| Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 V | 0.7955 V | slow_cold | met |
-| Largest voltage across any lv device of the whole driver during the 10 ns and 10 us supply ramps | at most 1.32 V | 1.004 V | slow_cold | met |
+| Swing change from -40 to 105 C at a fixed control current | -10 to 10 % | 0.9748 % | fast_cold and fast_hot | met |
+| Power at 2.5 V, 27 C, typical corner | at most 250 mW | 202.2 mW | tt | met |
+| Largest Vce of any conducting npn13G2 | at most 1.6 V | 1.555 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 V | 1.573 V | fast_hot | met |
+| Bias cell settling after the supply ramp | at most 1 us | 0.2745 us | fast_hot | met |
+| Phase margin of the bias cell loop | at least 45 deg | 75.04 deg | fast_hot | met |
+| Model against transistors, output swing | at most 5 % | 0.6928 % | slow_hot | met |
+| Output swing per side, stretch | at least 0.6 V | 0.6797 V | slow_hot | met (stretch) |
+| Lowest eye crossing over the control range | at most 35 % | 39.94 % | slow_hot | missed (stretch) |
+| Highest eye crossing over the control range | at least 65 % | 59.77 % | slow_hot | missed (stretch) |
+| Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 V | 1.016 V | fast_cold | met |
+| Largest voltage across any lv device of the whole driver during the 10 ns and 10 us supply ramps | at most 1.32 V | 1.241 V | fast_hot | met |
 | Largest voltage across any lv device with ISWING at zero | at most 1.32 V | 1.003 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 V | 1.549 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 V | 1.539 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 V | 1.542 V | slow_cold | met |
-| Swing change per side with the crossing control at either extreme, against neutral | at most 2 % | 1.703 % | slow_hot | met |
-| Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 % | 44.62 % | tt sample 13 | met |
-| Deterministic jitter, every one of 30 mismatch samples | at most 6 ps | 1.498 ps | tt sample 13 | met |
-| Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 deg | 78.49 deg | fast_cold | met |
+| Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 V | 1.541 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 V | 1.535 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 V | 1.555 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 V | 1.578 V | slow_cold sample 25 | met |
+| Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 mA/um | 1.168 mA/um | slow_hot iref_scale=1.1 | met |
+| Largest current in either back-termination, against the rating of its drawn vias and metal at 105 C | at most 19.8 mA | 10.53 mA | fast_cold iref_scale=1.1 | met |
+| Smallest Vce of a settled conducting output pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 V | 0.5072 V | fast_hot iref_scale=1.1 | met |
+| Largest Vce of any conducting npn13G2 in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.6 V | 1.569 V | slow_cold iref_scale=1.1 | met |
+| Largest voltage across any lv device in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.32 V | 1.003 V | slow_cold iref_scale=0.9 and slow_cold iref_scale=1 and slow_cold iref_scale=1.1 | met |
+| Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 V | 1.585 V | slow_cold iref_scale=1.1 | met |
+| Output swing per side under PRBS7, IREF at 90 and 110 uA | at least 0.5 V | 0.6753 V | slow_hot iref_scale=0.9 | met |
+| Largest Vce of any npn13G2 above 10% of its nominal current, 10 ns and 10 us supply ramps with IREF at zero | at most 1.6 V | 1.033 V | slow_cold | met |
+| Largest voltage across any lv device, 10 ns and 10 us supply ramps with IREF at zero | at most 1.32 V | 1.255 V | fast_hot | met |
+| PRBS7 bits received wrong at the output, input at 200 and 600 mVppd | at most 0 | 0 | every corner | met |
+| Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 V | 1.57 V | slow_cold input_scale=0.6667 | met |
+| Common-mode output return loss from 1 to 12.5 GHz | at least 6 dB | 7.316 dB | slow_cold | met |
+| Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 dB | 0.7095 dB | slow_hot | met |
+| Each output's own eye crossing, the side farther from 50 percent | 40 to 60 % | 59.83 % | slow_cold | met |
+| Swing change per side with the crossing control at either extreme, against neutral | at most 2 % | 1.402 % | slow_hot | met |
+| Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 % | 1.597 % | slow_hot iswing_scale=1.1538 | met |
+| Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 % | 45.4 % | tt sample 3 | met |
+| Deterministic jitter, every one of 30 mismatch samples | at most 6 ps | 1.37 ps | tt sample 3 | met |
+| Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 deg | 78.48 deg | fast_cold | met |
 | Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.752 | slow_hot | met |
-| Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 mV | 1.511 mV | slow_hot | met |
-| High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 MHz | 0.7381 MHz | fast_cold | met |
+| Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 mV | 1.51 mV | slow_hot | met |
+| High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 MHz | 0.7382 MHz | fast_cold | met |
 <!-- end of results table -->
 
-The three planted circuit faults were caught: `servo_injection_swapped` fails the servo gain row, `vbn_amplifier_inputs_swapped` the bias start-up row, and the top-level wiring slip `output_floor_on_vbn` the model's swing row (10.6 to 22.3% over the corners). `signoff run signoff/output_stage.toml` passed on the drawn stage: zero DRC errors, LVS match, stage swing at least 0.674 V at slow_cold against 0.5 V, and the via-slip fault fails LVS.
+Three planted circuit faults were caught: `servo_injection_swapped` fails the servo gain row, `vbn_hold_down_dead` (the hold-down's feed resistor on VSS) the IREF-at-zero Vce row at every corner, and the top-level wiring slip `output_floor_on_vbn` the model's swing row (10.7 to 23.7% over the corners). `vbn_amplifier_inputs_swapped` is the listed miss above. `signoff run signoff/output_stage.toml` passed on the drawn stage: zero DRC errors, LVS match, stage swing at least 0.674 V at slow_cold against 0.5 V, and the via-slip fault fails LVS.
 
 Rows not met, and parts not built, stand in `signoff/pending`, which `make test` prints. `make crossed` runs every bench at four crossed corners (process against supply and temperature, transistors against passives) into `doc/crossed_corners.md`; it was last run before the model bench existed, on the same netlists. There every row holds as at the locked corners, with the swing change at the control's extremes at most 1.72% (ff, passives bcs, 2.375 V, 105 C) and the lv devices at most 1.08 V; only the stretch crossing range falls short there too (39.1 to 60.5%). The first crossed run, on the circuit before the cascoded tail, had found three cases, all since mended: the swing change at 3.1 to 4.8%, the bias cell's reference copy at 1.325 V against the 1.32 V lv rating during the fast supply ramp (now held by a diode-connected unit on each drain), and the servo_loop bench, which did not finish at ff, passives bcs, 2.375 V, 105 C. `doc/ladder.md` is from `make ladder` on this circuit, with the schematic of every block.
 
@@ -93,13 +109,26 @@ In DC the servo answers a static input, which a data stream never lets it do. Th
 
 ## Bandwidth
 
-The servo's sense and injection and the drawn output stage together took the chain to 13.6 GHz at slow_hot (ac bench, output stage extracted, before the change that follows). The middle limiter now has 50 ohm loads with 6 mA, and its tail is split in two with 20 ohm and 210 fF between the halves. The RC puts a zero near the middle load's pole, and the chain's response still rolls off with no peaking: 18.1 GHz at slow_hot and 21.2 GHz at tt in the `signoff run` above, output stage extracted. A 5 kohm piece at each sense tap hides the long sense resistor's capacitance from the followers.
+The servo's sense and injection and the drawn output stage together took the chain to 13.6 GHz at slow_hot (ac bench, output stage extracted, before the change that follows). The middle limiter now has 50 ohm loads with 6 mA, and its tail is split in two with 20 ohm and 210 fF between the halves. The RC puts a zero near the middle load's pole, and the chain's response still rolls off with no peaking: 17.9 GHz at slow_hot and 20.9 GHz at tt in the `signoff run` above, output stage extracted (18.1 GHz at slow_hot before the VBT capacitors were drawn). A 5 kohm piece at each sense tap hides the long sense resistor's capacitance from the followers.
 
 ## The VBT sink and the crossing control
 
-The back-terminations return to VBT, and the output's idle-high level sits H_out = 25 ohm x (I_VBT + I_tail / 2) below VCC. The VBT sink's base hangs from a Vbe multiplier, so its current falls with temperature, and a tap of the ISWING line pulls it down by 25 times any rise in ISWING, so that H_out does not follow ISWING. At tt H_out falls from 0.555 V at -40 C to 0.391 V at 105 C. Over process it spreads much more (0.42 to 0.72 V cold), which is on the pending list. These levels are from DC runs of the chain on the schematic, before the crossing-shift cascodes and the cascoded tail, and the temperature sweep was not repeated since. On the present circuit the ladder report gives 0.444 V at tt, 0.424 V at slow_cold and 0.712 V at fast_cold (`make ladder`, schematic).
+The back-terminations return to VBT, and the output's idle-high level sits H_out = 25 ohm x (I_VBT + I_tail / 2) below VCC, where I_VBT is the net current drawn out of VBT. The VBT sink's base hangs from a Vbe multiplier, so its current falls with temperature, and a tap of the ISWING line pulls it down by 25 times any rise in ISWING, so that H_out does not follow ISWING. A 100 uA copy of IREF lifts the multiplier by the tap's standing drop on a resistor of the same kind, so that the tap does not move the sink with the resistor corner. At 105 C and ISWING = 0.60 mA the tail's own share is about 0.39 V, which leaves the settled conducting output pair unit too little Vce at fast_hot, so VBT is also fed from VCC: by 310 ohm, which acts as a conductance on VBT and compresses the spread of H_out over process, and by a diode with about 60 ohm, which conducts when VCC - VBT (twice H_out) passes its Vbe and so pulls H_out down hot and at the fast corners. In the ratings bench H_out is 0.43 to 0.48 V cold and 0.34 to 0.39 V hot over the process corners and both ISWING ends, and the settled conducting unit keeps at least 0.507 V of Vce (fast_hot, IREF at 110 uA). Two 5 pF cap_cmim from VBT to VCC and a 5 kohm, 1.8 pF damper to VSS make VBT an AC ground for common mode, while its DC level still follows temperature and ISWING.
 
-The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at full steer, through cascodes on VCAS. At an extreme the middle output's offset makes the output pair's common emitter step by about 60 mV between the two data states, and a plain lv NMOS tail followed that step by about 2% of its current (crossing deck with the output stage's schematic, settled levels at tt). The tail is therefore cascoded: 50 units of L = 0.13 um whose gate comes from one such unit on 1.2 kohm, fed through 5 kohm from VCC and held by 5 pF, so that at the crossing point the 55 tail units sit at 0.23 to 0.34 V over the cold corners and tt (`make ladder`, schematic). The headroom is least at slow_cold, where the cascode then has 0.11 V across it, so it holds the tail firmly only in the settled states, which is where the swing is judged. With the middle swing at 0.3 V per side, the output pair also stays fully switched in the state with less drive. The swing changes by at most 1.70% at the extremes (slow_hot, `signoff run` above), against 4.7% before. The attempts that led here are in `doc/failures.md`.
+The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at full steer, through cascodes on VCAS. At an extreme the middle output's offset makes the output pair's common emitter step by about 60 mV between the two data states, and a plain lv NMOS tail followed that step by about 2% of its current (crossing deck with the output stage's schematic, settled levels at tt). The tail is therefore cascoded: 50 units of L = 0.13 um whose gate comes from one such unit on 1.2 kohm, fed through 5 kohm from VCC and held by 5 pF, so that at the crossing point the 55 tail units sit at 0.23 to 0.34 V over the cold corners and tt (`make ladder`, schematic). The headroom is least at slow_cold, where the cascode then has 0.11 V across it, so it holds the tail firmly only in the settled states, which is where the swing is judged. With the middle swing at 0.3 V per side, the output pair also stays fully switched in the state with less drive. The swing changes by at most 1.40% at the extremes at nominal ISWING and 1.60% at ISWING = 0.60 mA (slow_hot, `signoff run` above), against 4.7% before the cascoded tail. The attempts that led here are in `doc/failures.md`.
+
+## Ratings in every legal state
+
+A device rating holds in every legal state, not only at the nominal corners: every corner, 30 mismatch samples at slow_cold, fast_cold and fast_hot, both static data states, both ends of ISWING (0.40 and 0.60 mA) and of IREF (90 and 110 uA), and supply ramps with IREF missing. The benches behind the rows are these.
+
+| Bench | What it runs | What it prints |
+|---|---|---|
+| prbs | PRBS7 with mismatch samples, at both IREF ends and at 200 and 600 mVppd of input | the largest conducting Vce, the swing and the errors, counted at the centre of the eye |
+| ratings | operating points of the whole chain with the input held high and low, ISWING at both ends, IREF at 90, 100 and 110 uA | the largest current per um of width in any rppd, the largest back-termination current, the settled conducting output pair unit's Vce and Vbc, the largest Vce and lv device voltage |
+| iref_zero | 10 ns and 10 us supply ramps from all nodes at zero with IREF missing | the largest Vce of any npn13G2 above 10% of its nominal current, and the largest lv device voltage |
+| s22 | each output driven through its 50 ohm load, in differential and common mode | common-mode return loss from 1 to 12.5 GHz, and the smallest return loss of Sdd22 and Scc22 up to 40 GHz |
+
+The VTERM sinks sit under diode-connected units instead of collector resistors, so their Vce does not follow their current, and over 30 samples the largest Vce is 1.578 V at slow_cold, 1.462 V at fast_cold and 1.571 V at fast_hot (1.628, 1.638 and 1.621 V before). The VBN currents still follow one IREF copy with a sigma of 2.6% (`doc/failures.md`, VBN current mismatch). With IREF missing, three hold-down transistors on one base line, which four NB units hold low whenever IREF is present, take VBN, the VBT sink's cascode line and the ISWING line down, so that the chain is off rather than half biased. The back-termination path was redrawn for 19.8 mA at 105 C, and the whole chain's worst current in it is 10.5 mA (fast_cold, IREF at 110 uA). Each output's own eye crosses at 58.4 to 59.8%, and the eye is 39.5 to 40 ps wide at its centre. Every figure in this paragraph is from the `signoff run` above.
 
 ## The model
 

@@ -1,6 +1,6 @@
 # LEIRA-DRIVE datasheet
 
-LEIRA-DRIVE is a 25 Gb/s NRZ limiting modulator driver for the transmitter of an optical link, delivered as transistor-level IP on IHP SG13G2. It takes 300 mVppd at matched 50 ohm inputs and drives at least 0.5 Vpp per side (1.0 Vppd) into 50 ohm per side, from one supply of 2.375 to 2.625 V over -40 to 105 C. A crossing-shift pair (XCP, XCN) moves the eye crossing without touching the swing, and an offset servo keeps device mismatch from moving it. There is no logic in the IP. Every control is an analog current or voltage.
+LEIRA-DRIVE is a 25 Gb/s NRZ limiting modulator driver for the transmitter of an optical link, delivered as transistor-level IP on IHP SG13G2. It takes 200 to 600 mVppd at matched 50 ohm inputs and drives at least 0.5 Vpp per side (1.0 Vppd) into 50 ohm per side, from one supply of 2.375 to 2.625 V over -40 to 105 C. A crossing-shift pair (XCP, XCN) moves the eye crossing without touching the swing, and an offset servo keeps device mismatch from moving it. There is no logic in the IP. Every control is an analog current or voltage.
 
 Every figure in this datasheet comes from transistor simulation in ngspice, except the model_swing row, which compares the real-number model with the transistors, and the model curves, which say so. The output stage is its extracted layout (parasitic capacitance only, parallel MOS fingers merged by `tools/merge_parallel.py`), and the other five blocks are schematics with estimated wire loads. The two bias cell benches (bias_start and bias_loop) simulate the bias cell's schematic alone.
 
@@ -27,10 +27,10 @@ The input stage gives the first gain and sets the input match. The middle limite
 |---|---|---|---|---|
 | VCC | supply | 2.5 V | 2.375 to 2.625 V | the only supply |
 | VSS | ground | 0 V | | |
-| INP, INN | input | 300 mVppd at the pins | characterised at 300 mVppd only | 50 ohm each to VTERM, which sits at VCC - 0.4 V. AC-coupled in the testbenches (10 nF) |
-| OUTP, OUTN | output | swing in the table below | | open collectors with 50 ohm rppd back-terminations to VBT. OUTP is in phase with INP |
+| INP, INN | input | 300 mVppd at the pins | 200 to 600 mVppd | 50 ohm each to VTERM, which sits at VCC - 0.4 V. AC-coupled in the testbenches (10 nF) |
+| OUTP, OUTN | output | swing in the table below | | open collectors with 50 ohm rppd back-terminations to VBT, which 10 pF to VCC holds as an AC ground for common mode. OUTP is in phase with INP |
 | ISWING | input, current | 0.52 mA into the pin | 0.40 to 0.60 mA | sets the output tail. The pin carries 30 pF of on-chip decoupling |
-| IREF | input, current | 100 uA into the pin | | reference for every other bias. The pin sits at 1.2 to 1.5 V |
+| IREF | input, current | 100 uA into the pin | 90 to 110 uA | reference for every other bias. Without it every bias is held off. The pin sits at 1.2 to 1.5 V |
 | XCP, XCN | input, voltage | both at VCC - 0.7 V | XCP - XCN from -0.2 to +0.2 V | crossing control. Positive raises the crossing |
 
 ## Operating conditions
@@ -40,9 +40,9 @@ The input stage gives the first gain and sets the input match. The middle limite
 | Supply | 2.375 to 2.625 V | 2.5 V nominal |
 | Temperature | -40 to 105 C | the simulator's temperature. The npn13G2 model adds its own self-heating |
 | ISWING | 0.40 to 0.60 mA, 0.52 mA nominal | output tail about 50 x ISWING plus a 1 mA floor, so 27 mA at nominal |
-| IREF | 100 uA | fed from VCC, a mirror has about 0.9 V of headroom at 2.375 V |
+| IREF | 90 to 110 uA, 100 uA nominal | fed from VCC, a mirror has about 0.9 V of headroom at 2.375 V. With IREF missing (or late in a supply ramp) the chain is held off |
 | XCP, XCN | common level VCC - 0.7 V, difference -0.2 to +0.2 V | both at the common level for a neutral crossing |
-| Input drive | 300 mVppd at the pins, from 50 ohm per side | PRBS7 at 25 Gb/s with 12 ps edges (20 to 80%), 50 fF of pad on each input |
+| Input drive | 200 to 600 mVppd at the pins, 300 mVppd nominal, from 50 ohm per side | PRBS7 at 25 Gb/s with 12 ps edges (20 to 80%), 50 fF of pad on each input |
 | Load, each output | 50 ohm to VCC, 50 fF of pad and 100 fF of modulator segment | |
 
 The corners of the table are these five:
@@ -57,12 +57,19 @@ The corners of the table are these five:
 
 ## Ratings and design rules
 
-Two device rules protect the transistors, and each is checked by its own rows in the table below.
+The device rules protect the transistors and the metal, and each is checked by its own rows in the table below. Each holds in every legal state: at every corner, in 30 fixed-seed mismatch samples at slow_cold, fast_cold and fast_hot, in both static data states, at both ends of the ISWING and IREF ranges, at both ends of the input range and through supply ramps with IREF missing.
 
-- Every conducting npn13G2 (above 10% of its largest current) keeps Vce under 1.6 V. It is checked in every corner transient of the prbs and crossing benches, and in sweeps of the input over temperature and at both ends of the ISWING range (rows `vce`, `vce_crossing`, `vce_temperature`, `vce_iswing_low` and `vce_iswing_high`). The fast corners run at 2.625 V, so the rule is shown at the top of the supply range.
-- No sg13_lv device sees more than 1.32 V between any pair of its terminals in any legal state, because the kit rates thin oxide for a 1.2 V supply. The states checked are 10 ns and 10 us supply ramps of the bias cell and of the whole driver from every node at zero, and ISWING at zero (rows `mos_bias_start`, `mos_chain_start` and `mos_iswing_zero`).
+- Every conducting npn13G2 (above 10% of its largest current) keeps Vce under 1.6 V (rows `vce`, `vce_crossing`, `vce_temperature`, `vce_iswing_low`, `vce_iswing_high`, `vce_mismatch`, `vce_static`, `vce_iref` and `vce_input_range`). The fast corners run at 2.625 V, so the rule is shown at the top of the supply range.
+- No sg13_lv device sees more than 1.32 V between any pair of its terminals, because the kit rates thin oxide for a 1.2 V supply (rows `mos_bias_start`, `mos_chain_start`, `mos_iswing_zero`, `mos_static` and `mos_iref_zero`).
+- No rppd carries more than 1.2 mA per um of width, and no back-termination more than its drawn path's 19.8 mA, the rating of its vias and metal at 105 C (`output_stage_layout.md`). Both are taken from the whole chain (rows `rppd_density` and `bt_current`).
+- The settled conducting output pair unit keeps at least 0.5 V of Vce, because the kit's model card is fitted from 0.4 V and its Icmax halves at 0.5 V (row `settled_vce`). Its base-collector junction is then forward by up to 0.35 V (fast_hot).
+- With IREF missing, through 10 ns and 10 us supply ramps from every node at zero, no npn13G2 carries more than 10% of its nominal current at over 1.6 V (row `vce_iref_zero`).
 
-Apart from ISWING at zero and the supply ramps, nothing outside the operating conditions has been simulated. There is no rating above 2.625 V. The cells contain no ESD protection, and ESD has not been reviewed.
+Apart from ISWING at zero, IREF at zero and the supply ramps, nothing outside the operating conditions has been simulated. There is no rating above 2.625 V. The cells contain no ESD protection, and ESD has not been reviewed.
+
+## Output port
+
+Each output is an open collector with a 50 ohm back-termination to VBT. VBT carries the bias cell's sink and two feeds from VCC, which set the outputs' idle-high level, and 10 pF to VCC, which makes it an AC ground for common mode. The s22 bench drives each output through its own 50 ohm load with the pad and modulator capacitance in place. The common-mode return loss is at least 7.3 dB from 1 to 12.5 GHz, both modes stay passive up to 40 GHz, and the differential return loss up to 12.5 GHz is 5.5 to 6.5 dB with the 150 fF of the bench load on each output (rows `cm_return_loss` and `output_passive`, and the curve below). Each output's own eye crosses at 58.4 to 59.8% of its swing with at most 3.0 ps of dj (row `side_crossing`), because the pair's collector rises a little faster than it falls. The differential eye at the centre of the bit is 39.5 to 40 ps wide and at least 1.34 V high, 97.6% of the differential swing (prbs bench at every corner of the `signoff run`).
 
 ## Characteristics
 
@@ -75,36 +82,52 @@ Every figure is from `signoff run signoff/leira_drive.toml`, in the bench named 
 |---|---|---|---|---|---|---|---|---|---|---|
 | `function_tt` | PRBS7 bits received wrong at the output, typical corner | at most 0 | 0 | 0 | 0 | – |  | met | transistors, output stage extracted | prbs |
 | `function` | PRBS7 bits received wrong at the output | at most 0 | 0 | 0 | 0 | – |  | met | transistors, output stage extracted | prbs |
-| `swing` | Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 | 0.6785 | 0.6926 | 0.6955 | – | V | met | transistors, output stage extracted | prbs |
-| `rise` | Output rise time, 20 to 80 percent | at most 16 | 7.842 | 8.851 | 10.2 | – | ps | met | transistors, output stage extracted | prbs |
-| `fall` | Output fall time, 80 to 20 percent | at most 16 | 4.857 | 6.025 | 7.595 | – | ps | met | transistors, output stage extracted | prbs |
-| `dj` | Deterministic jitter, peak to peak, noiseless devices | at most 6 | 0.1596 | 0.2323 | 0.3738 | – | ps | met | transistors, output stage extracted | prbs |
-| `dj_mismatch` | Deterministic jitter with device mismatch, typical corner | at most 6 | – | – | – | 0.1732 to 0.7042 (10 samples) | ps | met | transistors, output stage extracted | prbs |
-| `bandwidth` | Differential small-signal bandwidth, -3 dB | at least 14 | 18.07 | 21.16 | 24 | – | GHz | met | transistors, output stage extracted | ac |
-| `return_loss` | Input return loss up to 12.5 GHz | at least 10 | 10.93 | 12.04 | 13.47 | – | dB | met | transistors, output stage extracted | ac |
-| `swing_temp` | Swing change from -40 to 105 C at a fixed control current | -10 to 10 | -0.7292 | 0.8434 | 0.9732 | – | % | met | transistors, output stage extracted | swing_temp |
-| `power` | Power at 2.5 V, 27 C, typical corner | at most 250 | 203.6 | 203.6 | 203.6 | – | mW | met | transistors, output stage extracted | prbs |
-| `vce` | Largest Vce of any conducting npn13G2 | at most 1.6 | 1.422 | 1.422 | 1.559 | – | V | met | transistors, output stage extracted | prbs |
-| `vce_crossing` | Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 | 1.434 | 1.434 | 1.574 | – | V | met | transistors, output stage extracted | crossing |
-| `bias_startup` | Bias cell settling after the supply ramp | at most 1 | 0.09458 | 0.1188 | 0.1578 | – | us | met | transistors, schematic | bias_start |
-| `bias_stability` | Phase margin of the bias cell loop | at least 45 | 80.47 | 81.38 | 82.16 | – | deg | met | transistors, schematic | bias_loop |
-| `model_swing` | Model against transistors, output swing | at most 5 | 0.03264 | 0.2395 | 0.502 | – | % | met | model | model |
-| `swing_stretch` | Output swing per side, stretch | at least 0.6 | 0.6785 | 0.6926 | 0.6955 | – | V | met (stretch) | transistors, output stage extracted | prbs |
-| `crossing_low` | Lowest eye crossing over the control range | at most 35 | 38.26 | 39.11 | 39.76 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
-| `crossing_high` | Highest eye crossing over the control range | at least 65 | 59.91 | 60.47 | 61.33 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
-| `mos_bias_start` | Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 | 0.6892 | 0.7398 | 0.7955 | – | V | met | transistors, schematic | bias_start |
-| `mos_chain_start` | Largest voltage across any lv device of the whole driver during the 10 ns and 10 us supply ramps | at most 1.32 | 0.9474 | 0.9761 | 1.004 | – | V | met | transistors, output stage extracted | chain_start |
+| `swing` | Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 | 0.6797 | 0.6929 | 0.6957 | – | V | met | transistors, output stage extracted | prbs |
+| `rise` | Output rise time, 20 to 80 percent | at most 16 | 8.906 | 10.06 | 11.62 | – | ps | met | transistors, output stage extracted | prbs |
+| `fall` | Output fall time, 80 to 20 percent | at most 16 | 4.696 | 5.903 | 7.442 | – | ps | met | transistors, output stage extracted | prbs |
+| `dj` | Deterministic jitter, peak to peak, noiseless devices | at most 6 | 0.1663 | 0.2403 | 0.3875 | – | ps | met | transistors, output stage extracted | prbs |
+| `dj_mismatch` | Deterministic jitter with device mismatch, typical corner | at most 6 | – | – | – | 0.3193 to 1.37 (10 samples) | ps | met | transistors, output stage extracted | prbs |
+| `bandwidth` | Differential small-signal bandwidth, -3 dB | at least 14 | 17.88 | 20.92 | 23.96 | – | GHz | met | transistors, output stage extracted | ac |
+| `return_loss` | Input return loss up to 12.5 GHz | at least 10 | 10.93 | 12.04 | 13.46 | – | dB | met | transistors, output stage extracted | ac |
+| `swing_temp` | Swing change from -40 to 105 C at a fixed control current | -10 to 10 | -0.7316 | 0.8377 | 0.9748 | – | % | met | transistors, output stage extracted | swing_temp |
+| `power` | Power at 2.5 V, 27 C, typical corner | at most 250 | 202.2 | 202.2 | 202.2 | – | mW | met | transistors, output stage extracted | prbs |
+| `vce` | Largest Vce of any conducting npn13G2 | at most 1.6 | 1.438 | 1.451 | 1.555 | – | V | met | transistors, output stage extracted | prbs |
+| `vce_crossing` | Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 | 1.451 | 1.455 | 1.573 | – | V | met | transistors, output stage extracted | crossing |
+| `bias_startup` | Bias cell settling after the supply ramp | at most 1 | 0.1265 | 0.1487 | 0.2745 | – | us | met | transistors, schematic | bias_start |
+| `bias_stability` | Phase margin of the bias cell loop | at least 45 | 75.04 | 77.2 | 78.66 | – | deg | met | transistors, schematic | bias_loop |
+| `model_swing` | Model against transistors, output swing | at most 5 | 0.00601 | 0.2869 | 0.6928 | – | % | met | model | model |
+| `swing_stretch` | Output swing per side, stretch | at least 0.6 | 0.6797 | 0.6929 | 0.6957 | – | V | met (stretch) | transistors, output stage extracted | prbs |
+| `crossing_low` | Lowest eye crossing over the control range | at most 35 | 38.37 | 39.17 | 39.94 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
+| `crossing_high` | Highest eye crossing over the control range | at least 65 | 59.77 | 60.45 | 61.25 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
+| `mos_bias_start` | Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 | 0.8986 | 0.9666 | 1.016 | – | V | met | transistors, schematic | bias_start |
+| `mos_chain_start` | Largest voltage across any lv device of the whole driver during the 10 ns and 10 us supply ramps | at most 1.32 | 0.9763 | 0.9763 | 1.241 | – | V | met | transistors, output stage extracted | chain_start |
 | `mos_iswing_zero` | Largest voltage across any lv device with ISWING at zero | at most 1.32 | 0.9461 | 0.9746 | 1.003 | – | V | met | transistors, output stage extracted | iswing_zero |
-| `vce_temperature` | Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 | 1.451 | 1.451 | 1.549 | – | V | met | transistors, output stage extracted | vce_dc |
-| `vce_iswing_low` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 | 1.406 | 1.406 | 1.539 | – | V | met | transistors, output stage extracted | vce_dc |
-| `vce_iswing_high` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 | 1.371 | 1.371 | 1.542 | – | V | met | transistors, output stage extracted | vce_dc |
-| `crossing_swing` | Swing change per side with the crossing control at either extreme, against neutral | at most 2 | 0.8303 | 1.03 | 1.703 | – | % | met | transistors, output stage extracted | crossing |
-| `crossing_mismatch` | Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 | – | – | – | 44.62 to 54.38 (30 samples) | % | met | transistors, output stage extracted | prbs |
-| `dj_mismatch_30` | Deterministic jitter, every one of 30 mismatch samples | at most 6 | – | – | – | 0.15 to 1.498 (30 samples) | ps | met | transistors, output stage extracted | prbs |
-| `servo_stability` | Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 | 78.49 | 88.71 | 100.2 | – | deg | met | transistors, output stage extracted | servo_loop |
-| `servo_gain` | Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.752 | 11.49 | 21.82 | – |  | met | transistors, output stage extracted | servo_loop |
-| `servo_settle` | Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 | 1.443e-05 | 0.07571 | 1.511 | – | mV | met | transistors, output stage extracted | servo_loop |
-| `servo_corner` | High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 | 0.1373 | 0.3476 | 0.7381 | – | MHz | met | transistors, output stage extracted | servo_loop |
+| `vce_temperature` | Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 | 1.477 | 1.477 | 1.541 | – | V | met | transistors, output stage extracted | vce_dc |
+| `vce_iswing_low` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 | 1.426 | 1.43 | 1.535 | – | V | met | transistors, output stage extracted | vce_dc |
+| `vce_iswing_high` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 | 1.416 | 1.416 | 1.555 | – | V | met | transistors, output stage extracted | vce_dc |
+| `vce_mismatch` | Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 | – | – | – | 1.427 to 1.578 (90 samples) | V | met | transistors, output stage extracted | prbs |
+| `rppd_density` | Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 | 0.9146 | 0.9146 to 1.122 | 1.168 | – | mA/um | met | transistors, output stage extracted | ratings |
+| `bt_current` | Largest current in either back-termination, against the rating of its drawn vias and metal at 105 C | at most 19.8 | 7.067 | 7.897 to 8.725 | 10.53 | – | mA | met | transistors, output stage extracted | ratings |
+| `settled_vce` | Smallest Vce of a settled conducting output pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 | 0.5072 | 0.6389 to 0.6631 | 0.7934 | – | V | met | transistors, output stage extracted | ratings |
+| `vce_static` | Largest Vce of any conducting npn13G2 in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.6 | 1.235 | 1.312 to 1.365 | 1.569 | – | V | met | transistors, output stage extracted | ratings |
+| `mos_static` | Largest voltage across any lv device in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.32 | 0.9461 | 0.9746 to 0.9746 | 1.003 | – | V | met | transistors, output stage extracted | ratings |
+| `vce_iref` | Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 | 1.428 | 1.448 to 1.452 | 1.585 | – | V | met | transistors, output stage extracted | prbs |
+| `swing_iref` | Output swing per side under PRBS7, IREF at 90 and 110 uA | at least 0.5 | 0.6753 | 0.6901 to 0.6954 | 0.699 | – | V | met | transistors, output stage extracted | prbs |
+| `vce_iref_zero` | Largest Vce of any npn13G2 above 10% of its nominal current, 10 ns and 10 us supply ramps with IREF at zero | at most 1.6 | 0.833 | 0.9428 | 1.033 | – | V | met | transistors, output stage extracted | iref_zero |
+| `mos_iref_zero` | Largest voltage across any lv device, 10 ns and 10 us supply ramps with IREF at zero | at most 1.32 | 0.9749 | 0.9749 | 1.255 | – | V | met | transistors, output stage extracted | iref_zero |
+| `function_input_range` | PRBS7 bits received wrong at the output, input at 200 and 600 mVppd | at most 0 | 0 | 0 to 0 | 0 | – |  | met | transistors, output stage extracted | prbs |
+| `vce_input_range` | Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 | 1.437 | 1.444 to 1.46 | 1.57 | – | V | met | transistors, output stage extracted | prbs |
+| `cm_return_loss` | Common-mode output return loss from 1 to 12.5 GHz | at least 6 | 7.316 | 7.972 | 8.357 | – | dB | met | transistors, output stage extracted | s22 |
+| `output_passive` | Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 | 0.7095 | 0.7739 | 1.176 | – | dB | met | transistors, output stage extracted | s22 |
+| `side_crossing` | Each output's own eye crossing, the side farther from 50 percent | 40 to 60 | 58.42 | 59.43 | 59.83 | – | % | met | transistors, output stage extracted | prbs |
+| `crossing_swing` | Swing change per side with the crossing control at either extreme, against neutral | at most 2 | 0.7744 | 0.8941 | 1.402 | – | % | met | transistors, output stage extracted | crossing |
+| `crossing_swing_iswing` | Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 | 0.732 | 0.9027 to 0.9465 | 1.597 | – | % | met | transistors, output stage extracted | crossing |
+| `crossing_mismatch` | Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 | – | – | – | 45.4 to 54.35 (30 samples) | % | met | transistors, output stage extracted | prbs |
+| `dj_mismatch_30` | Deterministic jitter, every one of 30 mismatch samples | at most 6 | – | – | – | 0.2061 to 1.37 (30 samples) | ps | met | transistors, output stage extracted | prbs |
+| `servo_stability` | Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 | 78.48 | 88.71 | 100.2 | – | deg | met | transistors, output stage extracted | servo_loop |
+| `servo_gain` | Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.752 | 11.49 | 21.83 | – |  | met | transistors, output stage extracted | servo_loop |
+| `servo_settle` | Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 | 1.45e-05 | 0.07559 | 1.51 | – | mV | met | transistors, output stage extracted | servo_loop |
+| `servo_corner` | High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 | 0.1373 | 0.3477 | 0.7382 | – | MHz | met | transistors, output stage extracted | servo_loop |
 <!-- end of datasheet table -->
 
 ## Curves
@@ -122,6 +145,10 @@ The eyes, the small-signal curves and the swing against temperature are from the
 ![Differential gain and input return loss](datasheet_ac.png)
 
 *Differential gain and input return loss, ac bench at tt, slow_hot and fast_cold. Transistors, output stage extracted, other blocks schematic (`make datasheet`). The gain is given per volt of differential source EMF. A matched input sees half of the EMF, so the gain from the pins is about 6 dB higher where the match is good. The dotted lines mark the -3 dB frequency that the bench reports. Return loss is shown differentially and for the worse of the two pins driven alone with the other terminated.*
+
+![Output reflection](datasheet_s22.png)
+
+*Sdd22 and Scc22 of the outputs, each driven through its 50 ohm load to VCC with 50 fF of pad and 100 fF of modulator, s22 bench at tt, slow_hot and fast_cold. Transistors, output stage extracted, other blocks schematic (`make datasheet`).*
 
 ![Swing against temperature](datasheet_swing_temp.png)
 
@@ -148,4 +175,5 @@ The eyes, the small-signal curves and the swing against temperature are from the
 - Noise is not run. The testbenches' devices are silent in transient, so the jitter in the table is deterministic jitter only.
 - Only the output stage is extracted. The input stage, middle limiter, crossing-shift pair, offset servo and bias cell are schematics with estimated wire loads.
 - The stretch crossing range (35 to 65%) is missed at every corner. The rows `crossing_low` and `crossing_high` give the range reached. A larger crossing-shift current widens it, but in three recorded attempts it cost more swing at the control's extremes than the project's 2% allows (`failures.md`, Crossing range).
-- The idle-high level of the outputs spreads much further over process than planned. It is on the project's pending list (`signoff/pending`, vbt_sink_temperature). The rows of the table are judged with the sink as it is.
+- The VBN currents follow one IREF copy whose mismatch is 2.6% sigma, not the 1% aimed for (`failures.md`, VBN current mismatch). The rating rows over mismatch hold with it.
+- The planted swap of the VBN amplifier's inputs is a listed miss of the fault check (`signoff/pending`).

@@ -66,7 +66,7 @@ For each back-termination path, from its output bus to the VBT bar:
 | Metal2, Metal3 and Metal4 on each head | 2 mA/um | 9.9 um | 19.8 mA |
 | Metal1 on each head | 1 mA/um | 9.9 um on each long edge of the contact bar | 19.8 mA |
 
-The path is therefore rated 19.8 mA, set by the 9.9 um of Metal1 to Metal5 on the heads and the drop. The resistor itself (section 2.8, IMRPPD, 1.2 mA/um) is rated 12 mA at 10 um, which stays lower than the path. The worst back-termination current must come from the whole chain, at every corner, in both data states and at both ends of ISWING. It is taken from the chain's ratings bench, not from the `output_stage` bench, whose VBT sink is an ideal 4 mA.
+The path is therefore rated 19.8 mA, set by the 9.9 um of Metal1 to Metal5 on the heads and the drop. The resistor itself (section 2.8, IMRPPD, 1.2 mA/um) is rated 12 mA at 10 um, which stays lower than the path. The worst back-termination current must come from the whole chain, at every corner, in both data states and at both ends of ISWING. It is taken from the chain's ratings bench, not from the `output_stage` bench, whose VBT sink is an ideal 4 mA. In the last `signoff run signoff/leira_drive.toml` the worst was 10.53 mA, at fast_cold with ISWING at 0.40 mA and IREF at 110 uA (output stage extracted, other blocks schematic), against the path's 19.8 mA and the resistor's 12 mA.
 
 For the rest of the stage:
 
