@@ -59,7 +59,9 @@ T {same as QDA} 1720 -530 0 0 0.2 0.2 {}
 T {same as RLA} 1720 -790 0 0 0.2 0.2 {}
 T {500 ohm takes 0.25 V
 off the injection pair's
-Vce at fast_hot} 3020 -740 0 0 0.2 0.2 {}
+Vce at fast_hot; 1.2 um
+wide for 1.2 mA/um with
+IREF high and mismatch} 3020 -740 0 0 0.2 0.2 {}
 T {Nx=1 keeps about 2 fF on the
 input stage output. Full steering
 of 1 mA moves that output by
@@ -279,8 +281,8 @@ C {sg13g2_pr/npn13G2.sym} 1680 -560 0 1 {name=QDB model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/cap_cmim.sym} 1460 -670 2 0 {name=CA model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 3200 -610 0 0 {name=QIA model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 3680 -610 0 1 {name=QIB model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 3220 -700 2 1 {name=RIA model=rppd spiceprefix=X body=VSS w=1e-6 l=1.65e-6 b=0 m=1}
-C {sg13g2_pr/rppd.sym} 3660 -700 2 0 {name=RIB model=rppd spiceprefix=X body=VSS w=1e-6 l=1.65e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3220 -700 2 1 {name=RIA model=rppd spiceprefix=X body=VSS w=1.2e-6 l=2.03e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3660 -700 2 0 {name=RIB model=rppd spiceprefix=X body=VSS w=1.2e-6 l=2.03e-6 b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 3420 -460 0 0 {name=QIT model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/rppd.sym} 3440 -370 0 0 {name=RIT model=rppd spiceprefix=X body=VSS w=2e-6 l=1.27e-6 b=0 m=1}
 C {capa.sym} 3440 -760 0 0 {name=Cwoutp value=3f m=1 lvs_ignore=open}
