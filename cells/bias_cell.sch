@@ -789,3 +789,18 @@ about 60 ohm. It conducts when VCC - VBT
 temperature, so it pulls H_out down hot
 and at the fast corner's high level, and
 hardly at all at slow_cold} 4480 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 820 0 0 {name=Qsh model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 790 0 1 {name=l123 sig_type=std_logic lab=ISWING}
+C {lab_pin.sym} 1580 820 0 0 {name=l124 sig_type=std_logic lab=wdio}
+C {lab_pin.sym} 1620 820 0 1 {name=l125 sig_type=std_logic lab=VSS}
+N 1620 850 1620 880 {lab=esh}
+C {sg13g2_pr/rppd.sym} 1620 910 0 0 {name=Rsh model=rppd spiceprefix=X body=VSS w=1e-6 l=12e-6 b=0 m=1}
+C {lab_pin.sym} 1620 940 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1620 865 0 1 {name=l127 sig_type=std_logic lab=esh}
+T {Qsh, a Widlar output on 3.2 kohm, takes
+about 17 uA of ISWING cold and 25 uA hot,
+so the output tail is 3 to 5% under
+50 x ISWING and the settled conducting
+output pair unit keeps 0.5 V of Vce at
+fast_hot with ISWING at 0.60 mA} 1660 800 0 0 0.2 0.2 {}
+
