@@ -51,7 +51,7 @@ PCELL_nmos_w20_l0p5_ng10 := nmos w=20u l=0.5u ng=10
 PCELL_nmos_w20_l0p13_ng10 := nmos w=20u l=0.13u ng=10
 PCELL_rppd_w8_l0p5 := rppd w=8u l=0.5u b=0
 PCELL_rppd_w10_l0p5 := rppd w=10u l=0.5u b=0
-PCELL_rppd_w4_l0p5 := rppd w=4u l=0.5u b=0
+PCELL_rppd_w4p5_l0p595 := rppd w=4.5u l=0.595u b=0
 PCELL_rppd_w10_l1p655 := rppd w=10u l=1.655u b=0
 PCELL_rppd_w1_l4p4 := rppd w=1u l=4.4u b=0
 PCELL_rppd_w1_l7 := rppd w=1u l=7u b=0

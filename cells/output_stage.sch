@@ -67,7 +67,7 @@ T {20 ohm, as RCP1} -1000 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -1160 220 0 0 {name=QSP2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} -1140 220 0 1 {name=l2 sig_type=std_logic lab=VSS}
 T {4 mA, as QSP1} -1000 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1140 310 0 0 {name=RSP2 model=rppd spiceprefix=X body=VSS w=4e-6 l=0.5e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1140 310 0 0 {name=RSP2 model=rppd spiceprefix=X body=VSS w=4.5e-6 l=0.595e-6 b=0 m=1}
 T {50 ohm, as RSP1} -1000 300 0 0 0.2 0.2 {}
 N -1140 40 -1140 100 {lab=FP}
 N -1140 160 -1140 190 {lab=CP2}
@@ -84,9 +84,17 @@ T {4 mA on eight VBN units;
 8 mA, not 10, per follower
 keeps the slow_cold Vce
 under 1.6 V} -1380 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1520 310 0 0 {name=RSP1 model=rppd spiceprefix=X body=VSS w=4e-6 l=0.5e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1520 310 0 0 {name=RSP1 model=rppd spiceprefix=X body=VSS w=4.5e-6 l=0.595e-6 b=0 m=1}
 T {50 ohm, one eighth of
-the 400 ohm reference} -1380 300 0 0 0.2 0.2 {}
+the 400 ohm reference.
+4.5 um wide, rated 5.4 mA
+at 1.2 mA/um. At 4 um it could
+pass 1.2 mA/um at slow_hot
+with IREF +10% and mismatch.
+l = 0.595 um gives 49.84 and
+49.23 ohm at 27 and 105 C
+(res typ), against 49.91 and
+49.12 ohm at 4 um by 0.5 um} -1380 300 0 0 0.2 0.2 {}
 N -1520 40 -1520 100 {lab=FP}
 N -1520 160 -1520 190 {lab=CP1}
 N -1520 250 -1520 280 {lab=EP1}
@@ -243,7 +251,7 @@ T {20 ohm, as RCP1} 2100 120 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2260 220 0 1 {name=QSN2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 2240 220 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {4 mA, as QSP1} 2100 210 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 310 0 1 {name=RSN2 model=rppd spiceprefix=X body=VSS w=4e-6 l=0.5e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 310 0 1 {name=RSN2 model=rppd spiceprefix=X body=VSS w=4.5e-6 l=0.595e-6 b=0 m=1}
 T {50 ohm, as RSP1} 2100 300 0 1 0.2 0.2 {}
 N 2240 40 2240 100 {lab=FN}
 N 2240 160 2240 190 {lab=CN2}
@@ -255,7 +263,7 @@ T {20 ohm, as RCP1} 2480 120 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2640 220 0 1 {name=QSN1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 2620 220 0 0 {name=l15 sig_type=std_logic lab=VSS}
 T {4 mA, as QSP1} 2480 210 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2620 310 0 1 {name=RSN1 model=rppd spiceprefix=X body=VSS w=4e-6 l=0.5e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2620 310 0 1 {name=RSN1 model=rppd spiceprefix=X body=VSS w=4.5e-6 l=0.595e-6 b=0 m=1}
 T {50 ohm, as RSP1} 2480 300 0 1 0.2 0.2 {}
 N 2620 40 2620 100 {lab=FN}
 N 2620 160 2620 190 {lab=CN1}

@@ -224,12 +224,21 @@ foreach half {P N} {
             stack {via1 via2} [expr {$fx + 10.0}] $cy [expr {$fx + 14.0}] [expr {$cy + 0.4}]
         }
 
+        # Two Via1 rows on each head and Metal3 over the Metal2 link, so the path carries
+        # the resistor's 5.4 mA. The emitter head's Metal2 stops 0.3 um short of the VSS
+        # line, so the last 0.3 um of that head has no via.
         set rx [expr {$sx + 17.2}]
-        place rppd_w4_l0p5 $rx [expr {$y - 0.78}] 4.0
-        rect metal2 [expr {$sx + 13.0}] [expr {$y - 0.15}] [expr {$rx + 4.05}] [expr {$y + 0.77}]
-        rect via1 [expr {$rx + 0.1}] [expr {$y - 0.13}] [expr {$rx + 3.9}] [expr {$y + 0.13}]
-        rect via1 [expr {$rx + 0.1}] [expr {$y - 1.19}] [expr {$rx + 3.9}] [expr {$y - 0.93}]
-        rect metal2 [expr {$rx + 0.05}] [expr {$y - 1.24}] -1.0 [expr {$y - 0.88}]
+        set head [expr {$y + 0.095}]
+        place rppd_w4p5_l0p595 $rx [expr {$y - 0.78}] 4.5
+        rect metal1 [expr {$rx + 0.05}] [expr {$head - 0.15}] [expr {$rx + 4.45}] [expr {$head + 0.6}]
+        rect via1 [expr {$rx + 0.1}] [expr {$head - 0.13}] [expr {$rx + 4.2}] [expr {$head + 0.54}]
+        rect metal2 [expr {$sx + 13.0}] [expr {$y - 0.65}] [expr {$rx + 4.25}] [expr {$y + 0.77}]
+        rect metal3 [expr {$sx + 13.35}] [expr {$y - 0.65}] [expr {$rx + 4.25}] [expr {$y + 0.77}]
+        rect via2 [expr {$sx + 13.4}] [expr {$y - 0.6}] [expr {$rx + 4.2}] [expr {$y + 0.72}]
+
+        rect metal1 [expr {$rx + 0.05}] [expr {$y - 1.66}] [expr {$rx + 4.45}] [expr {$y - 0.91}]
+        rect via1 [expr {$rx + 0.1}] [expr {$y - 1.6}] [expr {$rx + 4.4}] [expr {$y - 0.93}]
+        rect metal2 [expr {$rx + 0.05}] [expr {$y - 1.65}] -1.0 [expr {$y - 0.88}]
 
         # substrate contacts on the ring's right side, tied to the VSS end of the emitter resistor
         rect psc [expr {$sx + 15.7}] [expr {$y - 2.8}] [expr {$sx + 16.0}] [expr {$y + 3.25}]

@@ -82,8 +82,28 @@ For the rest of the stage:
 | Metal2 TAIL and TS bars in a cascode row | 2 mA/um | 0.52 mA, one cascode unit's current to the strap beside it | 0.35 um, 0.7 mA |
 | Metal3 strap to the floor devices | 2 mA/um | 0.5 mA | 0.6 um, 1.2 mA |
 | Metal2 TS drain bar in a tail row | 2 mA/um | 0.5 mA, one tail unit | 0.8 um, 1.6 mA |
+| Sink emitter resistor XRSP1, XRSP2, XRSN1 or XRSN2 (section 2.8) | 1.2 mA/um | 4.65 mA at slow_hot, IREF at 110 uA | 4.5 um, 5.4 mA |
+| Via1 on each head of a sink emitter resistor | 0.4 mA per via | 4.65 mA | two rows, 20 vias on the emitter head and 22 on the VSS head, 8 mA |
+| Metal2 and Metal3 from a sink's emitter plate to its resistor | 2 mA/um | 4.65 mA | 1.42 um on each layer, 5.7 mA |
 
 Note that the collector straps no longer carry back-termination current, because each termination has its own TopVia1 array.
+
+### Sink emitter resistors
+
+Every follower current is two Nx=8 sinks on VBN, and each sink has its own 50 ohm rppd emitter resistor. Every VBN current scales with IREF, so these resistors carry the most at slow_hot with IREF 10% high. At 4 um by 0.5 um they reached 1.168 mA/um in the last `signoff run signoff/leira_drive.toml`, and mismatch of the sinks can add up to about 8% in a 30-sample run, which takes them past the kit's 1.2 mA/um. They are now 4.5 um wide, which rates them for 5.4 mA.
+
+The length was chosen for the same resistance. An operating point of the kit's rppd alone, with 0.2 V across each device at res typical, gave these figures:
+
+| Device | 27 C | 105 C |
+|---|---|---|
+| 4 um by 0.5 um, as drawn before | 49.91 ohm | 49.12 ohm |
+| 4.5 um by 0.59 um | 49.56 ohm (-0.70%) | 48.94 ohm (-0.37%) |
+| 4.5 um by 0.595 um, as drawn | 49.84 ohm (-0.12%) | 49.23 ohm (+0.23%) |
+| 4.5 um by 0.6 um | 50.13 ohm (+0.45%) | 49.52 ohm (+0.82%) |
+
+The wider resistor grows to the right, towards the VSS line. Its emitter head's Metal2 therefore stops 0.3 um short of that line, and the last 0.3 um of the head has no via. One Via1 row on each head was rated for less than the resistor, and so was the 0.92 um Metal2 link from the sink's emitter plate. Each head now has two Via1 rows over Metal1 that runs out past its contact bar, and the link is 1.42 um of Metal2 with Metal3 over it, joined by Via2 along its length.
+
+The worst current in the table is from `signoff sim signoff/leira_drive.toml ratings --corner slow_hot --samples 0` on this layout (output stage extracted, other blocks schematic, no mismatch). Its operating points give 0.8415, 0.9371 and 1.0332 mA/um in the emitter resistors at IREF 90, 100 and 110 uA. The 4.65 mA at 110 uA plus 8% is 5.0 mA, within the resistor's 5.4 mA. The same run names the offset servo's XRIA and XRIB as the densest rppd of the chain, at 0.9147, 1.0172 and 1.1200 mA/um.
 
 ## VBT as a common-mode ground
 
@@ -105,16 +125,17 @@ The worst of the common-mode return loss is at 12.5 GHz, where the capacitor's p
 
 ## Netlist changes for the layout
 
-Two things in the output stage's netlist were changed for the drawing. Both keep the circuit the same apart from the parasitics that the model scales with the device.
+Three things in the output stage's netlist were changed for the drawing. All three keep the circuit the same apart from the parasitics that the model scales with the device.
 
 - XQPA1/XQPA2 and XQPB1/XQPB2 (Nx=8 each) became XQPA1 to XQPA4 and XQPB1 to XQPB4 (Nx=4 each), so that the pair can be drawn as a common centroid of separate units. The emitter area per side is unchanged at 16 stripes. The kit's model scales the collector-substrate capacitance as Nx to the power 0.8, so four Nx=4 units carry about 2.4 fF more per side than two Nx=8 units.
 - XRTP and XRTN went from 8 um by 1.27 um to 10 um by 1.655 um. Both give 50 ohm with the kit's contact resistance, and the wider one is rated for 12 mA.
+- XRSP1, XRSP2, XRSN1 and XRSN2 went from 4 um by 0.5 um to 4.5 um by 0.595 um, as described under the sink emitter resistors above.
 
 The kit allows at most 5625 um2 of MIM in one device (rule MIM.g), so the 10 pF on VBT is two devices, XCB1 and XCB2. The estimated wire loads (Cw lines) are gone, because every bench of `signoff/leira_drive.toml` now simulates the extracted stage.
 
 ## Extracted capacitance
 
-`signoff extract signoff/output_stage.toml` gives a capacitance-only netlist in `build/extracted/output_stage.spice`, and `signoff run signoff/output_stage.toml` writes the same one to `build/signoff/output_stage/netlists/`. The figures below are from the last sign-off run, which found 1359 fF of wiring in all. The nets that set the bandwidth:
+`signoff extract signoff/output_stage.toml` gives a capacitance-only netlist in `build/extracted/output_stage.spice`, and `signoff run signoff/output_stage.toml` writes the same one to `build/signoff/output_stage/netlists/`. The figures below are from the last sign-off run, which found 1366 fF of wiring in all. The nets that set the bandwidth:
 
 | Net | Total | Largest parts |
 |---|---|---|
@@ -139,7 +160,7 @@ TAIL to TS loads TAIL just as TAIL to VSS does, because TS sits at the cascode's
 |---|---|---|---|---|
 | stage_swing, per side | at least 0.5 V | 0.686 V | 0.674 V | 0.688 V |
 
-These are from the last `signoff run signoff/output_stage.toml`, which ended in SIGNOFF PASS with no DRC errors and an LVS match of 41 devices and 10 ports. The same bench on the schematic netlist, run through a copy of this configuration with no layout, gave the swing within 0.2 mV at every corner before the VBT capacitors were added. It was not repeated since.
+These are from the last `signoff run signoff/output_stage.toml`, on the layout with the 4.5 um emitter resistors, which ended in SIGNOFF PASS with no DRC errors and an LVS match of 41 devices and 10 ports. The same bench on the schematic netlist, run through a copy of this configuration with no layout, gave the swing within 0.2 mV at every corner before the VBT capacitors were added. It was not repeated since.
 
 The planted fault `tests/cases/output_stage_bt_via.patch` leaves out the Via1 rows on the OUTP head of XRTP. LVS then finds that OUTP lacks one rppd end and that the resistor's end is a net of its own.
 
@@ -157,5 +178,7 @@ The chain was run on the new extraction with `signoff sim signoff/leira_drive.to
 | prbs, slow_hot | rise and fall, 20 to 80% | 10.2 and 7.60 ps | 11.6 and 7.43 ps | at most 16 ps |
 | ac, slow_hot | differential bandwidth | 18.07 GHz | 17.88 GHz | at least 14 GHz |
 | ac, slow_hot | input return loss to 12.5 GHz | 11.22 dB | 11.22 dB | at least 10 dB |
+
+After the sink emitter resistors were widened, the same ac command at slow_hot gave 17.87 GHz of bandwidth and 11.22 dB of input return loss. The prbs rows were not run again for that change.
 
 The slow_hot "before" figures of the prbs bench are those of the last full sign-off run in `README.md`. The rise at tt got 1.2 ps slower, well inside the limit. Most of the common-mode excursion and of the offset in the single-ended crossing remains. We think they come from the unequal edges of the open-collector pair, which pulls an output down faster than the terminations pull it up, and a common-mode termination cannot remove that. This was not checked further.
