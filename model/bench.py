@@ -38,11 +38,32 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def block_seed():
+    """The chain's operating-point seed with its nodes named as the block decks name them.
+
+    The block decks place the blocks at the top level, where the chain has them under xdut,
+    so the prefix goes; seeds of blocks that a deck leaves out are ignored by ngspice.
+    """
+    path = ROOT / "build/nodeset/leira_drive.inc"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the operating-point seed {path}: {error.strerror}") from None
+    lines = [line.replace("v(xdut.", "v(") for line in text.splitlines()
+             if line.startswith(".nodeset")]
+    if not lines:
+        raise BenchError(f"{path} holds no .nodeset line")
+    return "\n".join(lines)
+
+
 def preamble(env, title):
     return f"""LEIRA-DRIVE model bench, {title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 vcc vcc 0 {{vdd}}
+
+* settled node voltages of the chain seed each block's operating point (tools/nodeset.py)
+{block_seed()}
 
 * IREF and ISWING from bench mirrors with 0.3 V of headroom
 biref vcc iref i = 100u * min(1, max(0, v(vcc, iref) / 0.3))

@@ -177,8 +177,13 @@ After the bias cell's first repair the ratings bench still missed two rows: a ba
 | IREF offset halved, multiplier at 1.45 Vbe | 11.61 mA | 0.497 V | 1.560 V |
 | ISWING tap 25% stronger, multiplier at 1.29 Vbe | 10.94 mA | 0.518 V | 1.605 V |
 | 310 ohm feed and a diode (Nx=10, 60 ohm) from VCC into VBT, Widlar 28% lighter | 10.53 mA | 0.507 V | 1.555 V |
+| the same with a Widlar shunt taking 3 to 5% of ISWING (kept) | 10.55 mA | 0.541 V | 1.553 V |
 
-The last is the circuit kept. The resistor feed acts as a conductance on VBT, which lets H_out sit below the tail's share when hot and compresses its spread over process by about 14%. The diode conducts when VCC - VBT (twice H_out) passes its Vbe, which falls with temperature, so it lowers H_out hot and at the fast corner's high level and hardly at all at slow_cold. The margins left are small (7 mV of settled Vce at fast_hot, about 20 mV of Vce over mismatch at slow_cold), because the sink still spreads over process. A sink whose reference does not follow the hbt and resistor corners would widen them.
+The feeds from VCC (the row before the last) are what the first full `signoff run` held, with 7 mV of margin at fast_hot with IREF at 110 uA. The resistor feed acts as a conductance on VBT, which lets H_out sit below the tail's share when hot and compresses its spread over process by about 14%. The diode conducts when VCC - VBT (twice H_out) passes its Vbe, which falls with temperature, so it lowers H_out hot and at the fast corner's high level and hardly at all at slow_cold. Over 30 mismatch samples at fast_hot with IREF at 110 uA, though, the settled unit fell to 0.483 V (ratings bench, `signoff sim` with samples). Most of its 12 mV sigma comes from the output tail's mirror master, one 10 um² device that sets the whole 27 mA, through both the swing and the tail's share of H_out. A Widlar output in the bias cell (Qsh, 3.2 kohm) now takes about 17 uA of ISWING cold and 25 uA hot, so the tail runs 3 to 5% under 50 times ISWING. That gave 0.541 V at fast_hot with IREF at 110 uA at nominal mismatch, and 1.553 V at slow_cold in the prbs bench, at the cost of about 3.5% of swing (0.654 V at slow_hot against 0.680 V, same runs). The margins are still small, because the sink spreads over process. A sink whose reference does not follow the hbt and resistor corners would widen them.
+
+## rppd density with IREF high and mismatch
+
+With IREF at 110 uA every VBN current is 10% higher, and 30 mismatch samples added up to 8% more (ratings bench at fast_hot and slow_cold with samples). The output followers' sink emitter resistors (4 um wide) reached 1.211 mA/um at fast_hot, and the offset servo's injection resistors (1 um) sat at 1.12 mA/um at nominal mismatch. The four emitter resistors are now 4.5 um by 0.595 um (49.84 against 49.91 ohm at 27 C, kit's rppd alone), with two Via1 rows on each head and Metal3 over the emitter link, and the injection resistors 1.2 um by 2.03 um (496 against 494 ohm). At slow_hot with IREF at 110 uA the emitter resistors then carry 1.033 mA/um (`signoff sim signoff/leira_drive.toml ratings --corner slow_hot`, output stage extracted).
 
 ## VBN current mismatch
 
