@@ -486,9 +486,9 @@ otherwise.
      - a rating broken on about one die in ten
      - The VTERM sinks hang under diodes instead of resistors. The bias cell
        was reworked (amplifier tails from NB copies, hold-downs, VBT feeds).
-       Over the same 30 samples the worst Vce is now 1.545 to 1.578 V at
-       slow_cold (sigma 8 mV), 1.427 to 1.462 V at fast_cold (8 mV) and
-       1.527 to 1.571 V at fast_hot (12 mV), against 1.529 to 1.628 V
+       Over the same 30 samples the worst Vce is now 1.539 to 1.573 V at
+       slow_cold (sigma 8 mV), 1.427 to 1.461 V at fast_cold (9 mV) and
+       1.530 to 1.574 V at fast_hot (13 mV), against 1.529 to 1.628 V
        (24 mV), 1.432 to 1.638 V (46 mV) and 1.512 to 1.621 V (24 mV)
        before (``signoff sim`` of the prbs bench with 30 samples on the
        circuit before the repairs). The IREF copies are not under 1%: the
@@ -497,8 +497,13 @@ otherwise.
        channel than the other blocks' NB copies. The failure notes give the
        figures.
      - project row ``vce_mismatch`` (30 samples at slow_cold, fast_cold and
-       fast_hot); the lv devices keep at least 0.3 V to their rating in
-       every bench, so no lv row runs with samples
+       fast_hot). No lv row runs with samples: 30 samples of the ratings
+       bench at slow_cold and fast_cold moved the largest lv voltage by at
+       most 15 mV (0.99 to 1.01 V). Of 30 samples of the chain_start ramps
+       at fast_hot (before the ISWING shunt and the wider resistors), 27
+       gave at most 1.247 V against 1.241 V nominal, and 3 stopped with
+       "timestep too small" in the VBT feed diode, so the ramps over
+       mismatch are not fully shown
    * - VBT followed the outputs: common-mode output return loss about 0 dB
        with a small negative real part, 110 mV kicks of the output common
        mode, each output's own eye crossing at 63% with 3.2 to 3.9 ps of dj.
@@ -506,11 +511,13 @@ otherwise.
      - Two 5 pF cap_cmim from VBT to VCC beside the back-terminations, and a
        5 kohm, 1.8 pF damper to VSS for the pair's negative common-mode
        conductance below 13 MHz. The common-mode return loss is at least
-       7.32 dB (slow_cold), the outputs are passive with 0.71 dB to spare
-       (slow_hot), and each output's own eye crosses at 58.4 to 59.8% with
-       at most 2.99 ps of dj. The crossing is inside the 40 to 60% row by
-       0.17% at slow_cold. What is left is the pair's own rise against its
-       fall.
+       7.32 dB (slow_cold), the outputs are passive with 0.72 dB to spare
+       (slow_hot), and each output's own eye crosses at 58.4 to 59.9% with
+       at most 3.16 ps of dj. What is left is a 65 mV rise of the outputs'
+       common mode at each transition, while the pair's common emitter dips;
+       a larger capacitor across the middle limiter's split tails (600 fF
+       instead of 210 fF) took 0.3% off it, and the row holds by 0.07% at
+       slow_hot.
      - project rows ``cm_return_loss``, ``output_passive`` and
        ``side_crossing``; s22 and prbs benches at every corner
    * - A back-termination carried 9.0 to 9.5 mA at fast_hot through five
@@ -521,18 +528,22 @@ otherwise.
      - Each back-termination has its own 22-cut TopVia1 array, 72 cuts per
        via level on each rppd head and a 9.9 um Metal5 drop, rated 19.8 mA
        by the process specification's figures at 105 C. The whole chain's
-       worst is now 10.53 mA (fast_cold, IREF at 110 uA), from the ratings
-       bench, which runs the whole chain in both static data states at both
-       ISWING ends.
-     - project rows ``bt_current`` (the drawn path's 19.8 mA) and
-       ``rppd_density``; ``doc/output_stage_layout.md``
+       worst is now 10.55 mA (fast_cold, IREF at 110 uA) and 10.94 mA over
+       30 mismatch samples there, from the ratings bench, which runs the
+       whole chain in both static data states at both ISWING ends.
+     - project rows ``bt_current`` and ``bt_current_mismatch`` (the drawn
+       path's 19.8 mA) and ``rppd_density``;
+       ``doc/output_stage_layout.md``
    * - XRtcf carried 1.84 mA/um and XRcbf 1.54 mA/um at fast_hot.
      - electromigration at the hot corner
-     - Both are wider. The largest density in any rppd of the chain is now
-       1.168 mA/um, in an output follower sink's emitter resistor at
-       slow_hot with IREF at 110 uA.
-     - project row ``rppd_density`` at every corner, both ISWING ends and
-       IREF at 90, 100 and 110 uA
+     - Both are wider. The ratings bench then found the output followers'
+       sink emitter resistors and the offset servo's injection resistors at
+       1.17 and 1.12 mA/um with IREF at 110 uA, and up to 1.21 mA/um over
+       mismatch, so those are wider too. The largest density in any rppd of
+       the chain is now 1.055 mA/um (fast_cold, IREF at 110 uA), and 1.113
+       mA/um over 30 mismatch samples (slow_hot).
+     - project rows ``rppd_density`` at every corner, both ISWING ends and
+       IREF at 90, 100 and 110 uA, and ``rppd_density_mismatch``
    * - The VBT sink spread 3.5 times over process, and the output pair's
        settled on-device sat at 0.49 V Vce with its base-collector forward
        by 0.46 V at fast_cold (0.41 V at ISWING = 0.60 mA).
@@ -540,25 +551,27 @@ otherwise.
      - The sink's ISWING tap no longer spreads with the resistor corner, and
        a 310 ohm resistor and a diode feed VBT from VCC, so that the
        outputs' idle-high level H_out can sit below the tail's own share
-       when hot. H_out now stays within 0.43 to 0.48 V cold and 0.34 to
-       0.39 V hot over the process corners and ISWING ends (ratings bench).
-       The sink device's own current, which now carries the feeds too,
-       still spreads 1.19 to 1.45 times cold and up to 1.76 times hot at
-       ISWING = 0.60 mA, where it is small (1.5 against 2.7 mA). The settled
-       on-device keeps at least 0.507 V (fast_hot, IREF at 110 uA), with
-       its base-collector forward by at most 0.35 V, so the review's 0.2 V
-       aim for that junction is not met; the specification's rule is the
-       0.5 V of Vce. Seven attempts are in the failure notes.
-     - project row ``settled_vce`` at every corner, both ISWING ends and
-       IREF at 90, 100 and 110 uA
+       when hot, and a Widlar shunt takes 3 to 5% of the ISWING current,
+       more when hot. H_out now stays within 0.44 to 0.48 V cold and 0.34
+       to 0.38 V hot over the process corners and ISWING ends (ratings
+       bench). The sink device's own current, which now carries the feeds
+       too, still spreads 1.19 to 1.43 times cold and up to 1.67 times hot
+       at ISWING = 0.60 mA, where it is small (1.9 against 3.2 mA). The
+       settled on-device keeps at least 0.541 V (fast_hot, IREF at
+       110 uA), and 0.512 V over 30 mismatch samples there, with its
+       base-collector forward by at most 0.35 V, so the review's 0.2 V aim
+       for that junction is not met; the specification's rule is the 0.5 V
+       of Vce. Eight attempts are in the failure notes.
+     - project rows ``settled_vce`` at every corner, both ISWING ends and
+       IREF at 90, 100 and 110 uA, and ``settled_vce_mismatch``
    * - With IREF 7% low the VTERM sink reached 1.6 V; with IREF at zero VBN
        settled near 0.95 V and the VTERM sinks conducted at 1.87 to 1.95 V.
      - a rating broken when the reference is low or late
      - The amplifier's tails run from NB copies, and three hold-downs on one
        base line take VBN, the VBT sink's cascode line and the ISWING line
        down whenever NB is missing. The stated IREF range is 90 to 110 uA.
-       At its ends the largest Vce under PRBS7 is 1.585 V (slow_cold,
-       110 uA) and the swing at least 0.675 V. With IREF at zero no npn13G2
+       At its ends the largest Vce under PRBS7 is 1.582 V (slow_cold,
+       110 uA) and the swing at least 0.650 V. With IREF at zero no npn13G2
        passes 10% of its nominal current above 1.033 V and no lv device
        passes 1.255 V, through both ramps at every corner. A planted slip in
        the hold-down (its feed on VSS) fails the IREF-at-zero row.
@@ -571,7 +584,7 @@ otherwise.
      - Errors are counted at the middle of the widest span of delays with
        the fewest errors, found from one bit before the nominal delay. The
        bench also prints that span (39.5 to 40 ps) and the eye height at its
-       centre (at least 1.34 V differential, 97.6% of the swing, at
+       centre (at least 1.29 V differential, 97.4% of the swing, at
        fast_cold).
      - prbs bench; ``tests/test_eye.py``
    * - The differential output return loss (8.6 dB at 12.5 GHz with the pad
@@ -590,12 +603,12 @@ otherwise.
        extremes was 2.0008% at slow_hot.
      - a project row holds at one ISWING only
      - No circuit change aimed at it. With the eye sampled at its centre and
-       VBT held as an AC ground the change is at most 1.60% at ISWING =
-       0.60 mA (slow_hot) and 1.40% at nominal.
+       VBT held as an AC ground the change is at most 1.54% at ISWING =
+       0.60 mA (slow_hot) and 1.35% at nominal.
      - project row ``crossing_swing_iswing`` at both ISWING ends
 
 The bias cell's planted swap of the VBN amplifier's inputs no longer counts as
-caught. Its faulty copy still fails ``bias_startup`` at three corners, but at tt
-and fast_cold its slow ramp stops in ngspice, so the row has no value there. The
+caught. Its faulty copy still fails ``bias_startup`` at four corners, but at
+fast_cold its slow ramp stops in ngspice, so the row has no value there. The
 fault stays planted and is listed as a miss in ``signoff/pending``, and the hold
 down that the repair added has a slip of its own that is caught at every corner.

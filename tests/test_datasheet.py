@@ -128,3 +128,9 @@ def test_samples_at_several_corners_are_all_counted(tables):
     rows = table_rows(tables[0])
     assert rows["`offset_mismatch`"][5] == "0.2 to 0.4 (3 samples)"
     assert rows["`offset_mismatch`"][7] == "not run at 1 of 4 samples"
+
+
+def test_samples_with_a_setting(tables):
+    rows = table_rows(tables[0])
+    assert rows["`offset_mismatch_high`"][5] == "0.7 to 0.9 (2 samples)"
+    assert rows["`offset_mismatch_high`"][7] == "met"

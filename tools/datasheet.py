@@ -95,7 +95,7 @@ def read_values(path, corners):
     if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise DatasheetError(f"{path}: not a values.csv from signoff (header {lines[:1]})")
     names = '|'.join(map(re.escape, corners))
-    sample = re.compile(rf"^({names}) sample (\d+)$")
+    sample = re.compile(rf"^({names})( [A-Za-z_]\w*=\S+)* sample (\d+)$")
     # a row with `at` gives one value for each setting at each corner, as "tt iref_scale=0.9"
     setting = re.compile(rf"^({names})( [A-Za-z_]\w*=\S+)+$")
     values = {}
@@ -186,6 +186,8 @@ class Row:
         self.missing = [corner for corner in wanted if corner not in reached]
         if spec.get("samples"):
             expected = spec["samples"] * len(spec.get("corners", [configuration.corners[0]]))
+            for setting in spec.get("at", {}).values():
+                expected *= len(setting) if isinstance(setting, list) else 1
             if len(self.samples) < expected:
                 self.missing.append(f"{expected - len(self.samples)} of {expected} samples")
         self.pending = pending.get(self.name) or next(

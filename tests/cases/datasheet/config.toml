@@ -50,3 +50,14 @@ samples = 2
 corners = ["slow", "fast"]
 reason = "the offset spreads most at the extremes"
 about = "Offset magnitude with mismatch at the extreme corners"
+
+[[spec]]
+name = "offset_mismatch_high"
+figure = "bias.offset_mv"
+max = 2
+unit = "mV"
+samples = 2
+corners = ["fast"]
+at = {iref_scale = [1.1]}
+reason = "the offset spreads most with IREF high"
+about = "Offset magnitude with mismatch, IREF high"

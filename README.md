@@ -23,16 +23,16 @@ The output stage is drawn in Magic from the kit's PCells, and every bench of the
 |---|---|---|---|
 | VCC, VSS | supply | 2.5 V, 0 | 2.375 to 2.625 V |
 | INP, INN | in | 300 mVppd at the pins | stated range 200 to 600 mVppd; 50 ohm each to VTERM (VCC - 0.4 V), AC-coupled in the benches |
-| OUTP, OUTN | out | 0.69 Vpp per side at tt (prbs bench, `signoff run` below, output stage extracted) | open collectors with 50 ohm back-terminations to VBT, which 10 pF holds as an AC ground for common mode; OUTP is in phase with INP |
-| ISWING | in | 0.52 mA into the pin | output tail is about 50 times this plus a 1 mA floor; stated range 0.40 to 0.60 mA; the pin carries 30 pF of decoupling |
+| OUTP, OUTN | out | 0.66 Vpp per side at tt (prbs bench, `signoff run` below, output stage extracted) | open collectors with 50 ohm back-terminations to VBT, which 10 pF holds as an AC ground for common mode; OUTP is in phase with INP |
+| ISWING | in | 0.52 mA into the pin | output tail is about 50 times this plus a 1 mA floor, less the 3 to 5% of ISWING that the bias cell takes (more when hot); stated range 0.40 to 0.60 mA; the pin carries 30 pF of decoupling |
 | IREF | in | 100 uA into the pin | stated range 90 to 110 uA; with IREF missing every bias is held off; the pin sits at about 1.2 to 1.5 V, so a mirror feeding it from VCC has about 0.9 V of headroom at 2.375 V |
-| XCP, XCN | in | both VCC - 0.7 V at neutral | XCP - XCN from -0.2 to +0.2 V moves the crossing from 38.4 to 61.3% at slow_cold and 39.9 to 59.8% at slow_hot (crossing bench, `signoff run` below, output stage extracted); positive raises it |
+| XCP, XCN | in | both VCC - 0.7 V at neutral | XCP - XCN from -0.2 to +0.2 V moves the crossing from 38.3 to 61.3% at slow_cold and 40.1 to 59.7% at slow_hot (crossing bench, `signoff run` below, output stage extracted); positive raises it |
 
 ## Results
 
-The figures below come from `signoff run signoff/leira_drive.toml` on this design (12 minutes on 8 cores with the planted faults), and `.ci/run` on a clean clone repeats it. It ends in SIGNOFF OPEN: every row holds at every corner, at both ends of the ISWING and IREF ranges and in every mismatch sample that it runs, and three of the four planted circuit faults are caught. The fourth is a listed miss (below). In every bench of the chain the output stage is its extracted layout, with its parallel MOS fingers merged (`tools/merge_parallel.py`), and the other blocks are schematics with estimated wire loads. The bias_start and bias_loop benches hold the bias cell's schematic alone. `signoff` labels every row "on the schematic", because its header lists the schematic cells only. The model_swing row compares the real-number model with the chain on transistors (see The model below).
+The figures below come from `signoff run signoff/leira_drive.toml` on this design (18 minutes on 8 cores with the planted faults), and `.ci/run` on a clean clone repeats it. It ends in SIGNOFF OPEN: every row holds at every corner, at both ends of the ISWING and IREF ranges and in every mismatch sample that it runs, and three of the four planted circuit faults are caught. The fourth is a listed miss (below). In every bench of the chain the output stage is its extracted layout, with its parallel MOS fingers merged (`tools/merge_parallel.py`), and the other blocks are schematics with estimated wire loads. The bias_start and bias_loop benches hold the bias cell's schematic alone. `signoff` labels every row "on the schematic", because its header lists the schematic cells only. The model_swing row compares the real-number model with the chain on transistors (see The model below).
 
-Two items stay open in `signoff/pending`. The stretch crossing range gates nothing and is missed, and three recorded attempts show it out of reach with this output stage (`doc/failures.md`, Crossing range). The planted swap of the bias cell's VBN amplifier inputs still fails the start-up row at three corners, but at tt and fast_cold its faulty copy stops ngspice in the slow supply ramp, so the fault check counts no catch; it stays planted as a listed miss (`doc/failures.md`, Planted fault in the bias cell after its repair).
+Two items stay open in `signoff/pending`. The stretch crossing range gates nothing and is missed, and three recorded attempts show it out of reach with this output stage (`doc/failures.md`, Crossing range). The planted swap of the bias cell's VBN amplifier inputs still fails the start-up row at four corners, but at fast_cold its faulty copy stops ngspice in the slow supply ramp, so the fault check counts no catch; it stays planted as a listed miss (`doc/failures.md`, Planted fault in the bias cell after its repair).
 
 The table is written by `tools/datasheet.py` from that run's `values.csv` (`make datasheet`), as is the fuller one in `doc/datasheet.md`, so the two agree. Worst is the figure nearest its limit over the corners, and over the fixed-seed samples at tt for the mismatch rows. Where several corners tie, all are named.
 
@@ -41,57 +41,60 @@ The table is written by `tools/datasheet.py` from that run's `values.csv` (`make
 |---|---|---|---|---|
 | PRBS7 bits received wrong at the output, typical corner | at most 0 | 0 | tt | met |
 | PRBS7 bits received wrong at the output | at most 0 | 0 | every corner | met |
-| Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 V | 0.6797 V | slow_hot | met |
-| Output rise time, 20 to 80 percent | at most 16 ps | 11.62 ps | slow_hot | met |
-| Output fall time, 80 to 20 percent | at most 16 ps | 7.442 ps | slow_hot | met |
-| Deterministic jitter, peak to peak, noiseless devices | at most 6 ps | 0.3875 ps | slow_cold | met |
-| Deterministic jitter with device mismatch, typical corner | at most 6 ps | 1.37 ps | tt sample 3 | met |
-| Differential small-signal bandwidth, -3 dB | at least 14 GHz | 17.88 GHz | slow_hot | met |
+| Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 V | 0.6538 V | slow_hot | met |
+| Output rise time, 20 to 80 percent | at most 16 ps | 11.35 ps | slow_hot | met |
+| Output fall time, 80 to 20 percent | at most 16 ps | 7.166 ps | slow_hot | met |
+| Deterministic jitter, peak to peak, noiseless devices | at most 6 ps | 0.4244 ps | slow_hot | met |
+| Deterministic jitter with device mismatch, typical corner | at most 6 ps | 1.332 ps | tt sample 3 | met |
+| Differential small-signal bandwidth, -3 dB | at least 14 GHz | 21.74 GHz | slow_hot | met |
 | Input return loss up to 12.5 GHz | at least 10 dB | 10.93 dB | slow_cold | met |
-| Swing change from -40 to 105 C at a fixed control current | -10 to 10 % | 0.9748 % | fast_cold and fast_hot | met |
-| Power at 2.5 V, 27 C, typical corner | at most 250 mW | 202.2 mW | tt | met |
-| Largest Vce of any conducting npn13G2 | at most 1.6 V | 1.555 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 V | 1.573 V | fast_hot | met |
-| Bias cell settling after the supply ramp | at most 1 us | 0.2745 us | fast_hot | met |
+| Swing change from -40 to 105 C at a fixed control current | -10 to 10 % | -1.37 % | slow_cold and slow_hot | met |
+| Power at 2.5 V, 27 C, typical corner | at most 250 mW | 200.9 mW | tt | met |
+| Largest Vce of any conducting npn13G2 | at most 1.6 V | 1.554 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 V | 1.576 V | fast_hot | met |
+| Bias cell settling after the supply ramp | at most 1 us | 0.2714 us | fast_hot | met |
 | Phase margin of the bias cell loop | at least 45 deg | 75.04 deg | fast_hot | met |
-| Model against transistors, output swing | at most 5 % | 0.6928 % | slow_hot | met |
-| Output swing per side, stretch | at least 0.6 V | 0.6797 V | slow_hot | met (stretch) |
-| Lowest eye crossing over the control range | at most 35 % | 39.94 % | slow_hot | missed (stretch) |
-| Highest eye crossing over the control range | at least 65 % | 59.77 % | slow_hot | missed (stretch) |
+| Model against transistors, output swing | at most 5 % | 0.6038 % | slow_hot | met |
+| Output swing per side, stretch | at least 0.6 V | 0.6538 V | slow_hot | met (stretch) |
+| Lowest eye crossing over the control range | at most 35 % | 40.07 % | slow_hot | missed (stretch) |
+| Highest eye crossing over the control range | at least 65 % | 59.66 % | slow_hot | missed (stretch) |
 | Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 V | 1.016 V | fast_cold | met |
 | Largest voltage across any lv device of the whole driver during the 10 ns and 10 us supply ramps | at most 1.32 V | 1.241 V | fast_hot | met |
 | Largest voltage across any lv device with ISWING at zero | at most 1.32 V | 1.003 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 V | 1.541 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 V | 1.535 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 V | 1.555 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 V | 1.578 V | slow_cold sample 25 | met |
-| Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 mA/um | 1.168 mA/um | slow_hot iref_scale=1.1 | met |
-| Largest current in either back-termination, against the rating of its drawn vias and metal at 105 C | at most 19.8 mA | 10.53 mA | fast_cold iref_scale=1.1 | met |
-| Smallest Vce of a settled conducting output pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 V | 0.5072 V | fast_hot iref_scale=1.1 | met |
+| Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 V | 1.542 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 V | 1.533 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 V | 1.549 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 V | 1.574 V | fast_hot sample 3 | met |
+| Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 mA/um | 1.055 mA/um | fast_cold iref_scale=1.1 | met |
+| Largest current in either back-termination, against the rating of its drawn vias and metal at 105 C | at most 19.8 mA | 10.55 mA | fast_cold iref_scale=1.1 | met |
+| Smallest Vce of a settled conducting output pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 V | 0.5409 V | fast_hot iref_scale=1.1 | met |
 | Largest Vce of any conducting npn13G2 in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.6 V | 1.569 V | slow_cold iref_scale=1.1 | met |
 | Largest voltage across any lv device in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.32 V | 1.003 V | slow_cold iref_scale=0.9 and slow_cold iref_scale=1 and slow_cold iref_scale=1.1 | met |
-| Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 V | 1.585 V | slow_cold iref_scale=1.1 | met |
-| Output swing per side under PRBS7, IREF at 90 and 110 uA | at least 0.5 V | 0.6753 V | slow_hot iref_scale=0.9 | met |
+| Largest current per um of width in any rppd, 30 mismatch samples with IREF at 110 uA | at most 1.2 mA/um | 1.113 mA/um | slow_hot iref_scale=1.1 sample 12 | met |
+| Largest current in either back-termination, 30 mismatch samples with IREF at 110 uA | at most 19.8 mA | 10.94 mA | fast_cold iref_scale=1.1 sample 7 | met |
+| Smallest Vce of a settled conducting output pair unit, 30 mismatch samples with IREF at 110 uA | at least 0.5 V | 0.5116 V | fast_hot iref_scale=1.1 sample 7 | met |
+| Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 V | 1.582 V | slow_cold iref_scale=1.1 | met |
+| Output swing per side under PRBS7, IREF at 90 and 110 uA | at least 0.5 V | 0.6497 V | slow_hot iref_scale=0.9 | met |
 | Largest Vce of any npn13G2 above 10% of its nominal current, 10 ns and 10 us supply ramps with IREF at zero | at most 1.6 V | 1.033 V | slow_cold | met |
 | Largest voltage across any lv device, 10 ns and 10 us supply ramps with IREF at zero | at most 1.32 V | 1.255 V | fast_hot | met |
 | PRBS7 bits received wrong at the output, input at 200 and 600 mVppd | at most 0 | 0 | every corner | met |
-| Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 V | 1.57 V | slow_cold input_scale=0.6667 | met |
-| Common-mode output return loss from 1 to 12.5 GHz | at least 6 dB | 7.316 dB | slow_cold | met |
-| Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 dB | 0.7095 dB | slow_hot | met |
-| Each output's own eye crossing, the side farther from 50 percent | 40 to 60 % | 59.83 % | slow_cold | met |
-| Swing change per side with the crossing control at either extreme, against neutral | at most 2 % | 1.402 % | slow_hot | met |
-| Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 % | 1.597 % | slow_hot iswing_scale=1.1538 | met |
-| Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 % | 45.4 % | tt sample 3 | met |
-| Deterministic jitter, every one of 30 mismatch samples | at most 6 ps | 1.37 ps | tt sample 3 | met |
-| Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 deg | 78.48 deg | fast_cold | met |
+| Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 V | 1.564 V | slow_cold input_scale=0.6667 | met |
+| Common-mode output return loss from 1 to 12.5 GHz | at least 6 dB | 7.319 dB | slow_cold | met |
+| Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 dB | 0.7225 dB | slow_hot | met |
+| Each output's own eye crossing, the side farther from 50 percent | 40 to 60 % | 59.93 % | slow_hot | met |
+| Swing change per side with the crossing control at either extreme, against neutral | at most 2 % | 1.349 % | slow_hot | met |
+| Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 % | 1.539 % | slow_hot iswing_scale=1.1538 | met |
+| Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 % | 45.57 % | tt sample 3 | met |
+| Deterministic jitter, every one of 30 mismatch samples | at most 6 ps | 1.332 ps | tt sample 3 | met |
+| Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 deg | 78.49 deg | fast_cold | met |
 | Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.752 | slow_hot | met |
 | Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 mV | 1.51 mV | slow_hot | met |
-| High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 MHz | 0.7382 MHz | fast_cold | met |
+| High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 MHz | 0.7381 MHz | fast_cold | met |
 <!-- end of results table -->
 
-Three planted circuit faults were caught: `servo_injection_swapped` fails the servo gain row, `vbn_hold_down_dead` (the hold-down's feed resistor on VSS) the IREF-at-zero Vce row at every corner, and the top-level wiring slip `output_floor_on_vbn` the model's swing row (10.7 to 23.7% over the corners). `vbn_amplifier_inputs_swapped` is the listed miss above. `signoff run signoff/output_stage.toml` passed on the drawn stage: zero DRC errors, LVS match, stage swing at least 0.674 V at slow_cold against 0.5 V, and the via-slip fault fails LVS.
+Three planted circuit faults were caught: `servo_injection_swapped` fails the servo gain row, `vbn_hold_down_dead` (the hold-down's feed resistor on VSS) the IREF-at-zero Vce row at every corner, and the top-level wiring slip `output_floor_on_vbn` the model's swing row (11.0 to 24.5% over the corners). `vbn_amplifier_inputs_swapped` is the listed miss above. `signoff run signoff/output_stage.toml` passed on the drawn stage: zero DRC errors, LVS match, stage swing at least 0.674 V at slow_cold against 0.5 V, and the via-slip fault fails LVS.
 
-Rows not met, and parts not built, stand in `signoff/pending`, which `make test` prints. `make crossed` runs every bench at four crossed corners (process against supply and temperature, transistors against passives) into `doc/crossed_corners.md`; it was last run before the model bench existed, on the same netlists. There every row holds as at the locked corners, with the swing change at the control's extremes at most 1.72% (ff, passives bcs, 2.375 V, 105 C) and the lv devices at most 1.08 V; only the stretch crossing range falls short there too (39.1 to 60.5%). The first crossed run, on the circuit before the cascoded tail, had found three cases, all since mended: the swing change at 3.1 to 4.8%, the bias cell's reference copy at 1.325 V against the 1.32 V lv rating during the fast supply ramp (now held by a diode-connected unit on each drain), and the servo_loop bench, which did not finish at ff, passives bcs, 2.375 V, 105 C. `doc/ladder.md` is from `make ladder` on this circuit, with the schematic of every block.
+Rows not met, and parts not built, stand in `signoff/pending`, which `make test` prints. `make crossed` runs every bench at four crossed corners (process against supply and temperature, transistors against passives) into `doc/crossed_corners.md`; it was last run before the model bench existed, and not since the repairs of the review of the driver as built, so its record is of the earlier circuit. There every row held as at the locked corners, with the swing change at the control's extremes at most 1.72% (ff, passives bcs, 2.375 V, 105 C) and the lv devices at most 1.08 V; only the stretch crossing range falls short there too (39.1 to 60.5%). The first crossed run, on the circuit before the cascoded tail, had found three cases, all since mended: the swing change at 3.1 to 4.8%, the bias cell's reference copy at 1.325 V against the 1.32 V lv rating during the fast supply ramp (now held by a diode-connected unit on each drain), and the servo_loop bench, which did not finish at ff, passives bcs, 2.375 V, 105 C. `doc/ladder.md` is from `make ladder` on this circuit, with the schematic of every block.
 
 ngspice needs help to find this chain's operating point. 10 Gohm from every node to ground (`rshunt`, in the configuration's SPICE options) moved the outputs by 0.16 mV at tt when it was added (op of the prbs deck, before the cascoded tail), and every bench of the chain seeds its operating point with the node voltages of the chain settled after a supply ramp (`build/nodeset/leira_drive.inc`, written by `tools/nodeset.py`). The reasons are in `doc/failures.md`.
 
@@ -109,13 +112,13 @@ In DC the servo answers a static input, which a data stream never lets it do. Th
 
 ## Bandwidth
 
-The servo's sense and injection and the drawn output stage together took the chain to 13.6 GHz at slow_hot (ac bench, output stage extracted, before the change that follows). The middle limiter now has 50 ohm loads with 6 mA, and its tail is split in two with 20 ohm and 210 fF between the halves. The RC puts a zero near the middle load's pole, and the chain's response still rolls off with no peaking: 17.9 GHz at slow_hot and 20.9 GHz at tt in the `signoff run` above, output stage extracted (18.1 GHz at slow_hot before the VBT capacitors were drawn). A 5 kohm piece at each sense tap hides the long sense resistor's capacitance from the followers.
+The servo's sense and injection and the drawn output stage together took the chain to 13.6 GHz at slow_hot (ac bench, output stage extracted, before the change that follows). The middle limiter now has 50 ohm loads with 6 mA, and its tail is split in two with 20 ohm and 600 fF between the halves. The RC puts a zero near the middle load's pole. With 210 fF the chain rolled off with no peaking (17.9 GHz at slow_hot and 20.9 GHz at tt, output stage extracted); 600 fF sharpens the middle edges, which lowers each output's own eye crossing (see Ratings in every legal state), and gives 0.3 to 0.7 dB of peaking near 10 GHz: 21.7 GHz at slow_hot and 26.4 GHz at tt in the `signoff run` above. A 5 kohm piece at each sense tap hides the long sense resistor's capacitance from the followers.
 
 ## The VBT sink and the crossing control
 
-The back-terminations return to VBT, and the output's idle-high level sits H_out = 25 ohm x (I_VBT + I_tail / 2) below VCC, where I_VBT is the net current drawn out of VBT. The VBT sink's base hangs from a Vbe multiplier, so its current falls with temperature, and a tap of the ISWING line pulls it down by 25 times any rise in ISWING, so that H_out does not follow ISWING. A 100 uA copy of IREF lifts the multiplier by the tap's standing drop on a resistor of the same kind, so that the tap does not move the sink with the resistor corner. At 105 C and ISWING = 0.60 mA the tail's own share is about 0.39 V, which leaves the settled conducting output pair unit too little Vce at fast_hot, so VBT is also fed from VCC: by 310 ohm, which acts as a conductance on VBT and compresses the spread of H_out over process, and by a diode with about 60 ohm, which conducts when VCC - VBT (twice H_out) passes its Vbe and so pulls H_out down hot and at the fast corners. In the ratings bench H_out is 0.43 to 0.48 V cold and 0.34 to 0.39 V hot over the process corners and both ISWING ends, and the settled conducting unit keeps at least 0.507 V of Vce (fast_hot, IREF at 110 uA). Two 5 pF cap_cmim from VBT to VCC and a 5 kohm, 1.8 pF damper to VSS make VBT an AC ground for common mode, while its DC level still follows temperature and ISWING.
+The back-terminations return to VBT, and the output's idle-high level sits H_out = 25 ohm x (I_VBT + I_tail / 2) below VCC, where I_VBT is the net current drawn out of VBT. The VBT sink's base hangs from a Vbe multiplier, so its current falls with temperature, and a tap of the ISWING line pulls it down by 25 times any rise in ISWING, so that H_out does not follow ISWING. A 100 uA copy of IREF lifts the multiplier by the tap's standing drop on a resistor of the same kind, so that the tap does not move the sink with the resistor corner. At 105 C and ISWING = 0.60 mA the tail's own share is about 0.39 V, which leaves the settled conducting output pair unit too little Vce at fast_hot, so VBT is also fed from VCC: by 310 ohm, which acts as a conductance on VBT and compresses the spread of H_out over process, and by a diode with about 60 ohm, which conducts when VCC - VBT (twice H_out) passes its Vbe and so pulls H_out down hot and at the fast corners. A Widlar output in the bias cell also takes 3 to 5% of the ISWING current, more when hot, so the tail and swing are that much under 50 times ISWING and the settled unit keeps its Vce over mismatch. In the ratings bench H_out is 0.44 to 0.48 V cold and 0.34 to 0.38 V hot over the process corners and both ISWING ends, and the settled conducting unit keeps at least 0.541 V of Vce (fast_hot, IREF at 110 uA), and 0.512 V over 30 mismatch samples there. Two 5 pF cap_cmim from VBT to VCC and a 5 kohm, 1.8 pF damper to VSS make VBT an AC ground for common mode, while its DC level still follows temperature and ISWING.
 
-The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at full steer, through cascodes on VCAS. At an extreme the middle output's offset makes the output pair's common emitter step by about 60 mV between the two data states, and a plain lv NMOS tail followed that step by about 2% of its current (crossing deck with the output stage's schematic, settled levels at tt). The tail is therefore cascoded: 50 units of L = 0.13 um whose gate comes from one such unit on 1.2 kohm, fed through 5 kohm from VCC and held by 5 pF, so that at the crossing point the 55 tail units sit at 0.23 to 0.34 V over the cold corners and tt (`make ladder`, schematic). The headroom is least at slow_cold, where the cascode then has 0.11 V across it, so it holds the tail firmly only in the settled states, which is where the swing is judged. With the middle swing at 0.3 V per side, the output pair also stays fully switched in the state with less drive. The swing changes by at most 1.40% at the extremes at nominal ISWING and 1.60% at ISWING = 0.60 mA (slow_hot, `signoff run` above), against 4.7% before the cascoded tail. The attempts that led here are in `doc/failures.md`.
+The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at full steer, through cascodes on VCAS. At an extreme the middle output's offset makes the output pair's common emitter step by about 60 mV between the two data states, and a plain lv NMOS tail followed that step by about 2% of its current (crossing deck with the output stage's schematic, settled levels at tt). The tail is therefore cascoded: 50 units of L = 0.13 um whose gate comes from one such unit on 1.2 kohm, fed through 5 kohm from VCC and held by 5 pF, so that at the crossing point the 55 tail units sit at 0.23 to 0.34 V over the cold corners and tt (`make ladder`, schematic). The headroom is least at slow_cold, where the cascode then has 0.11 V across it, so it holds the tail firmly only in the settled states, which is where the swing is judged. With the middle swing at 0.3 V per side, the output pair also stays fully switched in the state with less drive. The swing changes by at most 1.35% at the extremes at nominal ISWING and 1.54% at ISWING = 0.60 mA (slow_hot, `signoff run` above), against 4.7% before the cascoded tail. The attempts that led here are in `doc/failures.md`.
 
 ## Ratings in every legal state
 
@@ -128,7 +131,7 @@ A device rating holds in every legal state, not only at the nominal corners: eve
 | iref_zero | 10 ns and 10 us supply ramps from all nodes at zero with IREF missing | the largest Vce of any npn13G2 above 10% of its nominal current, and the largest lv device voltage |
 | s22 | each output driven through its 50 ohm load, in differential and common mode | common-mode return loss from 1 to 12.5 GHz, and the smallest return loss of Sdd22 and Scc22 up to 40 GHz |
 
-The VTERM sinks sit under diode-connected units instead of collector resistors, so their Vce does not follow their current, and over 30 samples the largest Vce is 1.578 V at slow_cold, 1.462 V at fast_cold and 1.571 V at fast_hot (1.628, 1.638 and 1.621 V before). The VBN currents still follow one IREF copy with a sigma of 2.6% (`doc/failures.md`, VBN current mismatch). With IREF missing, three hold-down transistors on one base line, which four NB units hold low whenever IREF is present, take VBN, the VBT sink's cascode line and the ISWING line down, so that the chain is off rather than half biased. The back-termination path was redrawn for 19.8 mA at 105 C, and the whole chain's worst current in it is 10.5 mA (fast_cold, IREF at 110 uA). Each output's own eye crosses at 58.4 to 59.8%, and the eye is 39.5 to 40 ps wide at its centre. Every figure in this paragraph is from the `signoff run` above.
+The VTERM sinks sit under diode-connected units instead of collector resistors, so their Vce does not follow their current, and over 30 samples the largest Vce is 1.573 V at slow_cold, 1.461 V at fast_cold and 1.574 V at fast_hot (1.628, 1.638 and 1.621 V before). The VBN currents still follow one IREF copy with a sigma of 2.6% (`doc/failures.md`, VBN current mismatch). With IREF missing, three hold-down transistors on one base line, which four NB units hold low whenever IREF is present, take VBN, the VBT sink's cascode line and the ISWING line down, so that the chain is off rather than half biased. The back-termination path was redrawn for 19.8 mA at 105 C, and the whole chain's worst current in it is 10.5 mA (fast_cold, IREF at 110 uA), 10.9 mA over mismatch. The densest rppd carries 1.11 mA/um over mismatch with IREF at 110 uA. Each output's own eye crosses at 58.4 to 59.9%, because the outputs' common mode rises by about 65 mV at each transition while the pair's common emitter dips (`doc/failures.md`, Each output's own crossing), and the eye is 39.5 to 40 ps wide at its centre. Every figure in this paragraph is from the `signoff run` above.
 
 ## The model
 
@@ -146,13 +149,13 @@ The model then runs the PRBS7 stimulus, the prbs bench's own deck runs the chain
 
 | Corner | Input gain | Middle gain | Output gain | Output poles (GHz) | Swing per mA (V) | Model swing (V) | Chain swing (V) | Error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.13 | 1.75 | 6.54 | 23.1, 87.9 | 1.213 | 0.6909 | 0.6926 | 0.24% |
-| slow_cold | 3.34 | 1.78 | 6.52 | 21.8, 83.2 | 1.209 | 0.6795 | 0.6829 | 0.50% |
-| slow_hot | 2.71 | 1.58 | 5.23 | 21.4, 65.5 | 1.155 | 0.6751 | 0.6785 | 0.50% |
-| fast_cold | 3.77 | 1.95 | 8.11 | 24.4, 131.5 | 1.179 | 0.6859 | 0.6877 | 0.25% |
-| fast_hot | 2.75 | 1.66 | 6.21 | 24.4, 98.1 | 1.231 | 0.6958 | 0.6955 | 0.03% |
+| tt | 3.13 | 1.75 | 6.45 | 23.1, 86.3 | 1.214 | 0.6632 | 0.6649 | 0.25% |
+| slow_cold | 3.34 | 1.78 | 6.44 | 21.4, 84.7 | 1.212 | 0.6585 | 0.6621 | 0.55% |
+| slow_hot | 2.71 | 1.58 | 5.13 | 21.4, 63.2 | 1.175 | 0.6499 | 0.6538 | 0.60% |
+| fast_cold | 3.77 | 1.95 | 8.34 | 24.8, 124.5 | 1.177 | 0.6597 | 0.6614 | 0.25% |
+| fast_hot | 2.76 | 1.66 | 6.09 | 24.4, 98.1 | 1.230 | 0.6602 | 0.6599 | 0.05% |
 
-The block runs wire the blocks themselves, so a slip in the top level shows only as a gap between the model and the chain. The planted fault `output_floor_on_vbn` connects the output stage's NB pin to VBN in `spice/leira_drive.spice`, so the tail's 1 mA floor device takes its gate from the npn base line; the chain's swing then sits 10.6 to 22.3% away from the model's, and model_swing fails at every corner (fault check of the same `signoff run`, output stage extracted).
+The block runs wire the blocks themselves, so a slip in the top level shows only as a gap between the model and the chain. The planted fault `output_floor_on_vbn` connects the output stage's NB pin to VBN in `spice/leira_drive.spice`, so the tail's 1 mA floor device takes its gate from the npn base line; the chain's swing then sits 11.0 to 24.5% away from the model's, and model_swing fails at every corner (fault check of the same `signoff run`, output stage extracted).
 
 `make model-records` fits the model at tt and runs what is too long for CI on it: PRBS15 over the crossing control's range (eye, DJ and crossing at nine settings) and PRBS7 over ISWING from 0.30 to 0.70 mA. Its tables are in `doc/model_records.md` and its plots are in the datasheet, each marked as the model.
 
@@ -172,7 +175,7 @@ make schematic-match  # the drawn cells against the generated schematics they re
 
 ![Differential eye and outputs at tt, prbs bench](doc/eye_tt.png)
 
-The project needs `signoff`, its sign-off command, together with ngspice, xschem, Magic, Icarus Verilog (`iverilog`, installed by `.ci/run`), KLayout's Python module (in `$PYTHON_EXE`) and the IHP SG13G2 kit under `PDK_ROOT`. `make schematic-match` also needs netgen, and the plots need matplotlib. `signoff run` judges every bench against the locked limits at every corner and prints a verdict as its last line. Only `SIGNOFF PASS` there is signed off, and the last `signoff run` of this design ends in it. `SIGNOFF OPEN` would mean that everything that failed is on the pending list.
+The project needs `signoff`, its sign-off command, together with ngspice, xschem, Magic, Icarus Verilog (`iverilog`, installed by `.ci/run`), KLayout's Python module (in `$PYTHON_EXE`) and the IHP SG13G2 kit under `PDK_ROOT`. `make schematic-match` also needs netgen, and the plots need matplotlib. `signoff run` judges every bench against the locked limits at every corner and prints a verdict as its last line. Only `SIGNOFF PASS` there is signed off. The last `signoff run` of this design ends in `SIGNOFF OPEN`, which means that everything that failed is on the pending list: here the one planted fault that is not caught.
 
 ## Layout of the repository
 
@@ -189,4 +192,4 @@ The project needs `signoff`, its sign-off command, together with ngspice, xschem
 | `tests/` | tests of the measurements, the model's parameter extraction, the schematics and the tools; `tests/cases/` holds the planted faults and the tests' own inputs |
 | `doc/` | datasheet, design review, failures, output stage layout, crossed corners, ladder report |
 
-The schematics are the source. `make` netlists each one with xschem twice, keeping the estimated wire loads for simulation and dropping them (`lvs_ignore`) for LVS. They were first generated from hand-written netlists; `make schematic-match` compares the drawn cells with the generated ones of commit d1d9dc8 through netgen, device for device, and `doc/schematic_match.md` holds its record (every cell matches). From here on the output stage's LVS against its layout holds its schematic.
+The schematics are the source. `make` netlists each one with xschem twice, keeping the estimated wire loads for simulation and dropping them (`lvs_ignore`) for LVS. They were first generated from hand-written netlists; `make schematic-match` compares the drawn cells with the generated ones of commit d1d9dc8 through netgen, device for device, and `doc/schematic_match.md` holds its record of that step (every cell matched). Every cell but the crossing-shift pair has been changed since, so a new run of it would report those differences; the output stage's LVS against its layout holds its schematic.

@@ -39,7 +39,7 @@ The input stage gives the first gain and sets the input match. The middle limite
 |---|---|---|
 | Supply | 2.375 to 2.625 V | 2.5 V nominal |
 | Temperature | -40 to 105 C | the simulator's temperature. The npn13G2 model adds its own self-heating |
-| ISWING | 0.40 to 0.60 mA, 0.52 mA nominal | output tail about 50 x ISWING plus a 1 mA floor, so 27 mA at nominal |
+| ISWING | 0.40 to 0.60 mA, 0.52 mA nominal | output tail about 50 x ISWING plus a 1 mA floor, less 3 to 5% that the bias cell takes off ISWING (more when hot), so about 26 mA at nominal |
 | IREF | 90 to 110 uA, 100 uA nominal | fed from VCC, a mirror has about 0.9 V of headroom at 2.375 V. With IREF missing (or late in a supply ramp) the chain is held off |
 | XCP, XCN | common level VCC - 0.7 V, difference -0.2 to +0.2 V | both at the common level for a neutral crossing |
 | Input drive | 200 to 600 mVppd at the pins, 300 mVppd nominal, from 50 ohm per side | PRBS7 at 25 Gb/s with 12 ps edges (20 to 80%), 50 fF of pad on each input |
@@ -62,14 +62,14 @@ The device rules protect the transistors and the metal, and each is checked by i
 - Every conducting npn13G2 (above 10% of its largest current) keeps Vce under 1.6 V (rows `vce`, `vce_crossing`, `vce_temperature`, `vce_iswing_low`, `vce_iswing_high`, `vce_mismatch`, `vce_static`, `vce_iref` and `vce_input_range`). The fast corners run at 2.625 V, so the rule is shown at the top of the supply range.
 - No sg13_lv device sees more than 1.32 V between any pair of its terminals, because the kit rates thin oxide for a 1.2 V supply (rows `mos_bias_start`, `mos_chain_start`, `mos_iswing_zero`, `mos_static` and `mos_iref_zero`).
 - No rppd carries more than 1.2 mA per um of width, and no back-termination more than its drawn path's 19.8 mA, the rating of its vias and metal at 105 C (`output_stage_layout.md`). Both are taken from the whole chain (rows `rppd_density` and `bt_current`).
-- The settled conducting output pair unit keeps at least 0.5 V of Vce, because the kit's model card is fitted from 0.4 V and its Icmax halves at 0.5 V (row `settled_vce`). Its base-collector junction is then forward by up to 0.35 V (fast_hot).
+- The settled conducting output pair unit keeps at least 0.5 V of Vce, because the kit's model card is fitted from 0.4 V and its Icmax halves at 0.5 V (row `settled_vce`). Its base-collector junction is then forward by up to 0.35 V (fast_hot). It also holds over 30 mismatch samples with IREF at 110 uA at slow_hot, fast_cold and fast_hot (row `settled_vce_mismatch`), as do the rppd and back-termination rules (`rppd_density_mismatch`, `bt_current_mismatch`).
 - With IREF missing, through 10 ns and 10 us supply ramps from every node at zero, no npn13G2 carries more than 10% of its nominal current at over 1.6 V (row `vce_iref_zero`).
 
 Apart from ISWING at zero, IREF at zero and the supply ramps, nothing outside the operating conditions has been simulated. There is no rating above 2.625 V. The cells contain no ESD protection, and ESD has not been reviewed.
 
 ## Output port
 
-Each output is an open collector with a 50 ohm back-termination to VBT. VBT carries the bias cell's sink and two feeds from VCC, which set the outputs' idle-high level, and 10 pF to VCC, which makes it an AC ground for common mode. The s22 bench drives each output through its own 50 ohm load with the pad and modulator capacitance in place. The common-mode return loss is at least 7.3 dB from 1 to 12.5 GHz, both modes stay passive up to 40 GHz, and the differential return loss up to 12.5 GHz is 5.5 to 6.5 dB with the 150 fF of the bench load on each output (rows `cm_return_loss` and `output_passive`, and the curve below). Each output's own eye crosses at 58.4 to 59.8% of its swing with at most 3.0 ps of dj (row `side_crossing`), because the pair's collector rises a little faster than it falls. The differential eye at the centre of the bit is 39.5 to 40 ps wide and at least 1.34 V high, 97.6% of the differential swing (prbs bench at every corner of the `signoff run`).
+Each output is an open collector with a 50 ohm back-termination to VBT. VBT carries the bias cell's sink and two feeds from VCC, which set the outputs' idle-high level, and 10 pF to VCC, which makes it an AC ground for common mode. The s22 bench drives each output through its own 50 ohm load with the pad and modulator capacitance in place. The common-mode return loss is at least 7.3 dB from 1 to 12.5 GHz, both modes stay passive up to 40 GHz, and the differential return loss up to 12.5 GHz is 5.5 to 6.5 dB with the 150 fF of the bench load on each output (rows `cm_return_loss` and `output_passive`, and the curve below). Each output's own eye crosses at 58.4 to 59.9% of its swing with at most 3.2 ps of dj (row `side_crossing`), because the outputs' common mode rises by about 65 mV at each transition. The differential eye at the centre of the bit is 39.5 to 40 ps wide and at least 1.29 V high, 97.4% of the differential swing (prbs bench at every corner of the `signoff run`).
 
 ## Characteristics
 
@@ -82,52 +82,55 @@ Every figure is from `signoff run signoff/leira_drive.toml`, in the bench named 
 |---|---|---|---|---|---|---|---|---|---|---|
 | `function_tt` | PRBS7 bits received wrong at the output, typical corner | at most 0 | 0 | 0 | 0 | – |  | met | transistors, output stage extracted | prbs |
 | `function` | PRBS7 bits received wrong at the output | at most 0 | 0 | 0 | 0 | – |  | met | transistors, output stage extracted | prbs |
-| `swing` | Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 | 0.6797 | 0.6929 | 0.6957 | – | V | met | transistors, output stage extracted | prbs |
-| `rise` | Output rise time, 20 to 80 percent | at most 16 | 8.906 | 10.06 | 11.62 | – | ps | met | transistors, output stage extracted | prbs |
-| `fall` | Output fall time, 80 to 20 percent | at most 16 | 4.696 | 5.903 | 7.442 | – | ps | met | transistors, output stage extracted | prbs |
-| `dj` | Deterministic jitter, peak to peak, noiseless devices | at most 6 | 0.1663 | 0.2403 | 0.3875 | – | ps | met | transistors, output stage extracted | prbs |
-| `dj_mismatch` | Deterministic jitter with device mismatch, typical corner | at most 6 | – | – | – | 0.3193 to 1.37 (10 samples) | ps | met | transistors, output stage extracted | prbs |
-| `bandwidth` | Differential small-signal bandwidth, -3 dB | at least 14 | 17.88 | 20.92 | 23.96 | – | GHz | met | transistors, output stage extracted | ac |
+| `swing` | Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 | 0.6538 | 0.6649 | 0.6649 | – | V | met | transistors, output stage extracted | prbs |
+| `rise` | Output rise time, 20 to 80 percent | at most 16 | 8.824 | 9.898 | 11.35 | – | ps | met | transistors, output stage extracted | prbs |
+| `fall` | Output fall time, 80 to 20 percent | at most 16 | 4.586 | 5.72 | 7.166 | – | ps | met | transistors, output stage extracted | prbs |
+| `dj` | Deterministic jitter, peak to peak, noiseless devices | at most 6 | 0.1944 | 0.2817 | 0.4244 | – | ps | met | transistors, output stage extracted | prbs |
+| `dj_mismatch` | Deterministic jitter with device mismatch, typical corner | at most 6 | – | – | – | 0.3797 to 1.332 (10 samples) | ps | met | transistors, output stage extracted | prbs |
+| `bandwidth` | Differential small-signal bandwidth, -3 dB | at least 14 | 21.74 | 26.42 | 31.9 | – | GHz | met | transistors, output stage extracted | ac |
 | `return_loss` | Input return loss up to 12.5 GHz | at least 10 | 10.93 | 12.04 | 13.46 | – | dB | met | transistors, output stage extracted | ac |
-| `swing_temp` | Swing change from -40 to 105 C at a fixed control current | -10 to 10 | -0.7316 | 0.8377 | 0.9748 | – | % | met | transistors, output stage extracted | swing_temp |
-| `power` | Power at 2.5 V, 27 C, typical corner | at most 250 | 202.2 | 202.2 | 202.2 | – | mW | met | transistors, output stage extracted | prbs |
-| `vce` | Largest Vce of any conducting npn13G2 | at most 1.6 | 1.438 | 1.451 | 1.555 | – | V | met | transistors, output stage extracted | prbs |
-| `vce_crossing` | Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 | 1.451 | 1.455 | 1.573 | – | V | met | transistors, output stage extracted | crossing |
-| `bias_startup` | Bias cell settling after the supply ramp | at most 1 | 0.1265 | 0.1487 | 0.2745 | – | us | met | transistors, schematic | bias_start |
+| `swing_temp` | Swing change from -40 to 105 C at a fixed control current | -10 to 10 | -1.37 | -0.3509 | -0.3509 | – | % | met | transistors, output stage extracted | swing_temp |
+| `power` | Power at 2.5 V, 27 C, typical corner | at most 250 | 200.9 | 200.9 | 200.9 | – | mW | met | transistors, output stage extracted | prbs |
+| `vce` | Largest Vce of any conducting npn13G2 | at most 1.6 | 1.437 | 1.447 | 1.554 | – | V | met | transistors, output stage extracted | prbs |
+| `vce_crossing` | Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 | 1.447 | 1.45 | 1.576 | – | V | met | transistors, output stage extracted | crossing |
+| `bias_startup` | Bias cell settling after the supply ramp | at most 1 | 0.1264 | 0.1486 | 0.2714 | – | us | met | transistors, schematic | bias_start |
 | `bias_stability` | Phase margin of the bias cell loop | at least 45 | 75.04 | 77.2 | 78.66 | – | deg | met | transistors, schematic | bias_loop |
-| `model_swing` | Model against transistors, output swing | at most 5 | 0.00601 | 0.2869 | 0.6928 | – | % | met | model | model |
-| `swing_stretch` | Output swing per side, stretch | at least 0.6 | 0.6797 | 0.6929 | 0.6957 | – | V | met (stretch) | transistors, output stage extracted | prbs |
-| `crossing_low` | Lowest eye crossing over the control range | at most 35 | 38.37 | 39.17 | 39.94 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
-| `crossing_high` | Highest eye crossing over the control range | at least 65 | 59.77 | 60.45 | 61.25 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
-| `mos_bias_start` | Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 | 0.8986 | 0.9666 | 1.016 | – | V | met | transistors, schematic | bias_start |
+| `model_swing` | Model against transistors, output swing | at most 5 | 0.05219 | 0.2469 | 0.6038 | – | % | met | model | model |
+| `swing_stretch` | Output swing per side, stretch | at least 0.6 | 0.6538 | 0.6649 | 0.6649 | – | V | met (stretch) | transistors, output stage extracted | prbs |
+| `crossing_low` | Lowest eye crossing over the control range | at most 35 | 38.31 | 39.2 | 40.07 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
+| `crossing_high` | Highest eye crossing over the control range | at least 65 | 59.66 | 60.44 | 61.33 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
+| `mos_bias_start` | Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 | 0.8984 | 0.9664 | 1.016 | – | V | met | transistors, schematic | bias_start |
 | `mos_chain_start` | Largest voltage across any lv device of the whole driver during the 10 ns and 10 us supply ramps | at most 1.32 | 0.9763 | 0.9763 | 1.241 | – | V | met | transistors, output stage extracted | chain_start |
 | `mos_iswing_zero` | Largest voltage across any lv device with ISWING at zero | at most 1.32 | 0.9461 | 0.9746 | 1.003 | – | V | met | transistors, output stage extracted | iswing_zero |
-| `vce_temperature` | Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 | 1.477 | 1.477 | 1.541 | – | V | met | transistors, output stage extracted | vce_dc |
-| `vce_iswing_low` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 | 1.426 | 1.43 | 1.535 | – | V | met | transistors, output stage extracted | vce_dc |
-| `vce_iswing_high` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 | 1.416 | 1.416 | 1.555 | – | V | met | transistors, output stage extracted | vce_dc |
-| `vce_mismatch` | Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 | – | – | – | 1.427 to 1.578 (90 samples) | V | met | transistors, output stage extracted | prbs |
-| `rppd_density` | Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 | 0.9146 | 0.9146 to 1.122 | 1.168 | – | mA/um | met | transistors, output stage extracted | ratings |
-| `bt_current` | Largest current in either back-termination, against the rating of its drawn vias and metal at 105 C | at most 19.8 | 7.067 | 7.897 to 8.725 | 10.53 | – | mA | met | transistors, output stage extracted | ratings |
-| `settled_vce` | Smallest Vce of a settled conducting output pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 | 0.5072 | 0.6389 to 0.6631 | 0.7934 | – | V | met | transistors, output stage extracted | ratings |
+| `vce_temperature` | Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 | 1.479 | 1.479 | 1.542 | – | V | met | transistors, output stage extracted | vce_dc |
+| `vce_iswing_low` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 | 1.42 | 1.43 | 1.533 | – | V | met | transistors, output stage extracted | vce_dc |
+| `vce_iswing_high` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 | 1.427 | 1.429 | 1.549 | – | V | met | transistors, output stage extracted | vce_dc |
+| `vce_mismatch` | Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 | – | – | – | 1.427 to 1.574 (90 samples) | V | met | transistors, output stage extracted | prbs |
+| `rppd_density` | Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 | 0.8305 | 0.8497 to 0.9985 | 1.055 | – | mA/um | met | transistors, output stage extracted | ratings |
+| `bt_current` | Largest current in either back-termination, against the rating of its drawn vias and metal at 105 C | at most 19.8 | 6.819 | 7.867 to 8.752 | 10.55 | – | mA | met | transistors, output stage extracted | ratings |
+| `settled_vce` | Smallest Vce of a settled conducting output pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 | 0.5409 | 0.6618 to 0.6882 | 0.8097 | – | V | met | transistors, output stage extracted | ratings |
 | `vce_static` | Largest Vce of any conducting npn13G2 in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.6 | 1.235 | 1.312 to 1.365 | 1.569 | – | V | met | transistors, output stage extracted | ratings |
 | `mos_static` | Largest voltage across any lv device in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.32 | 0.9461 | 0.9746 to 0.9746 | 1.003 | – | V | met | transistors, output stage extracted | ratings |
-| `vce_iref` | Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 | 1.428 | 1.448 to 1.452 | 1.585 | – | V | met | transistors, output stage extracted | prbs |
-| `swing_iref` | Output swing per side under PRBS7, IREF at 90 and 110 uA | at least 0.5 | 0.6753 | 0.6901 to 0.6954 | 0.699 | – | V | met | transistors, output stage extracted | prbs |
+| `rppd_density_mismatch` | Largest current per um of width in any rppd, 30 mismatch samples with IREF at 110 uA | at most 1.2 | – | – | – | 1.004 to 1.113 (90 samples) | mA/um | met | transistors, output stage extracted | ratings |
+| `bt_current_mismatch` | Largest current in either back-termination, 30 mismatch samples with IREF at 110 uA | at most 19.8 | – | – | – | 6.77 to 10.94 (90 samples) | mA | met | transistors, output stage extracted | ratings |
+| `settled_vce_mismatch` | Smallest Vce of a settled conducting output pair unit, 30 mismatch samples with IREF at 110 uA | at least 0.5 | – | – | – | 0.5116 to 0.7134 (90 samples) | V | met | transistors, output stage extracted | ratings |
+| `vce_iref` | Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 | 1.423 | 1.443 to 1.449 | 1.582 | – | V | met | transistors, output stage extracted | prbs |
+| `swing_iref` | Output swing per side under PRBS7, IREF at 90 and 110 uA | at least 0.5 | 0.6497 | 0.6622 to 0.6673 | 0.6673 | – | V | met | transistors, output stage extracted | prbs |
 | `vce_iref_zero` | Largest Vce of any npn13G2 above 10% of its nominal current, 10 ns and 10 us supply ramps with IREF at zero | at most 1.6 | 0.833 | 0.9428 | 1.033 | – | V | met | transistors, output stage extracted | iref_zero |
 | `mos_iref_zero` | Largest voltage across any lv device, 10 ns and 10 us supply ramps with IREF at zero | at most 1.32 | 0.9749 | 0.9749 | 1.255 | – | V | met | transistors, output stage extracted | iref_zero |
 | `function_input_range` | PRBS7 bits received wrong at the output, input at 200 and 600 mVppd | at most 0 | 0 | 0 to 0 | 0 | – |  | met | transistors, output stage extracted | prbs |
-| `vce_input_range` | Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 | 1.437 | 1.444 to 1.46 | 1.57 | – | V | met | transistors, output stage extracted | prbs |
-| `cm_return_loss` | Common-mode output return loss from 1 to 12.5 GHz | at least 6 | 7.316 | 7.972 | 8.357 | – | dB | met | transistors, output stage extracted | s22 |
-| `output_passive` | Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 | 0.7095 | 0.7739 | 1.176 | – | dB | met | transistors, output stage extracted | s22 |
-| `side_crossing` | Each output's own eye crossing, the side farther from 50 percent | 40 to 60 | 58.42 | 59.43 | 59.83 | – | % | met | transistors, output stage extracted | prbs |
-| `crossing_swing` | Swing change per side with the crossing control at either extreme, against neutral | at most 2 | 0.7744 | 0.8941 | 1.402 | – | % | met | transistors, output stage extracted | crossing |
-| `crossing_swing_iswing` | Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 | 0.732 | 0.9027 to 0.9465 | 1.597 | – | % | met | transistors, output stage extracted | crossing |
-| `crossing_mismatch` | Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 | – | – | – | 45.4 to 54.35 (30 samples) | % | met | transistors, output stage extracted | prbs |
-| `dj_mismatch_30` | Deterministic jitter, every one of 30 mismatch samples | at most 6 | – | – | – | 0.2061 to 1.37 (30 samples) | ps | met | transistors, output stage extracted | prbs |
-| `servo_stability` | Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 | 78.48 | 88.71 | 100.2 | – | deg | met | transistors, output stage extracted | servo_loop |
-| `servo_gain` | Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.752 | 11.49 | 21.83 | – |  | met | transistors, output stage extracted | servo_loop |
-| `servo_settle` | Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 | 1.45e-05 | 0.07559 | 1.51 | – | mV | met | transistors, output stage extracted | servo_loop |
-| `servo_corner` | High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 | 0.1373 | 0.3477 | 0.7382 | – | MHz | met | transistors, output stage extracted | servo_loop |
+| `vce_input_range` | Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 | 1.434 | 1.441 to 1.459 | 1.564 | – | V | met | transistors, output stage extracted | prbs |
+| `cm_return_loss` | Common-mode output return loss from 1 to 12.5 GHz | at least 6 | 7.319 | 7.974 | 8.358 | – | dB | met | transistors, output stage extracted | s22 |
+| `output_passive` | Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 | 0.7225 | 0.7832 | 1.181 | – | dB | met | transistors, output stage extracted | s22 |
+| `side_crossing` | Each output's own eye crossing, the side farther from 50 percent | 40 to 60 | 58.87 | 59.52 | 59.93 | – | % | met | transistors, output stage extracted | prbs |
+| `crossing_swing` | Swing change per side with the crossing control at either extreme, against neutral | at most 2 | 0.7889 | 0.8895 | 1.349 | – | % | met | transistors, output stage extracted | crossing |
+| `crossing_swing_iswing` | Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 | 0.7427 | 0.9103 to 0.9305 | 1.539 | – | % | met | transistors, output stage extracted | crossing |
+| `crossing_mismatch` | Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 | – | – | – | 45.57 to 54.27 (30 samples) | % | met | transistors, output stage extracted | prbs |
+| `dj_mismatch_30` | Deterministic jitter, every one of 30 mismatch samples | at most 6 | – | – | – | 0.2333 to 1.332 (30 samples) | ps | met | transistors, output stage extracted | prbs |
+| `servo_stability` | Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 | 78.49 | 88.71 | 100.2 | – | deg | met | transistors, output stage extracted | servo_loop |
+| `servo_gain` | Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.752 | 11.49 | 21.82 | – |  | met | transistors, output stage extracted | servo_loop |
+| `servo_settle` | Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 | 1.444e-05 | 0.07558 | 1.51 | – | mV | met | transistors, output stage extracted | servo_loop |
+| `servo_corner` | High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 | 0.1373 | 0.3477 | 0.7381 | – | MHz | met | transistors, output stage extracted | servo_loop |
 <!-- end of datasheet table -->
 
 ## Curves

@@ -191,5 +191,9 @@ Every VBN sink follows one IREF copy. Over 30 samples of the bias cell alone the
 
 ## Planted fault in the bias cell after its repair
 
-The planted swap of the VBN amplifier's inputs was caught by bias_startup before the repairs. With the repaired cell its faulty copy still fails the row at slow_cold, slow_hot and fast_hot (2.0 to 2.5 us), but at tt and fast_cold the 10 us ramp stops with "timestep too small" at the same time point (10.7 us at tt) whichever device ngspice names (three variants of the cell were tried). With no value at two corners the fault check counts no catch. The fault stays planted and is listed as a miss in `signoff/pending`. The hold-down added with the repair got its own planted slip (its feed resistor on VSS), which the iref_zero bench catches at every corner (1.76 to 2.52 V).
+The planted swap of the VBN amplifier's inputs was caught by bias_startup before the repairs. With the repaired cell its faulty copy still fails the row at slow_cold, slow_hot and fast_hot (2.0 to 2.5 us), and at tt in the last run, but at tt and fast_cold the 10 us ramp stopped with "timestep too small" at the same time point (10.7 us at tt) whichever device ngspice named (three variants of the cell were tried), and with the last circuit it still stops at fast_cold. With no value at a corner the fault check counts no catch. The fault stays planted and is listed as a miss in `signoff/pending`. The hold-down added with the repair got its own planted slip (its feed resistor on VSS), which the iref_zero bench catches at every corner (1.76 to 2.52 V).
+
+## Each output's own crossing
+
+A modulator arm sees one output, so each side's own eye must cross within 40 to 60%. With VBT floating it crossed at 62.6 to 63.4%, and the VBT capacitors brought it to 58.4 to 59.8% (prbs bench, `signoff run`, output stage extracted). What is left is a common-mode bump at every transition: at slow_cold the outputs' common mode sits 65 mV above its settled level at the differential crossing, because the output pair's common emitter dips by about 62 mV there (half the tail in each device, and the middle limiter's own common-mode dip of 29 mV passed on by the followers), and the charge that the tail node gives up comes out of the pair's collector currents (prbs deck at slow_cold with the inner nodes saved, in a scratch copy). The bump is a fixed voltage, so a smaller swing raises the crossing: the ISWING shunt above took slow_cold from 59.83% to 60.06%, and half of it to 59.96%, while the settled Vce over mismatch needs more than half of it (0.499 V at fast_hot with IREF at 110 uA and half the shunt, 30 samples). The middle limiter's split-tail capacitor was then raised from 210 fF to 430 fF (59.87%) and to 600 fF (59.74%, kept), which sharpens the middle edges, at the cost of 0.4 to 0.5 dB of peaking in the chain's response (ac bench at slow_hot and tt, bandwidth 21.7 and 26.4 GHz against 17.9 and 20.9 GHz before), all `signoff sim` in a scratch copy. Capacitors from each output to the tail node would cancel the bump, but about 0.33 pF on each output costs more bandwidth than the chain has.
 
