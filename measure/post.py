@@ -486,15 +486,8 @@ def ratings(folder, probes_path, rppd_path):
     figures.put("bt_current_ma", back_termination)
     figures.put("settled_vce_v", lambda: settled(0, "smallest settled Vce"))
     figures.put("settled_vbc_v", lambda: settled(1, "largest settled Vbc"))
-    def mos():
-        results = [mos_max(vectors, read_probes(probes_path, "mos"), path)
-                   for vectors, path in runs]
-        value, name = max(results)
-        print(f"* largest lv device voltage in {name}")
-        return value
-
     figures.put("vce_max_v", vce)
-    figures.put("mos_max_v", mos)
+    figures.put("mos_max_v", lambda: worst_mos(probes_path, runs))
     return 1 if figures.failed else 0
 
 
@@ -524,12 +517,16 @@ def ramp(folder, probes_path, nominal_raw, ramp_raws):
     return 1 if figures.failed else 0
 
 
-def stress_worst(folder, probes_path, raws):
+def worst_mos(probes_path, runs):
+    """Largest lv device voltage over runs given as (vectors, path), naming the device."""
     probes = read_probes(probes_path, "mos")
-    results = [mos_max(rawfile.read(folder / raw), probes, folder / raw) for raw in raws]
-    value, name = max(results)
+    value, name = max(mos_max(vectors, probes, path) for vectors, path in runs)
     print(f"* largest lv device voltage in {name}")
     return value
+
+
+def stress_worst(folder, probes_path, raws):
+    return worst_mos(probes_path, [(rawfile.read(folder / raw), folder / raw) for raw in raws])
 
 
 def stress(folder, probes_path, raws):
