@@ -62,7 +62,7 @@ The device rules protect the transistors and the metal, and each is checked by i
 - Every conducting npn13G2 (above 10% of its largest current) keeps Vce under 1.6 V (rows `vce`, `vce_crossing`, `vce_temperature`, `vce_iswing_low`, `vce_iswing_high`, `vce_mismatch`, `vce_static`, `vce_iref` and `vce_input_range`). The fast corners run at 2.625 V, so the rule is shown at the top of the supply range.
 - No sg13_lv device sees more than 1.32 V between any pair of its terminals, because the kit rates thin oxide for a 1.2 V supply (rows `mos_bias_start`, `mos_chain_start`, `mos_iswing_zero`, `mos_static` and `mos_iref_zero`).
 - No rppd carries more than 1.2 mA per um of width, and no back-termination more than its drawn path's 19.8 mA, the rating of its vias and metal at 105 C (`output_stage_layout.md`). Both are taken from the whole chain (rows `rppd_density` and `bt_current`).
-- The settled conducting output pair unit keeps at least 0.5 V of Vce, because the kit's model card is fitted from 0.4 V and its Icmax halves at 0.5 V (row `settled_vce`). Its base-collector junction is then forward by up to 0.35 V (fast_hot). It also holds over 30 mismatch samples with IREF at 110 uA at slow_hot, fast_cold and fast_hot (row `settled_vce_mismatch`), as do the rppd and back-termination rules (`rppd_density_mismatch`, `bt_current_mismatch`).
+- The settled conducting output pair unit keeps at least 0.5 V of Vce, because the kit's model card is fitted from 0.4 V and its Icmax halves at 0.5 V (row `settled_vce`). Its base-collector junction is then forward by up to 0.35 V (fast_hot, ratings bench of the `signoff run`, output stage extracted). It also holds over 30 mismatch samples with IREF at 110 uA at slow_hot, fast_cold and fast_hot (row `settled_vce_mismatch`), as do the rppd and back-termination rules (`rppd_density_mismatch`, `bt_current_mismatch`).
 - With IREF missing, through 10 ns and 10 us supply ramps from every node at zero, no npn13G2 carries more than 10% of its nominal current at over 1.6 V (row `vce_iref_zero`).
 
 Apart from ISWING at zero, IREF at zero and the supply ramps, nothing outside the operating conditions has been simulated. There is no rating above 2.625 V. The cells contain no ESD protection, and ESD has not been reviewed.
@@ -178,5 +178,5 @@ The eyes, the small-signal curves and the swing against temperature are from the
 - Noise is not run. The testbenches' devices are silent in transient, so the jitter in the table is deterministic jitter only.
 - Only the output stage is extracted. The input stage, middle limiter, crossing-shift pair, offset servo and bias cell are schematics with estimated wire loads.
 - The stretch crossing range (35 to 65%) is missed at every corner. The rows `crossing_low` and `crossing_high` give the range reached. A larger crossing-shift current widens it, but in three recorded attempts it cost more swing at the control's extremes than the project's 2% allows (`failures.md`, Crossing range).
-- The VBN currents follow one IREF copy whose mismatch is 2.6% sigma, not the 1% aimed for (`failures.md`, VBN current mismatch). The rating rows over mismatch hold with it.
+- The VBN currents follow one IREF copy whose mismatch is 2.6% sigma (30 samples of the bias cell's schematic alone), not the 1% aimed for (`failures.md`, VBN current mismatch). The rating rows over mismatch hold with it.
 - The planted swap of the VBN amplifier's inputs is a listed miss of the fault check (`signoff/pending`).

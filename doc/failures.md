@@ -197,3 +197,7 @@ The planted swap of the VBN amplifier's inputs was caught by bias_startup before
 
 A modulator arm sees one output, so each side's own eye must cross within 40 to 60%. With VBT floating it crossed at 62.6 to 63.4%, and the VBT capacitors brought it to 58.4 to 59.8% (prbs bench, `signoff run`, output stage extracted). What is left is a common-mode bump at every transition: at slow_cold the outputs' common mode sits 65 mV above its settled level at the differential crossing, because the output pair's common emitter dips by about 62 mV there (half the tail in each device, and the middle limiter's own common-mode dip of 29 mV passed on by the followers), and the charge that the tail node gives up comes out of the pair's collector currents (prbs deck at slow_cold with the inner nodes saved, in a scratch copy). The bump is a fixed voltage, so a smaller swing raises the crossing: the ISWING shunt above took slow_cold from 59.83% to 60.06%, and half of it to 59.96%, while the settled Vce over mismatch needs more than half of it (0.499 V at fast_hot with IREF at 110 uA and half the shunt, 30 samples). The middle limiter's split-tail capacitor was then raised from 210 fF to 430 fF (59.87%) and to 600 fF (59.74%, kept), which sharpens the middle edges, at the cost of 0.4 to 0.5 dB of peaking in the chain's response (ac bench at slow_hot and tt, bandwidth 21.7 and 26.4 GHz against 17.9 and 20.9 GHz before), all `signoff sim` in a scratch copy. Capacitors from each output to the tail node would cancel the bump, but about 0.33 pF on each output costs more bandwidth than the chain has.
 
+## Model bench block run at fast_hot
+
+With the ISWING shunt in the bias cell, the model bench's middle-limiter block run lost its operating point at fast_hot (Newton, gmin and source stepping and the transient operating point all failed, first in xbias.xqmcas), so model_swing had no value there (`signoff run`, output stage extracted). The chain benches had not failed, because they seed the solve with the chain's settled state. The block decks now take the same seed, with the `xdut.` prefix dropped so that the names match blocks placed at the top level; ngspice ignores the seeds of blocks that a deck leaves out. The model bench then gave 0.03% at fast_hot and 0.28% at tt, as before the shunt within 0.02% (`signoff sim signoff/leira_drive.toml model`, output stage extracted).
+
