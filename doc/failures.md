@@ -199,5 +199,5 @@ A modulator arm sees one output, so each side's own eye must cross within 40 to 
 
 ## Model bench block run at fast_hot
 
-With the ISWING shunt in the bias cell, the model bench's middle-limiter block run lost its operating point at fast_hot (Newton, gmin and source stepping and the transient operating point all failed, first in xbias.xqmcas), so model_swing had no value there (`signoff run`, output stage extracted). The chain benches had not failed, because they seed the solve with the chain's settled state. The block decks now take the same seed, with the `xdut.` prefix dropped so that the names match blocks placed at the top level; ngspice ignores the seeds of blocks that a deck leaves out. The model bench then gave 0.03% at fast_hot and 0.28% at tt, as before the shunt within 0.02% (`signoff sim signoff/leira_drive.toml model`, output stage extracted).
+With the ISWING shunt in the bias cell, the model bench's middle-limiter block run lost its operating point at fast_hot (Newton, gmin and source stepping and the transient operating point all failed, first in xbias.xqmcas), so model_swing had no value there (`signoff run`, output stage extracted). The chain benches had not failed, because they seed the solve with the chain's settled state. The block decks now take the same seed, with the `xdut.` prefix dropped so that the names match blocks placed at the top level; ngspice ignores the seeds of blocks that a deck leaves out. The model bench then gave 0.03% at fast_hot and 0.28% at tt (`signoff sim signoff/leira_drive.toml model`, output stage extracted).
 
