@@ -104,6 +104,17 @@ build/probes/bias_cell_npn.inc: build/netlist/bias_cell.spice tools/probes.py
 	$(PYTHON) tools/probes.py --instance '$(BIAS_INSTANCE)' --save $@ \
 	  --list $(@D)/bias_cell_npn.txt $<
 
+# the variant's benches are the driver's decks with the variant's top level, fixture,
+# operating-point seed and probe lists swapped in
+HV_BENCHES := prbs crossing ac swing_temp ratings s22 vce_dc iswing_zero chain_start iref_zero
+HV_DECKS := $(HV_BENCHES:%=build/benches/hv/%.sp)
+
+build/benches/hv/%.sp: benches/%.sp
+	@mkdir -p $(@D)
+	sed -e 's|^LEIRA-DRIVE |LEIRA-DRIVE-HV |' -e 's|spice/leira_drive\.spice|spice/leira_drive_hv.spice|' \
+	  -e 's|benches/fixture\.inc|benches/fixture_hv.inc|' -e 's|nodeset/leira_drive\.inc|nodeset/leira_drive_hv.inc|' \
+	  -e 's|probes/leira_drive_|probes/leira_drive_hv_|' $< > $@
+
 benches/prbs7_source.inc: benches/prbs7.py measure/prbs.py
 	$(PYTHON) benches/prbs7.py
 
