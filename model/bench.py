@@ -2,6 +2,7 @@
 """Model bench: fit the real-number model from block runs at one corner, run it on the
 PRBS7 stimulus, and compare its swing with the chain's own on transistors."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -16,7 +17,8 @@ from measure import MeasureError, ngspice, rawfile  # noqa: E402
 from measure.post import PrbsRun, PrbsWave  # noqa: E402
 from model import extract  # noqa: E402
 
-ISWING_MA = (0.40, 0.52, 0.60)
+# the line runs through all but the top point, which shows the high-swing variant's cap
+ISWING_MA = (0.40, 0.46, 0.52, 0.60)
 NOMINAL_ISWING_MA = 0.52
 CONTROL_V = (-0.2, 0.0, 0.2)
 PIN_PEAK_V = 0.15
@@ -29,22 +31,49 @@ class BenchError(Exception):
     pass
 
 
-def environment():
+# What differs between the two products: the output stage, the rail that the output loads
+# return to, the chain's prbs deck and its operating-point seed
+VARIANTS = {
+    "driver": {
+        "title": "LEIRA-DRIVE",
+        "rail": "vcc",
+        "supplies": "",
+        "output": "xout vcc 0 moutp moutn outp outn vbt iswing nb vbn output_stage",
+        "chain": "benches/prbs.sp",
+        "seed": "build/nodeset/leira_drive.inc",
+    },
+    "hv": {
+        "title": "LEIRA-DRIVE-HV",
+        "rail": "vcco",
+        "supplies": "vcco vcco 0 {vcco}",
+        "output": "xout vcc vcco 0 moutp moutn outp outn iswing nb vbn output_stage_hv",
+        "chain": "build/benches/hv/prbs.sp",
+        "seed": "build/nodeset/leira_drive_hv.inc",
+    },
+}
+
+
+def environment(variant):
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
              "SIGNOFF_CORNER"]
+    if variant["rail"] != "vcc":
+        names.append(f"SIGNOFF_{variant['rail'].upper()}")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {' '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
+    env = {name: os.environ[name] for name in names}
+    env["variant"] = variant
+    env["rail_v"] = float(env.get(f"SIGNOFF_{variant['rail'].upper()}", env["SIGNOFF_VDD"]))
+    return env
 
 
-def block_seed():
+def block_seed(path):
     """The chain's operating-point seed with its nodes named as the block decks name them.
 
     The block decks place the blocks at the top level, where the chain has them under xdut,
     so the prefix goes; seeds of blocks that a deck leaves out are ignored by ngspice.
     """
-    path = ROOT / "build/nodeset/leira_drive.inc"
+    path = ROOT / path
     try:
         text = path.read_text()
     except OSError as error:
@@ -57,13 +86,16 @@ def block_seed():
 
 
 def preamble(env, title):
-    return f"""LEIRA-DRIVE model bench, {title}
+    variant = env["variant"]
+    rail = variant["rail"]
+    return f"""{variant['title']} model bench, {title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 vcc vcc 0 {{vdd}}
+{variant['supplies']}
 
 * settled node voltages of the chain seed each block's operating point (tools/nodeset.py)
-{block_seed()}
+{block_seed(variant['seed'])}
 
 * IREF and ISWING from bench mirrors with 0.3 V of headroom
 biref vcc iref i = 100u * min(1, max(0, v(vcc, iref) / 0.3))
@@ -76,13 +108,13 @@ bxcm xcm 0 v = max(0, v(vcc) - 0.7)
 vxdp xcp xcm 0
 vxdn xcn xcm 0
 
-* output loads: pad, modulator segment and 50 ohm to VCC
+* output loads: pad, modulator segment and 50 ohm to the output rail
 cpadoutp outp 0 50f
 cmodp outp 0 100f
-rloadp vcc outp 50
+rloadp {rail} outp 50
 cpadoutn outn 0 50f
 cmodn outn 0 100f
-rloadn vcc outn 50
+rloadn {rail} outn 50
 """
 
 
@@ -121,7 +153,7 @@ cpadinn inn 0 50f
 xin vcc 0 inp inn ioutp ioutn vbn input_stage
 xmid vcc 0 ioutp ioutn moutp moutn vbn nb vcas mfp mfn mid_limiter
 xxs vcc 0 xcp xcn moutp moutn vbn vcas xshift_pair
-xout vcc 0 moutp moutn outp outn vbt iswing nb vbn output_stage
+{env['variant']['output']}
 
 .save v(inp) v(inn) v(ioutp) v(ioutn) v(emfp) v(emfn)
 {CONTROL_HEAD}
@@ -146,7 +178,7 @@ def middle_deck(env, common):
         common=common, positive="ioutp", negative="ioutn") + f"""
 xmid vcc 0 ioutp ioutn moutp moutn vbn nb vcas mfp mfn mid_limiter
 xxs vcc 0 xcp xcn moutp moutn vbn vcas xshift_pair
-xout vcc 0 moutp moutn outp outn vbt iswing nb vbn output_stage
+{env['variant']['output']}
 
 .save v(ioutp) v(ioutn) v(moutp) v(moutn)
 {CONTROL_HEAD}{sweeps("middle")}
@@ -170,9 +202,9 @@ def output_deck(env, common, drive):
             steps.append(f"alter vdiff dc = {sign * drive}\nop\nwrite output_temp_{index}_{label}.raw")
     return preamble(env, "output stage") + DRIVEN_INPUT.format(
         common=common, positive="moutp", negative="moutn") + f"""
-xout vcc 0 moutp moutn outp outn vbt iswing nb vbn output_stage
+{env['variant']['output']}
 
-.save v(moutp) v(moutn) v(outp) v(outn) v(vcc)
+.save v(moutp) v(moutn) v(outp) v(outn) v({env['variant']['rail']})
 {CONTROL_HEAD}{sweeps("output")}
 {chr(10).join(steps)}
 .endc
@@ -181,8 +213,8 @@ xout vcc 0 moutp moutn outp outn vbt iswing nb vbn output_stage
 
 
 def chain_deck(env):
-    """The prbs bench's own deck, whose chain is connected by spice/leira_drive.spice."""
-    title, body = (ROOT / "benches/prbs.sp").read_text().split("\n", 1)
+    """The product's own prbs deck, whose chain is connected by its top-level netlist."""
+    title, body = (ROOT / env["variant"]["chain"]).read_text().split("\n", 1)
     return (f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
             + body.replace("$ROOT", str(ROOT)))
 
@@ -242,23 +274,24 @@ def fit_middle(folder, drive_level):
             "common": commons[CONTROL_V.index(0.0)], "settled": settled}
 
 
-def levels(folder, prefix):
-    """Swing per side (worse side) and the idle-high level below VCC from two settled states."""
+def levels(folder, prefix, rail):
+    """Swing per side (worse side) and the idle-high level below the output rail from two
+    settled states."""
     states = {}
     for label in ("high", "low"):
         raw = f"{prefix}_{label}.raw"
         op = read(folder, raw)
-        states[label] = {name: float(node(op, name, raw).real[0]) for name in ("outp", "outn", "vcc")}
+        states[label] = {name: float(node(op, name, raw).real[0]) for name in ("outp", "outn", rail)}
     high, low = states["high"], states["low"]
     swing_p = high["outp"] - low["outp"]
     swing_n = low["outn"] - high["outn"]
     if min(swing_p, swing_n) <= 0:
         raise MeasureError(f"{prefix}: the outputs do not follow the drive")
-    drop = high["vcc"] - 0.5 * (high["outp"] + low["outn"])
+    drop = high[rail] - 0.5 * (high["outp"] + low["outn"])
     return min(swing_p, swing_n), drop
 
 
-def fit_output(folder, temperature, model_drive):
+def fit_output(folder, temperature, model_drive, rail):
     vectors, out, sweep = differential(folder, "output_dc.raw", "outp", "outn", "v(v-sweep)")
     gain, _ = extract.limiter(sweep, out.real, "output stage DC sweep")
     ac, response = differential(folder, "output_ac.raw", "outp", "outn")
@@ -266,17 +299,17 @@ def fit_output(folder, temperature, model_drive):
     poles = extract.two_poles(frequency, response, "output stage AC")
     swings, drops = [], []
     for index in range(len(ISWING_MA)):
-        swing, drop = levels(folder, f"output_iswing_{index}")
+        swing, drop = levels(folder, f"output_iswing_{index}", rail)
         swings.append(extract.limit_for_level(swing, gain, model_drive, "output swing"))
         drops.append(drop)
-    per_ma, at_zero = extract.line(ISWING_MA, swings, "swing against ISWING")
-    drop_per_ma, drop_at_zero = extract.line(ISWING_MA, drops, "H_out against ISWING")
-    hot_cold = [extract.limit_for_level(levels(folder, f"output_temp_{index}")[0], gain, model_drive,
+    per_ma, at_zero, cap = extract.capped_line(ISWING_MA, swings, "swing against ISWING")
+    drop_per_ma, drop_at_zero = extract.line(ISWING_MA[:-1], drops[:-1], "H_out against ISWING")
+    hot_cold = [extract.limit_for_level(levels(folder, f"output_temp_{index}", rail)[0], gain, model_drive,
                                         "output swing") for index in range(len(TEMPERATURES_C))]
     reference = per_ma * NOMINAL_ISWING_MA + at_zero
     slope, _ = extract.line(TEMPERATURES_C, hot_cold, "swing against temperature")
     return {"gain": gain, "poles": poles, "swing_per_ma": per_ma, "swing_at_zero": at_zero,
-            "tc": slope / reference, "temp_ref": temperature,
+            "cap": cap, "tc": slope / reference, "temp_ref": temperature,
             "drop": drop_per_ma * NOMINAL_ISWING_MA + drop_at_zero, "drop_per_ma": drop_per_ma}
 
 
@@ -297,7 +330,7 @@ def parameters(stages):
         "OUTPUT_GAIN": out["gain"],
         "OUTPUT_POLE1_HZ": out["poles"][0], "OUTPUT_POLE2_HZ": out["poles"][1],
         "SWING_V_PER_MA": out["swing_per_ma"], "SWING_AT_ZERO_V": out["swing_at_zero"],
-        "SWING_TC_PER_K": out["tc"], "TEMP_REF_C": out["temp_ref"],
+        "SWING_TC_PER_K": out["tc"], "TEMP_REF_C": out["temp_ref"], "SWING_CAP_V": out["cap"],
         "HIGH_DROP_V": out["drop"], "HIGH_DROP_V_PER_MA": out["drop_per_ma"],
         "ISWING_REF_MA": NOMINAL_ISWING_MA,
     }
@@ -310,11 +343,13 @@ def write_parameters(folder, values):
 
 
 def run_model(folder, out_name, vcc, temperature, order=7, bits=190, control=0.0,
-              iswing=NOMINAL_ISWING_MA, step_fs=250.0, sample_fs=500.0):
-    """Compile and run the model's PRBS bench in folder; returns the output file."""
+              iswing=NOMINAL_ISWING_MA, step_fs=250.0, sample_fs=500.0, vload=None):
+    """Compile and run the model's PRBS bench in folder; returns the output file. The output
+    rail vload is VCC unless given."""
     binary = folder / "model.vvp"
     flags = [f"-Ptb_leira_drive.{name}={value}" for name, value in (
-        ("ORDER", order), ("BITS", bits), ("VCC_V", vcc), ("TEMP_C", temperature),
+        ("ORDER", order), ("BITS", bits), ("VCC_V", vcc),
+        ("VLOAD_V", vcc if vload is None else vload), ("TEMP_C", temperature),
         ("CONTROL_V", control), ("ISWING_MA", iswing), ("STEP_FS", step_fs),
         ("SAMPLE_FS", sample_fs))]
     compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(folder), *flags, "-o", str(binary),
@@ -344,9 +379,12 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--variant", choices=sorted(VARIANTS), default="driver")
+    args = parser.parse_args(argv)
     try:
-        env = environment()
+        env = environment(VARIANTS[args.variant])
         folder = Path(env["SIGNOFF_DIR"])
         vcc = float(env["SIGNOFF_VDD"])
         temperature = float(env["SIGNOFF_TEMP"])
@@ -356,11 +394,11 @@ def main():
         ngspice.run(folder, "middle", middle_deck(env, inp["common"]))
         mid = fit_middle(folder, inp["settled"])
         ngspice.run(folder, "output", output_deck(env, mid["common"], mid["settled"]))
-        out = fit_output(folder, temperature, model_middle_level(inp, mid))
+        out = fit_output(folder, temperature, model_middle_level(inp, mid), env["variant"]["rail"])
         values = parameters((inp, mid, out))
         write_parameters(folder, values)
 
-        wave = model_wave(run_model(folder, "model_prbs.txt", vcc, temperature))
+        wave = model_wave(run_model(folder, "model_prbs.txt", vcc, temperature, vload=env["rail_v"]))
         model_swing = wave.swing()
         ngspice.run(folder, "chain", chain_deck(env))
         chain = PrbsRun(folder / "prbs.raw")

@@ -78,6 +78,21 @@ def line(x, y, name="line"):
     return float(slope), float(intercept)
 
 
+def capped_line(x, y, name="capped line", margin=0.02):
+    """Slope, intercept and cap of y = min(slope * x + intercept, cap), with x rising.
+
+    The line goes through every point but the last; the last point sets the cap when it lies
+    more than margin (a fraction) below the line, and otherwise the cap is 0, for none.
+    """
+    x, y = _finite(name, x, y)
+    if x.size < 3 or np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name}: needs at least three rising points")
+    slope, intercept = line(x[:-1], y[:-1], name)
+    on_line = slope * x[-1] + intercept
+    cap = float(y[-1]) if y[-1] < (1 - margin) * on_line else 0.0
+    return slope, intercept, cap
+
+
 def limit_for_level(level, gain, drive, name="limit"):
     """Limit of limit * tanh(gain * drive / limit) that gives the settled level seen at drive."""
     if level <= 0 or gain * drive <= 0:

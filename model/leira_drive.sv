@@ -2,7 +2,8 @@
 // two real poles, carry the differential signal from the pins to the outputs. The
 // crossing-shift pair adds its offset at the middle limiter's loads, after the middle
 // pair has limited, and the output stage limits to the swing that ISWING and the
-// temperature set. The outputs sit H_out below VCC when high.
+// temperature set, up to the high-swing variant's cap. The outputs sit H_out below the
+// rail that their loads return to when high: VCC in the driver, VCCO in the variant.
 
 `timescale 1fs / 1fs
 
@@ -32,6 +33,8 @@ module leira_drive_model #(
     parameter real SWING_AT_ZERO_V = 0.05,
     parameter real SWING_TC_PER_K = 0.0,
     parameter real TEMP_REF_C = 27.0,
+    // largest swing per side, 0 for none
+    parameter real SWING_CAP_V = 0.0,
 
     // idle-high level below VCC, linear in ISWING about ISWING_REF_MA
     parameter real HIGH_DROP_V = 0.45,
@@ -39,6 +42,7 @@ module leira_drive_model #(
     parameter real ISWING_REF_MA = 0.52
 ) (
     input  real vcc,
+    input  real vload,
     input  real inp,
     input  real inn,
     input  real xcp,
@@ -86,7 +90,8 @@ module leira_drive_model #(
     // swing and levels
     swing = (SWING_V_PER_MA * iswing_ma + SWING_AT_ZERO_V)
           * (1.0 + SWING_TC_PER_K * (temp_c - TEMP_REF_C));
-    high_level = vcc - HIGH_DROP_V - HIGH_DROP_V_PER_MA * (iswing_ma - ISWING_REF_MA);
+    if (SWING_CAP_V > 0.0 && swing > SWING_CAP_V) swing = SWING_CAP_V;
+    high_level = vload - HIGH_DROP_V - HIGH_DROP_V_PER_MA * (iswing_ma - ISWING_REF_MA);
 
     // input stage
     input_pole = input_pole + A1 * (limiter(inp - inn, INPUT_GAIN, INPUT_LIMIT_V) - input_pole);

@@ -13,19 +13,21 @@ module tb_leira_drive #(
     parameter real SAMPLE_FS = 500.0,
     parameter real STEP_FS = 250.0,
     parameter real VCC_V = 2.5,
+    // rail of the output loads: VCC in the driver, VCCO in the high-swing variant
+    parameter real VLOAD_V = 2.5,
     parameter real CONTROL_V = 0.0,
     parameter real ISWING_MA = 0.52,
     parameter real TEMP_C = 27.0
 );
 
-  real vcc, inp, inn, xcp, xcn, iswing_ma, temp_c, outp, outn;
+  real vcc, vload, inp, inn, xcp, xcn, iswing_ma, temp_c, outp, outn;
 
   // each line of the parameter file starts with a comma, so an empty file keeps the defaults
   leira_drive_model #(
       .STEP_FS(STEP_FS)
 `include "model_parameters.svh"
   ) dut (
-      .vcc(vcc), .inp(inp), .inn(inn), .xcp(xcp), .xcn(xcn),
+      .vcc(vcc), .vload(vload), .inp(inp), .inn(inn), .xcp(xcp), .xcn(xcn),
       .iswing_ma(iswing_ma), .temp_c(temp_c), .outp(outp), .outn(outn)
   );
 
@@ -52,6 +54,7 @@ module tb_leira_drive #(
       $fatal(1);
     end
     vcc = VCC_V;
+    vload = VLOAD_V;
     xcp = 0.5 * CONTROL_V;
     xcn = -0.5 * CONTROL_V;
     iswing_ma = ISWING_MA;

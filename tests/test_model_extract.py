@@ -101,6 +101,20 @@ def test_limit_for_level_returns_the_tanh_asymptote():
     assert limit == pytest.approx(0.6, rel=1e-6)
 
 
+def test_capped_line_finds_the_cap_of_a_clamped_swing():
+    iswing = np.array([0.40, 0.46, 0.52, 0.60])
+    swing = np.minimum(1.8 * iswing, 1.0)
+    slope, intercept, cap = extract.capped_line(iswing, swing)
+    assert (slope, intercept, cap) == (pytest.approx(1.8), pytest.approx(0.0, abs=1e-9),
+                                       pytest.approx(1.0))
+
+
+def test_capped_line_gives_no_cap_to_a_straight_swing():
+    iswing = np.array([0.40, 0.46, 0.52, 0.60])
+    slope, intercept, cap = extract.capped_line(iswing, 1.25 * iswing + 0.05)
+    assert (slope, intercept, cap) == (pytest.approx(1.25), pytest.approx(0.05), 0.0)
+
+
 def test_middle_block_run_gives_its_known_answer(tmp_path):
     write_middle_runs(tmp_path)
     middle = bench.fit_middle(tmp_path, 0.3)
@@ -135,5 +149,14 @@ def test_a_garbled_block_run_fails(tmp_path):
 def test_the_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert bench.main() == 1
+    assert bench.main([]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+def test_the_variant_bench_needs_the_output_rail(monkeypatch, capsys, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VCCO", raising=False)
+    assert bench.main(["--variant", "hv"]) == 1
+    assert "SIGNOFF_VCCO unset" in capsys.readouterr().err
