@@ -134,3 +134,23 @@ def test_samples_with_a_setting(tables):
     rows = table_rows(tables[0])
     assert rows["`offset_mismatch_high`"][5] == "0.7 to 0.9 (2 samples)"
     assert rows["`offset_mismatch_high`"][7] == "met"
+
+
+def test_a_second_product_fills_only_its_own_tables(tmp_path):
+    both = README + "\n<!-- hv results table, generated -->\n<!-- end of hv results table -->\n"
+    (tmp_path / "datasheet.md").write_text(
+        DATASHEET + "\n<!-- hv datasheet table, generated -->\n<!-- end of hv datasheet table -->\n")
+    (tmp_path / "README.md").write_text(both)
+    command = [sys.executable, str(ROOT / "tools/datasheet.py"), "--root", str(ROOT),
+               "--values", str(CASES / "values.csv"), "--config", str(CASES / "config.toml"),
+               "--pending", str(CASES / "pending"), "--product", "hv",
+               "--datasheet", str(tmp_path / "datasheet.md"), "--readme", str(tmp_path / "README.md")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    readme = (tmp_path / "README.md").read_text()
+    assert "old table" in readme
+    assert "`swing`" not in readme.split("<!-- hv results")[0]
+    assert "Output swing per side" in readme.split("<!-- hv results")[1]
+    datasheet_text = (tmp_path / "datasheet.md").read_text()
+    assert "`swing`" in datasheet_text.split("<!-- hv datasheet")[1]
+    assert "`swing`" not in datasheet_text.split("<!-- hv datasheet")[0]

@@ -9,8 +9,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-MARKER = re.compile(r"(<!-- (datasheet|results) table, generated [^\n]*?-->\n)(.*?)(<!-- end of \2 table -->)",
-                    re.S)
+# a table's kind is "datasheet" or "results", after the product's prefix for the variant
+MARKER = re.compile(r"(<!-- ((?:[\w-]+ )?(?:datasheet|results)) table, generated [^\n]*?-->\n)(.*?)"
+                    r"(<!-- end of \2 table -->)", re.S)
 
 
 class DatasheetError(Exception):
@@ -277,12 +278,13 @@ def results_table(rows):
     return lines
 
 
-def replace_block(path, kind, lines, sources):
-    """The text of a file with one generated table replaced."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+def replace_block(path, kind, lines, sources, text=None):
+    """The text of a file (read from path unless given) with one generated table replaced."""
+    if text is None:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
     blocks = [match for match in MARKER.finditer(text) if match.group(2) == kind]
     if len(blocks) != 1:
         raise DatasheetError(f"{path}: expected one '{kind} table' pair of markers, found {len(blocks)}")
@@ -303,7 +305,10 @@ def main(argv=None):
     parser.add_argument("--typical", default="tt")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--product", default="",
+                        help="prefix of the tables' markers, for a second product in the same files")
     args = parser.parse_args(argv)
+    prefix = f"{args.product} " if args.product else ""
     try:
         configuration = Configuration(args.config, args.root, args.limits)
         values = read_values(args.values, configuration.corners)
@@ -316,8 +321,10 @@ def main(argv=None):
             raise DatasheetError(f"{args.config}: no corner {args.typical}")
         sources = f"{args.values}, {configuration.limits_path} and {args.config}"
         table = datasheet_table(rows, args.typical, f"signoff run {args.config}")
-        texts = {args.datasheet: replace_block(args.datasheet, "datasheet", table, sources),
-                 args.readme: replace_block(args.readme, "results", results_table(rows), sources)}
+        texts = {args.datasheet: replace_block(args.datasheet, f"{prefix}datasheet", table, sources)}
+        readme = texts[args.datasheet] if args.readme == args.datasheet else None
+        texts[args.readme] = replace_block(args.readme, f"{prefix}results", results_table(rows), sources,
+                                           text=readme)
         for path, text in texts.items():
             Path(path).write_text(text)
     except DatasheetError as error:
