@@ -23,10 +23,16 @@ from measure import MeasureError, ac, post, rawfile  # noqa: E402
 
 MAKER = "make datasheet (tools/plot_datasheet.py)"
 SWING_LINE = re.compile(r"^\* swing per side at (\S+) C: (\S+) V\s*$", re.M)
+ISWING_LINE = re.compile(r"^\* swing per side at ISWING (\S+) mA: (\S+) V\s*$", re.M)
 
 
 class RunError(Exception):
     pass
+
+
+def product(config):
+    """The product's name from its configuration's file name (leira_drive_hv: LEIRA-DRIVE-HV)."""
+    return Path(config).stem.upper().replace("_", "-")
 
 
 def netlist_label(folder):
@@ -49,14 +55,17 @@ def checked_runs(out, bench, corners, config):
     configuration = datasheet.Configuration(ROOT / config, ROOT)
     rows = [row["name"] for row in configuration.rows
             if row["figure"].split(".")[0] == bench and not row.get("samples")]
-    values_path = out / "spec" / "values.csv"
-    try:
-        values = datasheet.read_values(values_path, configuration.corners)
-    except datasheet.DatasheetError as error:
-        raise RunError(f"signoff sim left no figures ({error})") from None
+    values = {}
+    if rows:
+        try:
+            values = datasheet.read_values(out / "spec" / "values.csv", configuration.corners)
+        except datasheet.DatasheetError as error:
+            raise RunError(f"signoff sim left no figures ({error})") from None
     folders = {}
     for corner in corners:
         folder = out / "spec" / bench / corner
+        if not (folder / "run.log").is_file():
+            raise RunError(f"no {bench} run at {corner} in {out}")
         missing = [row for row in rows
                    if not any(where.split()[0] == corner for where in values.get(row, ({}, []))[0])]
         if missing:
@@ -79,7 +88,7 @@ def save(figure, path, title):
 
 def eye(args):
     folders, label = checked_runs(args.out_dir, "prbs", [args.corner], args.config)
-    title = f"LEIRA-DRIVE, prbs bench at {args.corner}, {label}\n({MAKER})"
+    title = f"{product(args.config)}, prbs bench at {args.corner}, {label}\n({MAKER})"
     code = plot_eye.main([str(folders[args.corner] / "prbs.raw"), "--out", str(args.out),
                           "--title", title])
     if code:
@@ -131,7 +140,7 @@ def small_signal(args):
     loss_axis.set_ylim(0, 50)
     loss_axis.legend(handles=keys, fontsize=7, loc="upper right")
     loss_axis.grid(alpha=0.3, which="both")
-    save(figure, args.out, f"LEIRA-DRIVE, ac bench at {', '.join(folders)}, {label}\n({MAKER})")
+    save(figure, args.out, f"{product(args.config)}, ac bench at {', '.join(folders)}, {label}\n({MAKER})")
 
 
 def output_match(args):
@@ -161,7 +170,7 @@ def output_match(args):
     axis.set_ylim(-40, 3)
     axis.legend(handles=keys, fontsize=7, loc="lower right")
     axis.grid(alpha=0.3, which="both")
-    save(figure, args.out, f"LEIRA-DRIVE, s22 bench at {', '.join(folders)}, {label}\n({MAKER})")
+    save(figure, args.out, f"{product(args.config)}, s22 bench at {', '.join(folders)}, {label}\n({MAKER})")
 
 
 def swing_temperature(args):
@@ -187,14 +196,35 @@ def swing_temperature(args):
     axis.set_title("DC swing, differential input EMF +-0.6 V, ISWING 0.52 mA", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    save(figure, args.out, f"LEIRA-DRIVE, swing_temp bench at {', '.join(folders)}\n{label}\n({MAKER})")
+    save(figure, args.out, f"{product(args.config)}, swing_temp bench at {', '.join(folders)}\n{label}\n({MAKER})")
+
+
+def swing_iswing(args):
+    folders, label = checked_runs(args.out_dir, "swing_iswing", args.corners, args.config)
+    figure, axis = plt.subplots(figsize=(7, 4), dpi=90)
+    for (corner, folder), marker in zip(folders.items(), "osD^v"):
+        log = folder / "run.log"
+        points = [(float(milliamps), float(volts)) for milliamps, volts in
+                  ISWING_LINE.findall(log.read_text())]
+        if len(points) < 2:
+            raise RunError(f"{log}: expected the swing at several ISWING, found {len(points)}")
+        milliamps, volts = zip(*points)
+        axis.plot(milliamps, np.array(volts) * 1e3, marker=marker, markersize=4, label=corner)
+    axis.axvspan(0.40, 0.60, color="0.9", zorder=0, label="stated ISWING range")
+    axis.set_xlabel("ISWING (mA)")
+    axis.set_ylabel("swing per side, worse side (mV)")
+    axis.set_title("DC swing, differential input EMF +-0.6 V", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, args.out,
+         f"{product(args.config)}, swing_iswing bench at {', '.join(folders)}\n{label}\n({MAKER})")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/leira_drive.toml")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("eye", "ac", "s22", "swing-temp"):
+    for name in ("eye", "ac", "s22", "swing-temp", "swing-iswing"):
         command = commands.add_parser(name)
         command.add_argument("out_dir", type=Path, help="the --out folder of signoff sim")
         command.add_argument("--out", type=Path, required=True, help="PNG to write")
@@ -204,7 +234,7 @@ def main(argv=None):
             command.add_argument("--corners", type=lambda text: text.split(","), required=True)
     args = parser.parse_args(argv)
     draw = {"eye": eye, "ac": small_signal, "s22": output_match,
-            "swing-temp": swing_temperature}[args.command]
+            "swing-temp": swing_temperature, "swing-iswing": swing_iswing}[args.command]
     try:
         draw(args)
     except (RunError, datasheet.DatasheetError) as error:
