@@ -40,7 +40,7 @@ def read_probes(path, kind="npn"):
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read probe list {path}: {error.strerror}") from None
-    widths = {"npn": 6, "mos": 6, "rppd": 7}
+    widths = {"npn": 7, "mos": 6, "rppd": 7}
     for number, line in enumerate(lines, 1):
         if not line.strip() or line.startswith("#"):
             continue
@@ -49,6 +49,8 @@ def read_probes(path, kind="npn"):
             raise MeasureError(f"{path}:{number}: unreadable probe line")
         if words[0] == "rppd" and not _positive_size(words[5], words[6]):
             raise MeasureError(f"{path}:{number}: rppd width or unit count is not positive")
+        if words[0] == "npn" and not _positive_size("1", words[6]):
+            raise MeasureError(f"{path}:{number}: npn13G2 emitter count is not positive")
         if words[0] == kind:
             probes.append(words[1:])
     if not probes:
@@ -73,7 +75,7 @@ def node_voltage(vectors, name, path):
 def npn_vce_max(probes, pieces):
     """Largest conducting Vce over one or more runs: pieces are (vectors, path, mask)."""
     devices = []
-    for name, current, collector, emitter, _ in probes:
+    for name, current, collector, emitter, *_ in probes:
         ic, vce = [], []
         for vectors, path, mask in pieces:
             ic.append(rawfile.vector(vectors, current, path).real[mask])
@@ -203,11 +205,31 @@ class PrbsRun(PrbsWave):
         return value
 
     def power_mw(self):
-        mask = self.window()
-        supply = rawfile.vector(self.vectors, "v(vcc)", self.path).real[mask]
-        current = -rawfile.vector(self.vectors, "i(vcc)", self.path).real[mask]
-        time = self.time[mask]
-        return float(np.trapezoid(supply * current, time) / (time[-1] - time[0]) * 1e3)
+        return supply_power_mw(self.vectors, self.path, self.time, self.window())
+
+
+SUPPLIES = ("vcc", "vcco")
+
+
+def supply_power_mw(vectors, path, time, mask):
+    """Mean power drawn from every supply in the run over the masked window, in mW.
+
+    VCC must be there. VCCO counts when the run saved both its voltage and its current,
+    and a run with only one of the two is refused rather than read as a one-supply run.
+    """
+    total = 0.0
+    for supply in SUPPLIES:
+        names = (f"v({supply})", f"i({supply})")
+        present = [name in vectors for name in names]
+        if supply != "vcc" and not any(present):
+            continue
+        if not all(present) and any(present):
+            raise MeasureError(f"{path}: {supply} has only one of {names[0]} and {names[1]}")
+        voltage = rawfile.vector(vectors, names[0], path).real[mask]
+        current = -rawfile.vector(vectors, names[1], path).real[mask]
+        total += float(np.trapezoid(voltage * current, time[mask]))
+    window = time[mask]
+    return total / (window[-1] - window[0]) * 1e3
 
 
 def prbs(folder, probes_path):
@@ -397,36 +419,49 @@ def rppd_density(probes, runs):
     return worst
 
 
-def back_termination_current(probes, runs):
+def back_termination_current(probes, runs, node=BACK_TERMINATION):
     """Largest current through either back-termination in mA: (current, output, run).
 
-    The rppd units between xdut.vbt and one output are summed with their orientation,
-    because ibody flows from the second terminal to the first.
+    The rppd units between the back-termination node and one output are summed with their
+    orientation, because ibody flows from the second terminal to the first.
     """
     worst = None
     for output in OUTPUTS:
-        units = [probe for probe in probes if {probe[2], probe[3]} == {BACK_TERMINATION, output}]
+        units = [probe for probe in probes if {probe[2], probe[3]} == {node, output}]
         if not units:
-            raise MeasureError(f"no rppd between {BACK_TERMINATION} and {output}")
+            raise MeasureError(f"no rppd between {node} and {output}")
         for vectors, path in runs:
             total = 0.0
             for _, current, first, _, _, count in units:
                 ibody = rawfile.vector(vectors, current, path).real
-                total = total + (-1.0 if first == BACK_TERMINATION else 1.0) * int(count) * ibody
+                total = total + (-1.0 if first == node else 1.0) * int(count) * ibody
             value = 1e3 * float(np.abs(total).max())
             if worst is None or value > worst[0]:
                 worst = (value, output, Path(path).name)
     return worst
 
 
+def output_stack(probes):
+    """The npn13G2 units stacked under the outputs: those with their collector on an output,
+    then those with their collector on the emitter of a unit already taken, and so on
+    (the variant's cascodes and the pair units beneath them)."""
+    stack, nodes = [], set(OUTPUTS)
+    while True:
+        taken = [probe for probe in probes if probe[2] in nodes and probe not in stack]
+        if not taken:
+            return stack
+        stack += taken
+        nodes = {probe[3] for probe in taken} - set(OUTPUTS)
+
+
 def output_pair_settled(probes, runs):
-    """Smallest Vce and largest Vbc of the output pair's units where each carries at least
+    """Smallest Vce and largest Vbc of the output stack's units where each carries at least
     half of its own largest current over the runs: ((vce, name, run), (vbc, name, run))."""
     lowest_vce, highest_vbc = None, None
-    units = [probe for probe in probes if probe[2] in OUTPUTS]
+    units = output_stack(probes)
     if not units:
         raise MeasureError("no npn13G2 with its collector on outp or outn")
-    for name, current, collector, emitter, base in units:
+    for name, current, collector, emitter, base, _ in units:
         pieces = []
         for vectors, path in runs:
             ic = rawfile.vector(vectors, current, path).real
@@ -449,7 +484,7 @@ def output_pair_settled(probes, runs):
     return lowest_vce, highest_vbc
 
 
-def ratings(folder, probes_path, rppd_path):
+def ratings(folder, probes_path, rppd_path, back_termination_node=BACK_TERMINATION):
     """Device ratings from the DC operating points in both data states at both ends of
     ISWING."""
     figures = Figures()
@@ -467,7 +502,8 @@ def ratings(folder, probes_path, rppd_path):
         return value
 
     def back_termination():
-        value, output, run = back_termination_current(read_probes(rppd_path, "rppd"), runs)
+        value, output, run = back_termination_current(read_probes(rppd_path, "rppd"), runs,
+                                                      back_termination_node)
         print(f"* largest back-termination current to {output} ({run})")
         return value
 
@@ -491,17 +527,35 @@ def ratings(folder, probes_path, rppd_path):
     return 1 if figures.failed else 0
 
 
+def unit_current_max(probes, runs):
+    """Largest collector current per emitter unit of any npn13G2 over whole runs, in mA,
+    either sign: (current, name, run)."""
+    worst = None
+    for name, current, *_, units in probes:
+        for vectors, path in runs:
+            ic = rawfile.vector(vectors, current, path).real
+            if not np.all(np.isfinite(ic)):
+                raise MeasureError(f"{name}: a non-finite current in {Path(path).name}")
+            value = 1e3 * float(np.abs(ic).max()) / int(units)
+            if worst is None or value > worst[0]:
+                worst = (value, name, Path(path).name)
+    if worst is None:
+        raise MeasureError("no npn13G2 to measure")
+    return worst
+
+
 def ramp(folder, probes_path, nominal_raw, ramp_raws):
-    """Ratings through supply ramps with a bias missing: the largest Vce of any npn13G2 while
-    it carries over 10% of its nominal current (the last point of a ramp with every bias
-    present), and the largest voltage across any lv device."""
+    """Ratings through supply ramps with a bias or a supply missing: the largest Vce of any
+    npn13G2 while it carries over 10% of its nominal current (the last point of a ramp with
+    every bias present), the largest current per emitter unit over the whole of each ramp,
+    and the largest voltage across any lv device."""
     figures = Figures()
 
     def worst_vce():
         nominal = rawfile.read(folder / nominal_raw)
         ramps = [(rawfile.read(folder / raw), folder / raw) for raw in ramp_raws]
         devices = []
-        for name, current, collector, emitter, _ in read_probes(probes_path):
+        for name, current, collector, emitter, *_ in read_probes(probes_path):
             limit = 0.1 * abs(float(rawfile.vector(nominal, current,
                                                      folder / nominal_raw).real[-1]))
             for vectors, path in ramps:
@@ -512,7 +566,14 @@ def ramp(folder, probes_path, nominal_raw, ramp_raws):
         print(f"* worst Vce above 10% of nominal current in {name or 'no device'}")
         return value
 
+    def unit_current():
+        runs = [(rawfile.read(folder / raw), folder / raw) for raw in ramp_raws]
+        value, name, run = unit_current_max(read_probes(probes_path), runs)
+        print(f"* largest current per emitter unit in {name} ({run})")
+        return value
+
     figures.put("vce_max_v", worst_vce)
+    figures.put("unit_current_ma", unit_current)
     figures.put("mos_max_v", lambda: stress_worst(folder, probes_path, ramp_raws))
     return 1 if figures.failed else 0
 
@@ -569,6 +630,8 @@ def main(argv=None):
     parser.add_argument("--probes", default="build/probes/leira_drive_npn.txt")
     parser.add_argument("--rppd", default="build/probes/leira_drive_rppd.txt",
                         help="rppd probe list for ratings")
+    parser.add_argument("--back-termination", default=BACK_TERMINATION,
+                        help="vector of the node that both back-terminations return to")
     args = parser.parse_args(argv)
     folder = args.dir or (Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ
                           else None)
@@ -582,7 +645,7 @@ def main(argv=None):
     if args.bench == "s22":
         return s22(folder)
     if args.bench == "ratings":
-        return ratings(folder, args.probes, args.rppd)
+        return ratings(folder, args.probes, args.rppd, args.back_termination)
     if args.bench == "stress":
         if not args.raws:
             print("measure: stress needs at least one raw file", file=sys.stderr)

@@ -15,7 +15,7 @@ def prbs_raw(folder, swing=0.5, **sides):
     write_raw(folder / "prbs.raw", names,
               [time, outp, outn, supply, current, ic, outp, outp - 1.2])
     probes = folder / "probes.txt"
-    probes.write_text("npn qa i(@q.a[ic]) v(ca) v(ea) v(ca)\nmos ma v(ca) v(ea) 0 0\n")
+    probes.write_text("npn qa i(@q.a[ic]) v(ca) v(ea) v(ca) 1\nmos ma v(ca) v(ea) 0 0\n")
     return probes
 
 
@@ -131,7 +131,7 @@ def test_stress_takes_the_largest_pair_in_any_order(tmp_path, capsys):
     write_raw(tmp_path / "b.raw", ["time", "v(d)", "v(g)", "v(s)"],
               [time, np.full(4, 0.3), np.full(4, 0.2), np.full(4, 0.0)])
     probes = tmp_path / "probes.txt"
-    probes.write_text("npn q v(d) v(d) v(s) v(d)\nmos m1 v(d) v(g) v(s) 0\nmos m2 v(g) v(d) 0 v(s)\n")
+    probes.write_text("npn q v(d) v(d) v(s) v(d) 1\nmos m1 v(d) v(g) v(s) 0\nmos m2 v(g) v(d) 0 v(s)\n")
     for order in (["a.raw", "b.raw"], ["b.raw", "a.raw"]):
         status = post.main(["stress", *order, "--dir", str(tmp_path), "--probes", str(probes)])
         values = figures(capsys.readouterr().out)
@@ -143,7 +143,7 @@ def test_stress_takes_the_largest_pair_in_any_order(tmp_path, capsys):
 def test_stress_without_mos_fails(tmp_path, capsys):
     write_raw(tmp_path / "a.raw", ["time", "v(d)"], [np.arange(3.0), np.zeros(3)])
     probes = tmp_path / "probes.txt"
-    probes.write_text("npn q i(x) v(d) v(d) v(d)\n")
+    probes.write_text("npn q i(x) v(d) v(d) v(d) 1\n")
     status = post.main(["stress", "a.raw", "--dir", str(tmp_path), "--probes", str(probes)])
     assert status != 0
     assert "mos_max_v" not in capsys.readouterr().out

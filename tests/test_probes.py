@@ -50,8 +50,10 @@ def test_npn_list_leaves_out_the_resistors(tmp_path):
     status, text = listed(tmp_path, "npn")
     assert status == 0
     assert "rppd" not in text
-    assert "npn xdut.xq1 i(@q.xdut.xq1.qnpn13g2[ic]) v(outp) v(xdut.e) v(xdut.b1)" in text
-    assert "npn xdut.xstage.xq2 " in text
+    assert "npn xdut.xq1 i(@q.xdut.xq1.qnpn13g2[ic]) v(outp) v(xdut.e) v(xdut.b1) 1\n" in text
+    # one emitter, in a stage placed with m=2
+    assert "npn xdut.xstage.xq2 i(@q.xdut.xstage.xq2.qnpn13g2[ic]) v(outn) " in text
+    assert [line.split()[-1] for line in text.splitlines() if "xq2" in line] == ["2"]
 
 
 def test_rppd_without_width_fails(tmp_path):
@@ -68,3 +70,23 @@ def test_unreadable_width_fails(tmp_path):
                                          ("2meg", 2e6), ("3", 3.0), ("1.655um", 1.655e-6)])
 def test_spice_numbers(text, value):
     assert probes.number(text, "w") == pytest.approx(value)
+
+
+def test_npn_emitter_units_are_nx_times_m(tmp_path):
+    netlist = (Path(__file__).parent / "cases/cascoded_outputs.spice").read_text()
+    (tmp_path / "chain.spice").write_text(netlist)
+    status = probes.main(["--instance", "xdut vcc vcco 0 outp outn top", "--save",
+                          str(tmp_path / "probes.inc"), "--list", str(tmp_path / "probes.txt"),
+                          str(tmp_path / "chain.spice")])
+    assert status == 0
+    units = {words[1]: int(words[6]) for words in
+             (line.split() for line in (tmp_path / "probes.txt").read_text().splitlines())
+             if words[0] == "npn"}
+    assert units == {"xdut.xstage.xqca": 4, "xdut.xstage.xqcb": 4, "xdut.xstage.xqpa": 8,
+                     "xdut.xstage.xqpb": 8, "xdut.xstage.xqf": 10, "xdut.xstage.xqs": 1}
+
+
+def test_unreadable_nx_fails(tmp_path):
+    with pytest.raises(SystemExit, match="Nx"):
+        listed(tmp_path, "npn", NETLIST.replace("xq1 OUTP B1 E VSS npn13G2 Nx=1",
+                                                "xq1 OUTP B1 E VSS npn13G2 Nx=four"))

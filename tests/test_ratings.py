@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from measure import MeasureError, post
@@ -8,9 +9,9 @@ RAWS = ("one_low", "zero_low", "one_high", "zero_high")
 TAIL_V = 0.5
 
 NPN_LIST = """\
-npn xdut.xout.qa i(@q.qa[ic]) v(outp) v(xdut.xout.tail) v(xdut.xout.fn)
-npn xdut.xout.qb i(@q.qb[ic]) v(outn) v(xdut.xout.tail) v(xdut.xout.fp)
-npn xdut.xmid.qc i(@q.qc[ic]) v(xdut.moutp) v(xdut.xmid.e) v(xdut.vcas)
+npn xdut.xout.qa i(@q.qa[ic]) v(outp) v(xdut.xout.tail) v(xdut.xout.fn) 4
+npn xdut.xout.qb i(@q.qb[ic]) v(outn) v(xdut.xout.tail) v(xdut.xout.fp) 4
+npn xdut.xmid.qc i(@q.qc[ic]) v(xdut.moutp) v(xdut.xmid.e) v(xdut.vcas) 4
 mos xdut.xout.mtail v(xdut.xout.tail) v(xdut.nb) 0 0
 """
 
@@ -173,3 +174,59 @@ def test_output_pair_without_current_fails(tmp_path, capsys):
     assert status != 0
     assert "settled_vce_v" not in values
     assert "carries no current" in text
+
+
+# the variant's stack: cascodes on the outputs over the pair units, beside a follower whose
+# collector is on VCC and so is no part of it
+STACK_LIST = """\
+npn xdut.xout.qca i(@q.qca[ic]) v(outn) v(xdut.xout.cn) v(xdut.xout.vcas) 4
+npn xdut.xout.qpa i(@q.qpa[ic]) v(xdut.xout.cn) v(xdut.xout.tail) v(xdut.xout.fp) 4
+npn xdut.xout.qf i(@q.qf[ic]) v(vcc) v(xdut.xout.fp) v(xdut.xout.bp) 10
+"""
+
+
+def stack_runs(cascode_vce, pair_vce):
+    """Two DC points: the stack conducting 6 mA in one and 0.1 mA in the other."""
+    runs = []
+    for name, current in (("ratings_one_low.raw", 6e-3), ("ratings_zero_low.raw", 1e-4)):
+        tail = 0.5
+        collector = tail + pair_vce
+        vectors = {"v(outn)": np.array([collector + cascode_vce]),
+                   "v(xdut.xout.cn)": np.array([collector]),
+                   "v(xdut.xout.tail)": np.array([tail]),
+                   "v(xdut.xout.vcas)": np.array([collector + 0.85]),
+                   "v(xdut.xout.fp)": np.array([tail + 0.85]),
+                   "v(xdut.xout.bp)": np.array([2.3]), "v(vcc)": np.array([2.5]),
+                   "i(@q.qca[ic])": np.array([current]), "i(@q.qpa[ic])": np.array([current]),
+                   "i(@q.qf[ic])": np.array([8e-3])}
+        runs.append((vectors, name))
+    return runs
+
+
+def test_output_stack_follows_the_cascodes_down(tmp_path):
+    (tmp_path / "npn.txt").write_text(STACK_LIST)
+    stack = post.output_stack(post.read_probes(tmp_path / "npn.txt"))
+    assert [probe[0] for probe in stack] == ["xdut.xout.qca", "xdut.xout.qpa"]
+
+
+@pytest.mark.parametrize("cascode_vce, pair_vce, worst", [(0.45, 1.0, "xdut.xout.qca"),
+                                                          (1.0, 0.45, "xdut.xout.qpa")])
+def test_settled_vce_covers_cascodes_and_pair_units(tmp_path, cascode_vce, pair_vce, worst):
+    (tmp_path / "npn.txt").write_text(STACK_LIST)
+    probes = post.read_probes(tmp_path / "npn.txt")
+    (vce, name, run), _ = post.output_pair_settled(probes, stack_runs(cascode_vce, pair_vce))
+    assert (vce, name, run) == (pytest.approx(0.45), worst, "ratings_one_low.raw")
+
+
+def test_back_termination_on_another_node(tmp_path, capsys):
+    rppd = RPPD_LIST.replace("v(xdut.vbt)", "v(xdut.xout.vbth)")
+    write_ratings(tmp_path, rppd=rppd)
+    status, values, _ = run(tmp_path, capsys)
+    assert status != 0
+    assert "bt_current_ma" not in values
+    status = post.main(["ratings", "--dir", str(tmp_path), "--probes", str(tmp_path / "npn.txt"),
+                        "--rppd", str(tmp_path / "rppd.txt"),
+                        "--back-termination", "v(xdut.xout.vbth)"])
+    values = figures(capsys.readouterr().out)
+    assert status == 0
+    assert values["bt_current_ma"] == pytest.approx(8.0)

@@ -114,7 +114,7 @@ def levels(corner, folder, npn, mos):
     # the later stages switch within about 40 mV of zero input, which the fine sweep resolves
     sweep = {name: np.concatenate([coarse[name], fine[name]]) for name in coarse if name in fine}
     rows = []
-    for name, current, collector, emitter, base in npn:
+    for name, current, collector, emitter, base, _ in npn:
         ic = rawfile.vector(point, current)[0]
         vbe = node_voltage(point, base, "op")[0] - node_voltage(point, emitter, "op")[0]
         vce = node_voltage(point, collector, "op")[0] - node_voltage(point, emitter, "op")[0]

@@ -67,7 +67,8 @@ def flatten(subckts, cell, path, mapping, found, units=1):
         full = f"{path}.{name}"
         count = units * round(number(parameters.get("m", "1"), f"{full} m"))
         if model == NPN:
-            found.append(("npn", full, local, None))
+            emitters = round(number(parameters.get("nx", "1"), f"{full} Nx"))
+            found.append(("npn", full, local, emitters * count))
         elif model in MOS:
             found.append(("mos", full, local, None))
         elif model == RPPD:
@@ -122,7 +123,8 @@ def main(argv=None):
             collector, base, emitter = (voltage(node) for node in nodes[:3])
             device = f"q.{full}.qnpn13g2"
             saves.append(f".save @{device}[ic] {collector} {emitter}")
-            rows.append(f"npn {full} i(@{device}[ic]) {collector} {emitter} {base}")
+            # ic is the whole instance's current, Nx emitters times its m
+            rows.append(f"npn {full} i(@{device}[ic]) {collector} {emitter} {base} {size}")
         elif kind == "mos":
             rows.append(f"mos {full} " + " ".join(voltage(node) for node in nodes))
         else:
