@@ -1,6 +1,6 @@
 # LEIRA-DRIVE build, simulation and sign-off
 
-CELLS := input_stage mid_limiter xshift_pair offset_servo output_stage bias_cell
+CELLS := input_stage mid_limiter xshift_pair offset_servo output_stage output_stage_hv bias_cell
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
@@ -13,10 +13,10 @@ PROBES := build/probes/leira_drive_npn.inc build/probes/leira_drive_rppd.inc \
 NODESET := build/nodeset/leira_drive.inc
 BIAS_INSTANCE := xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt bias_cell
 
-.PHONY: all model netlists layout layout-plot sim test pytest signoff pending ladder crossed plots datasheet model-records schematic-match clean
+.PHONY: all hv model netlists layout layout-plot sim test pytest signoff pending ladder crossed plots datasheet model-records schematic-match clean
 .DELETE_ON_ERROR:
 
-all: netlists $(PROBES) $(NODESET) benches/prbs7_source.inc layout model
+all: netlists $(PROBES) $(NODESET) hv benches/prbs7_source.inc layout model
 
 # the model compiled with its default parameters; its bench fits them at each corner
 model: build/model/leira_drive.vvp
@@ -78,7 +78,8 @@ build/layout/output_stage.gds: layout/output_stage.tcl $(PCELLS)
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
 
 # the driver's benches simulate the extracted output stage, so its probes follow that netlist
-CHAIN_NETLISTS := $(filter-out build/netlist/output_stage.spice,$(NETLISTS)) build/extracted/output_stage_merged.spice
+CHAIN_NETLISTS := $(filter-out build/netlist/output_stage.spice build/netlist/output_stage_hv.spice,$(NETLISTS)) \
+  build/extracted/output_stage_merged.spice
 
 build/extracted/output_stage.spice: build/layout/output_stage.gds build/lvs/output_stage.spice signoff/output_stage.toml
 	signoff extract signoff/output_stage.toml > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
@@ -97,23 +98,47 @@ build/probes/leira_drive_rppd.inc: spice/leira_drive.spice $(CHAIN_NETLISTS) too
 	  --list $(@D)/leira_drive_rppd.txt spice/leira_drive.spice $(CHAIN_NETLISTS)
 
 # operating-point seed for the driver's benches, the chain settled after a supply ramp at tt
-$(NODESET): spice/leira_drive.spice $(CHAIN_NETLISTS) benches/fixture.inc tools/nodeset.py
+$(NODESET): spice/leira_drive.spice $(CHAIN_NETLISTS) benches/fixture.inc benches/pins.inc tools/nodeset.py
 	$(PYTHON) tools/nodeset.py --out $@ $(CHAIN_NETLISTS)
 
 build/probes/bias_cell_npn.inc: build/netlist/bias_cell.spice tools/probes.py
 	$(PYTHON) tools/probes.py --instance '$(BIAS_INSTANCE)' --save $@ \
 	  --list $(@D)/bias_cell_npn.txt $<
 
-# the variant's benches are the driver's decks with the variant's top level, fixture,
-# operating-point seed and probe lists swapped in
+# High-swing variant: every block a schematic, with output_stage_hv for the output stage
+HV_INSTANCE := xdut vcc vcco 0 inp inn outp outn xcp xcn iswing iref leira_drive_hv
+HV_NETLISTS := $(filter-out build/netlist/output_stage.spice,$(NETLISTS))
+HV_PROBES := build/probes/leira_drive_hv_npn.inc build/probes/leira_drive_hv_rppd.inc
+HV_NODESET := build/nodeset/leira_drive_hv.inc
+
+# The variant's benches are the driver's decks with the variant's top level, fixture,
+# operating-point seed and probe lists swapped in. A deck that saves the VCC supply saves
+# VCCO too, so that its power counts both. The fixture itself saves nothing, because one
+# .save line there would drop every other vector from the decks that save all by default.
 HV_BENCHES := prbs crossing ac swing_temp ratings s22 vce_dc iswing_zero chain_start iref_zero
 HV_DECKS := $(HV_BENCHES:%=build/benches/hv/%.sp)
+
+hv: $(HV_PROBES) $(HV_NODESET) $(HV_DECKS)
+
+build/probes/leira_drive_hv_npn.inc: spice/leira_drive_hv.spice $(HV_NETLISTS) tools/probes.py
+	$(PYTHON) tools/probes.py --instance '$(HV_INSTANCE)' --save $@ \
+	  --list $(@D)/leira_drive_hv_npn.txt spice/leira_drive_hv.spice $(HV_NETLISTS)
+
+build/probes/leira_drive_hv_rppd.inc: spice/leira_drive_hv.spice $(HV_NETLISTS) tools/probes.py
+	$(PYTHON) tools/probes.py --kind rppd --instance '$(HV_INSTANCE)' --save $@ \
+	  --list $(@D)/leira_drive_hv_rppd.txt spice/leira_drive_hv.spice $(HV_NETLISTS)
+
+$(HV_NODESET): spice/leira_drive_hv.spice $(HV_NETLISTS) benches/fixture_hv.inc benches/pins.inc \
+  tools/nodeset.py signoff/leira_drive_hv.toml
+	$(PYTHON) tools/nodeset.py --top spice/leira_drive_hv.spice --fixture benches/fixture_hv.inc \
+	  --config signoff/leira_drive_hv.toml --out $@ $(HV_NETLISTS)
 
 build/benches/hv/%.sp: benches/%.sp
 	@mkdir -p $(@D)
 	sed -e 's|^LEIRA-DRIVE |LEIRA-DRIVE-HV |' -e 's|spice/leira_drive\.spice|spice/leira_drive_hv.spice|' \
 	  -e 's|benches/fixture\.inc|benches/fixture_hv.inc|' -e 's|nodeset/leira_drive\.inc|nodeset/leira_drive_hv.inc|' \
-	  -e 's|probes/leira_drive_|probes/leira_drive_hv_|' $< > $@
+	  -e 's|probes/leira_drive_|probes/leira_drive_hv_|' -e 's|^\(\.save .*v(vcc) i(vcc)\)|\1 v(vcco) i(vcco)|' \
+	  $< > $@
 
 benches/prbs7_source.inc: benches/prbs7.py measure/prbs.py
 	$(PYTHON) benches/prbs7.py

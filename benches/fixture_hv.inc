@@ -5,7 +5,6 @@
 .param vcco_delay=-1 vcco_ramp=1n
 bvcco vccoset 0 v = {vcco} * min(1, max(0, (time - vcco_delay) / vcco_ramp))
 vcco vcco vccoset 0
-.save v(vcco) i(vcco)
 
 xdut vcc vcco 0 inp inn outp outn xcp xcn iswing iref leira_drive_hv
 

@@ -1,4 +1,4 @@
-"""Run every bench of the driver at the crossed corners and write doc/crossed_corners.md."""
+"""Run a product's benches at the crossed corners and write a record of them."""
 
 import argparse
 import re
@@ -11,13 +11,16 @@ CONFIG = "tools/crossed_corners.toml"
 
 
 def corners_and_benches(config):
+    """The crossed corners, the configuration they cross, its bench names, and whether any
+    of its cells is simulated as an extraction."""
     text = tomllib.loads(Path(config).read_text())
     main = tomllib.loads(Path(text["include"]).read_text())
-    return text["corner"], [bench["name"] for bench in main["bench"]]
+    extracted = any("extracted" in cell for cell in main.get("cell", []))
+    return text["corner"], text["include"], [bench["name"] for bench in main["bench"]], extracted
 
 
-def run(benches, corners, cores, out):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
+def run(config, benches, corners, cores, out):
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(cores), "--out", out]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
@@ -43,7 +46,9 @@ def failed(text):
     return not all(FIGURE.match(part.strip()) for part in text.split(","))
 
 
-def write_report(path, corners, benches, found, rows, status):
+def write_report(path, corners, benches, found, rows, status, config=CONFIG,
+                 product="signoff/leira_drive.toml", every_bench=True, extracted=True):
+    vcco = any("vcco" in corner.get("params", {}) for corner in corners)
     lines = [
         "# Crossed corners",
         "",
@@ -52,22 +57,32 @@ def write_report(path, corners, benches, found, rows, status):
         "temperature, and transistors against passives. They are not part of CI, and the",
         "locked corners stay as they are.",
         "",
-        "| Corner | MOS | npn13G2 | rppd, cap_cmim | VCC | Temperature |",
-        "|---|---|---|---|---|---|",
+        "| Corner | MOS | npn13G2 | rppd, cap_cmim | VCC | " + ("VCCO | " if vcco else "")
+        + "Temperature |",
+        "|---|---|---|---|---|" + ("---|" if vcco else "") + "---|",
     ]
     for corner in corners:
+        supply = f"{corner['params']['vcco']} V | " if vcco else ""
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['hbt']} | "
-                     f"{corner['res']}, {corner['cap']} | {corner['vdd']} V | {corner['temp']} C |")
+                     f"{corner['res']}, {corner['cap']} | {corner['vdd']} V | {supply}"
+                     f"{corner['temp']} C |")
+    which = "every bench" if every_bench else "the benches below"
+    if extracted:
+        netlists = ("The output stage is its extracted layout (parallel MOS fingers merged) and "
+                    "every other block its schematic with estimated wire loads, as in `signoff run`.")
+    else:
+        netlists = ("Every block is its schematic with estimated wire loads, as in `signoff run`.")
     lines += [
         "",
-        "The figures come from `make crossed`, which runs `signoff sim tools/crossed_corners.toml`",
-        "on every bench of `signoff/leira_drive.toml` at these corners, without mismatch. The",
-        "output stage is its extracted layout (parallel MOS fingers merged) and every other block its schematic with",
-        "estimated wire loads, as in `signoff run`. The vce_dc bench sweeps the temperature",
-        "half nearest the corner's own (-40 to 20 C at a cold corner, 35 to 105 C at a hot",
-        "one), as it does at the locked corners.",
-        "",
+        f"The figures come from `make crossed`, which runs `signoff sim {config}` on {which} of",
+        f"`{product}` at these corners, without mismatch. {netlists}",
     ]
+    if "vce_dc" in benches:
+        lines += [
+            "The vce_dc bench sweeps the temperature half nearest the corner's own (-40 to",
+            "20 C at a cold corner, 35 to 105 C at a hot one), as it does at the locked corners.",
+        ]
+    lines.append("")
     names = [corner["name"] for corner in corners]
     for bench in benches:
         lines += [f"## {bench}", "", "| Corner | Figures |", "|---|---|"]
@@ -85,21 +100,26 @@ def write_report(path, corners, benches, found, rows, status):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default=CONFIG,
+                        help="crossed corners, including the configuration whose benches run")
     parser.add_argument("--out", default="doc/crossed_corners.md")
     parser.add_argument("--cores", type=int, default=8)
     parser.add_argument("--benches", nargs="+", help="these benches only (default: every bench)")
     args = parser.parse_args(argv)
-    corners, benches = corners_and_benches(CONFIG)
+    corners, product, benches, extracted = corners_and_benches(args.config)
+    every_bench = not args.benches
     if args.benches:
         unknown = sorted(set(args.benches) - set(benches))
         if unknown:
             parser.error(f"no such bench: {', '.join(unknown)}")
         benches = args.benches
     names = [corner["name"] for corner in corners]
-    status, lines, errors = run(benches, names, args.cores, "build/crossed")
+    status, lines, errors = run(args.config, benches, names, args.cores,
+                                f"build/crossed/{Path(args.config).stem}")
     found = figures_by_run(lines, benches, names)
     rows = [line for line in lines if line.startswith("row ")]
-    write_report(args.out, corners, benches, found, rows, status)
+    write_report(args.out, corners, benches, found, rows, status, args.config, product,
+                 every_bench, extracted)
     missing = [(bench, name) for bench in benches for name in names
                if (bench, name) not in found or failed(found[(bench, name)])]
     for bench, name in missing:

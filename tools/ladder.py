@@ -61,6 +61,7 @@ def corner_header(corner):
         f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
+        *(f".param {name}={value}" for name, value in corner.get("params", {}).items()),
     ])
 
 
