@@ -156,9 +156,14 @@ build/probes/schematic_npn.txt: spice/leira_drive.spice $(NETLISTS) tools/probes
 ladder: all build/probes/schematic_npn.txt
 	$(PYTHON) tools/ladder.py --probes build/probes/schematic_npn.txt --out doc/ladder.md
 
-# every bench at the crossed corners, results in doc/crossed_corners.md (not part of CI)
+# every bench of the driver at the crossed corners, and the variant's shortest benches with
+# transistors against passives (not part of CI)
+HV_CROSSED_BENCHES := s22 iswing_zero chain_start iref_zero vcc_first ratings ac
+
 crossed: all
 	$(PYTHON) tools/crossed.py --out doc/crossed_corners.md
+	$(PYTHON) tools/crossed.py --config tools/crossed_corners_hv.toml --benches $(HV_CROSSED_BENCHES) \
+	  --out doc/crossed_corners_hv.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

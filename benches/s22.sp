@@ -17,7 +17,7 @@ cdcn sn inn 10n
 set num_threads=1
 set filetype=binary
 
-* each output driven through its 50 ohm load by a 0.5 V EMF returned to VCC
+* each output driven through its 50 ohm load by a 0.5 V EMF returned to the load supply
 alter @vloadp[acmag] = 0.5
 alter @vloadn[acmag] = 0.5
 alter @vloadn[acphase] = 180
