@@ -17,10 +17,12 @@ set filetype=binary
 option method=gear reltol=1e-4
 
 * VCCO starts 1 us after VCC is full, once the bias has settled, and ramps as fast as VCC did
+* The fast run steps at most 0.5 ns, because with 2 ns it stopped on a too-small timestep in
+* the bias cell's xqsh during one ramp or the other.
 alterparam vcco_delay=1.01u
 alterparam vcco_ramp=10n
 reset
-tran 0.05n 3.02u 0 2n uic
+tran 0.01n 3.02u 0 0.5n uic
 write vcc_first_fast.raw
 
 alterparam ramp=10u

@@ -28,13 +28,14 @@ def run(config, benches, corners, cores, out):
 
 
 def figures_by_run(lines, benches, corners):
-    """The figures line of each bench and corner; a run that printed none is missing."""
+    """The figures lines of each bench and corner, one for each setting that its rows run
+    (iref_scale=1.1), keyed by the setting; a bench and corner that printed none is missing."""
     found = {}
     for line in lines:
         head, _, figures = line.partition(": ")
         words = head.split()
-        if len(words) == 2 and words[0] in benches and words[1] in corners:
-            found[(words[0], words[1])] = figures
+        if len(words) >= 2 and words[0] in benches and words[1] in corners:
+            found.setdefault((words[0], words[1]), {})[" ".join(words[2:])] = figures
     return found
 
 
@@ -87,8 +88,9 @@ def write_report(path, corners, benches, found, rows, status, config=CONFIG,
     for bench in benches:
         lines += [f"## {bench}", "", "| Corner | Figures |", "|---|---|"]
         for name in names:
-            text = found.get((bench, name), "no figures")
-            lines.append(f"| {name} | {'run failed: ' + text if failed(text) else text} |")
+            for setting, text in found.get((bench, name), {"": "no figures"}).items():
+                label = f"{name} {setting}".strip()
+                lines.append(f"| {label} | {'run failed: ' + text if failed(text) else text} |")
         lines.append("")
     lines += ["## Rows", "",
               "Each row as `signoff sim` judged it against its limit over these corners, worst first.",
@@ -121,7 +123,8 @@ def main(argv=None):
     write_report(args.out, corners, benches, found, rows, status, args.config, product,
                  every_bench, extracted)
     missing = [(bench, name) for bench in benches for name in names
-               if (bench, name) not in found or failed(found[(bench, name)])]
+               if (bench, name) not in found
+               or any(failed(text) for text in found[(bench, name)].values())]
     for bench, name in missing:
         print(f"crossed: {bench} gave no figures at {name}", file=sys.stderr)
     if status != 0:
