@@ -22,7 +22,7 @@ The output stage is drawn in Magic from the kit's PCells, and every bench of the
 | Port | Direction | Nominal | Notes |
 |---|---|---|---|
 | VCC, VSS | supply | 2.5 V, 0 | 2.375 to 2.625 V |
-| INP, INN | in | 300 mVppd at the pins | stated range 200 to 600 mVppd; 50 ohm each to VTERM (VCC - 0.4 V), AC-coupled in the benches |
+| INP, INN | in | 300 mVppd at the pins | stated range 200 to 600 mVppd; 50 ohm each to VTERM (VCC - 0.2 V), AC-coupled in the benches |
 | OUTP, OUTN | out | 0.66 Vpp per side at tt (prbs bench, `signoff run` below, output stage extracted) | open collectors with 50 ohm back-terminations to VBT, which 10 pF holds as an AC ground for common mode; OUTP is in phase with INP |
 | ISWING | in | 0.52 mA into the pin | output tail is about 50 times this plus a 1 mA floor, less the 3 to 5% of ISWING that the bias cell takes (more when hot); stated range 0.40 to 0.60 mA; the pin carries 30 pF of decoupling |
 | IREF | in | 100 uA into the pin | stated range 90 to 110 uA; with IREF missing every bias is held off; the pin sits at about 1.2 to 1.5 V, so a mirror feeding it from VCC has about 0.9 V of headroom at 2.375 V |

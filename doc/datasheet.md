@@ -27,7 +27,7 @@ The input stage gives the first gain and sets the input match. The middle limite
 |---|---|---|---|---|
 | VCC | supply | 2.5 V | 2.375 to 2.625 V | the only supply |
 | VSS | ground | 0 V | | |
-| INP, INN | input | 300 mVppd at the pins | 200 to 600 mVppd | 50 ohm each to VTERM, which sits at VCC - 0.4 V. AC-coupled in the testbenches (10 nF) |
+| INP, INN | input | 300 mVppd at the pins | 200 to 600 mVppd | 50 ohm each to VTERM, which sits at VCC - 0.2 V. AC-coupled in the testbenches (10 nF) |
 | OUTP, OUTN | output | swing in the table below | | open collectors with 50 ohm rppd back-terminations to VBT, which 10 pF to VCC holds as an AC ground for common mode. OUTP is in phase with INP |
 | ISWING | input, current | 0.52 mA into the pin | 0.40 to 0.60 mA | sets the output tail. The pin carries 30 pF of on-chip decoupling |
 | IREF | input, current | 100 uA into the pin | 90 to 110 uA | reference for every other bias. Without it every bias is held off. The pin sits at 1.2 to 1.5 V |
