@@ -207,3 +207,7 @@ With the ISWING shunt in the bias cell, the model bench's middle-limiter block r
 Judged through the supply ramps and the start-up after them, the chain breaks the 1.6 V Vce rating at every corner (chain_start bench with every npn13G2's current saved, `measure.post ramp`, driver with the extracted output stage): 2.47 V at tt, 2.37 V at slow_cold, 2.33 V at slow_hot, 2.69 V at fast_cold and 2.57 V at fast_hot, in the bias cell. In the 10 ns ramp no bias current starts until VCC is full. IREF charges the 4 pF on NB at 100 uA, so every current rises 40 to 130 ns after VCC, and a device whose collector drop is a resistor reaches 10% of its current with almost the whole supply across it: the helper xqhelp (NB lags its collector), the replica xqrep, the reference cascode xqrcas, and the four VBT sink cascodes, which see VBT near VCC until the output tail, slowed by the 30 pF on ISWING, pulls it down. When the hold-down lets go, the VBN amplifier has no tail current yet, so VBN overshoots from 0.3 to 1.38 V in 3 ns and sweeps every VBN sink of the chain through its 10% point faster than its collector follows. The slow ramp also breaks it at slow_cold (xqmillb 1.76 V at VCC near 2.03 V).
 
 First attempt, on a copied netlist: xqhelp's collector on its own 1.5 Vbe line, a 1.5 Vbe clamp across xqrcas, and an Nx=16 cascode over the VBT sink legs with its base at 0.8 VCC. These cleared those devices at every corner and moved VBN and VBT by under 1 mV, but xqrep (2.05 to 2.53 V), where no cascode fits because its emitter line sits 0.25 V over VBN at slow_cold, and the VBN sinks swept by the overshoot (up to 2.04 V) still failed (`signoff sim` of chain_start at each corner, scratch copy).
+
+## Input tail Vce after the VTERM cut
+
+VTERM now sits 0.2 V under VCC from a 4 mA sink, in place of 0.4 V and 8 mA, which takes 4 mA off VCC at tt. Raising VTERM by 0.2 V raised the input tail's Vce by as much, to 1.574 V at fast_hot with 600 mVppd at the pins (prbs bench, `signoff sim` at input_scale = 2), from 1.391 V, which made it the worst conducting npn13G2 of the chain. A 67 ohm resistor in the tail's collector now drops 0.2 V at 3 mA and the tail is back at 1.394 V. At 600 mVppd the input pair's base-collector junction is forward by up to 0.34 V (0.12 V before), and its Vce at half current falls to 0.53 V hot, which leaves no room for a smaller VTERM drop.
