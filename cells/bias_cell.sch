@@ -95,10 +95,10 @@ N 1200 -760 1200 -730 {lab=IREF}
 N 1200 -670 1200 -200 {lab=VSS}
 
 N 1500 -1200 1500 -880 {lab=VCC}
-C {sg13g2_pr/rppd.sym} 1500 -850 0 0 {name=Rhelp model=rppd spiceprefix=X body=VSS w=1e-6 l=30.9e-6 b=0 m=1}
-T {0.8 V drop keeps the follower
-under 1.6 V Vce at 2.625 V and
-caps its start-up current} 1640 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -850 0 0 {name=Rhelp model=rppd spiceprefix=X body=VSS w=1e-6 l=10.4e-6 b=0 m=1}
+T {2.8 kohm feed, about 0.45 mA
+at tt, of which the helper
+takes 100 uA} 1640 -880 0 0 0.2 0.2 {}
 N 1500 -820 1500 -790 {lab=hcol}
 C {sg13g2_pr/npn13G2.sym} 1480 -760 0 0 {name=Qhelp model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1500 -760 0 1 {name=l3 sig_type=std_logic lab=VSS}
@@ -585,10 +585,19 @@ N 3240 450 3240 400 {lab=vbtg}
 N 3240 400 3260 400 {lab=vbtg}
 N 3540 450 3540 400 {lab=vbtg}
 N 3540 400 3560 400 {lab=vbtg}
-N 2700 200 3000 200 {lab=VBT}
-N 3000 200 3300 200 {lab=VBT}
-N 3300 200 3600 200 {lab=VBT}
-N 3600 200 3800 200 {lab=VBT}
+N 2700 200 3000 200 {lab=vbtcas}
+N 3000 200 3300 200 {lab=vbtcas}
+N 3300 200 3450 200 {lab=vbtcas}
+N 3450 200 3600 200 {lab=vbtcas}
+C {lab_pin.sym} 3600 200 0 1 {name=l128 sig_type=std_logic lab=vbtcas}
+C {capa.sym} 3450 140 0 0 {name=Cwvbtcas value=100f m=1 lvs_ignore=open}
+C {lab_pin.sym} 3450 110 0 1 {name=l150 sig_type=std_logic lab=VSS}
+N 3450 170 3450 200 {lab=vbtcas}
+T {wiring estimate over the four
+legs. Without it the node floats
+between two off devices at zero,
+and the bias cell's fast ramp
+stops at fast_hot} 3480 60 0 0 0.2 0.2 {}
 N 3800 200 3900 200 {lab=VBT}
 N 3800 170 3800 200 {lab=VBT}
 
@@ -598,7 +607,7 @@ T {cascode on VCB keeps
 the sink under 1.6 V Vce
 when it is off and VBT
 rises to 2 V hot} 2780 230 0 0 0.2 0.2 {}
-N 2700 250 2700 200 {lab=VBT}
+N 2700 250 2700 200 {lab=vbtcas}
 N 2700 310 2700 370 {lab=vbtm1}
 C {sg13g2_pr/npn13G2.sym} 2680 400 0 0 {name=Qvbt1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 2700 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
@@ -615,7 +624,7 @@ N 2700 530 2700 1000 {lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2980 280 0 0 {name=Qvbtc2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 3000 280 0 1 {name=l41 sig_type=std_logic lab=VSS}
 T {as leg 1} 3080 290 0 0 0.2 0.2 {}
-N 3000 250 3000 200 {lab=VBT}
+N 3000 250 3000 200 {lab=vbtcas}
 N 3000 310 3000 370 {lab=vbtm2}
 C {sg13g2_pr/npn13G2.sym} 2980 400 0 0 {name=Qvbt2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 3000 400 0 1 {name=l42 sig_type=std_logic lab=VSS}
@@ -628,7 +637,7 @@ N 3000 530 3000 1000 {lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 3280 280 0 0 {name=Qvbtc3 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 3300 280 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {as leg 1} 3380 290 0 0 0.2 0.2 {}
-N 3300 250 3300 200 {lab=VBT}
+N 3300 250 3300 200 {lab=vbtcas}
 N 3300 310 3300 370 {lab=vbtm3}
 C {sg13g2_pr/npn13G2.sym} 3280 400 0 0 {name=Qvbt3 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 3300 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
@@ -641,7 +650,7 @@ N 3300 530 3300 1000 {lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 3580 280 0 0 {name=Qvbtc4 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 3600 280 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {as leg 1} 3680 290 0 0 0.2 0.2 {}
-N 3600 250 3600 200 {lab=VBT}
+N 3600 250 3600 200 {lab=vbtcas}
 N 3600 310 3600 370 {lab=vbtm4}
 C {sg13g2_pr/npn13G2.sym} 3580 400 0 0 {name=Qvbt4 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 3600 400 0 1 {name=l46 sig_type=std_logic lab=VSS}
@@ -804,3 +813,66 @@ so the output tail is 3 to 5% under
 output pair unit keeps 0.5 V of Vce at
 fast_hot with ISWING at 0.60 mA} 1660 800 0 0 0.2 0.2 {}
 
+T {helper collector line} 1000 -1200 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 1300 -950 0 0 {name=Qhmult model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1320 -980 0 1 {name=l129 sig_type=std_logic lab=hcol}
+C {lab_pin.sym} 1280 -950 0 0 {name=l130 sig_type=std_logic lab=hcolb}
+C {lab_pin.sym} 1320 -950 0 1 {name=l131 sig_type=std_logic lab=VSS}
+N 1320 -920 1320 -890 {lab=VSS}
+C {lab_pin.sym} 1320 -890 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {1.5 Vbe multiplier holds the helper's
+collector at 1.14 to 1.32 V. With a
+resistor from VCC the follower started
+at 12 to 16 uA with nothing dropped,
+and its Vce reached 2.0 to 2.4 V.} 1360 -1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -1030 0 0 {name=Rhtop model=rppd spiceprefix=X body=VSS w=1e-6 l=38.6e-6 b=0 m=1}
+C {lab_pin.sym} 1100 -1060 0 0 {name=l133 sig_type=std_logic lab=hcol}
+N 1100 -1000 1100 -960 {lab=hcolb}
+C {lab_wire.sym} 1100 -980 0 0 {name=l134 sig_type=std_logic lab=hcolb}
+C {sg13g2_pr/rppd.sym} 1100 -930 0 0 {name=Rhbot model=rppd spiceprefix=X body=VSS w=1e-6 l=77.3e-6 b=0 m=1}
+C {lab_pin.sym} 1100 -900 0 0 {name=l135 sig_type=std_logic lab=VSS}
+T {10 kohm over
+20 kohm, 1.5 Vbe} 1020 -1110 0 1 0.2 0.2 {}
+
+T {reference cascode clamp} 3680 -840 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 3760 -640 0 0 {name=Qrcl model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3780 -670 0 1 {name=l136 sig_type=std_logic lab=cref}
+C {lab_pin.sym} 3740 -640 0 0 {name=l137 sig_type=std_logic lab=rclb}
+C {lab_pin.sym} 3780 -640 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3780 -610 0 1 {name=l139 sig_type=std_logic lab=rdrain}
+T {1.5 Vbe across Qrcas. NB turns Mref
+on while VBN is still held low, so rdrain
+falls with cref near VCAS. The clamp
+carries Mref's current there, and since
+that still passes Rref, zref does not move} 3680 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3880 -720 0 0 {name=Rrcl1 model=rppd spiceprefix=X body=VSS w=1e-6 l=120e-6 b=0 m=1}
+C {lab_pin.sym} 3880 -750 0 1 {name=l140 sig_type=std_logic lab=cref}
+N 3880 -690 3880 -630 {lab=rclb}
+C {lab_wire.sym} 3880 -660 0 1 {name=l141 sig_type=std_logic lab=rclb}
+C {sg13g2_pr/rppd.sym} 3880 -600 0 0 {name=Rrcl2 model=rppd spiceprefix=X body=VSS w=1e-6 l=240e-6 b=0 m=1}
+C {lab_pin.sym} 3880 -570 0 1 {name=l142 sig_type=std_logic lab=rdrain}
+T {31 kohm over 63 kohm:
+8 to 11 uA, taken from
+Qrcas, lifts rdrain by
+at most 15 mV} 3900 -560 0 0 0.2 0.2 {}
+
+T {VBT sink upper cascode} 3980 220 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 4000 300 0 0 {name=Qvbttop model=npn13G2 spiceprefix=X Nx=16}
+C {lab_pin.sym} 4020 270 0 1 {name=l143 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 3980 300 0 0 {name=l144 sig_type=std_logic lab=vbtcb}
+C {lab_pin.sym} 4020 300 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4020 330 0 1 {name=l146 sig_type=std_logic lab=vbtcas}
+T {16 units over the four legs. VBT stays
+near VCC until the output tail comes up,
+and under the 1.5 Vbe line alone the leg
+cascodes reached 2.3 to 2.6 V Vce at 10%
+of their current. Now the two share it.} 4060 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4200 260 0 0 {name=Rvbtcb1 model=rppd spiceprefix=X body=VSS w=1e-6 l=3.0e-6 b=0 m=1}
+C {lab_pin.sym} 4200 230 0 1 {name=l147 sig_type=std_logic lab=VCC}
+N 4200 290 4200 330 {lab=vbtcb}
+C {lab_wire.sym} 4200 310 0 1 {name=l148 sig_type=std_logic lab=vbtcb}
+C {sg13g2_pr/rppd.sym} 4200 360 0 0 {name=Rvbtcb2 model=rppd spiceprefix=X body=VSS w=1e-6 l=13.9e-6 b=0 m=1}
+C {lab_pin.sym} 4200 390 0 1 {name=l149 sig_type=std_logic lab=VSS}
+T {845 ohm over 3.7 kohm, 0.81 VCC:
+0.55 mA keeps the tap stiff against
+the base current as the sink starts} 4240 230 0 0 0.2 0.2 {}

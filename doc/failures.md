@@ -191,7 +191,7 @@ Every VBN sink follows one IREF copy. Over 30 samples of the bias cell alone the
 
 ## Planted fault in the bias cell after its repair
 
-The planted swap of the VBN amplifier's inputs was caught by bias_startup before the repairs. With the repaired cell its faulty copy still fails the row at slow_cold, slow_hot and fast_hot (2.0 to 2.5 us), and at tt in the last run, but at tt and fast_cold the 10 us ramp stopped with "timestep too small" at the same time point (10.7 us at tt) whichever device ngspice named (three variants of the cell were tried), and with the last circuit it still stops at fast_cold. With no value at a corner the fault check counts no catch. The fault stays planted and is listed as a miss in `signoff/pending`. The hold-down added with the repair got its own planted slip (its feed resistor on VSS), which the iref_zero bench catches at every corner (1.76 to 2.52 V).
+The planted swap of the VBN amplifier's inputs was caught by bias_startup before the repairs. With the repaired cell its faulty copy still fails the row at slow_cold, slow_hot and fast_hot (2.0 to 2.5 us), and at tt in the last run, but at tt and fast_cold the 10 us ramp stopped with "timestep too small" at the same time point (10.7 us at tt) whichever device ngspice named (three variants of the cell were tried), and with the last circuit it still stops at fast_cold. Since the VBT sink's upper cascode (see Bias cell start-up with IREF present) the faulty copy also stops at fast_hot, 140 ns into the fast ramp in xbias.xqvbttop, and fails at tt, slow_cold and slow_hot (2.5 us). With no value at a corner the fault check counts no catch. The fault stays planted and is listed as a miss in `signoff/pending`. The hold-down added with the repair got its own planted slip (its feed resistor on VSS), which the iref_zero bench caught at every corner (1.76 to 2.52 V). Since the start-up clamps of the next note it fails at tt, fast_cold, fast_hot and slow_cold (1.67 to 1.84 V, in the output stage and xbias.xqamp1a) and gives 1.56 V at slow_hot (`signoff sim signoff/leira_drive.toml iref_zero` on a fault copy, output stage extracted).
 
 ## Each output's own crossing
 
@@ -200,4 +200,45 @@ A modulator arm sees one output, so each side's own eye must cross within 40 to 
 ## Model bench block run at fast_hot
 
 With the ISWING shunt in the bias cell, the model bench's middle-limiter block run lost its operating point at fast_hot (Newton, gmin and source stepping and the transient operating point all failed, first in xbias.xqmcas), so model_swing had no value there (`signoff run`, output stage extracted). The chain benches had not failed, because they seed the solve with the chain's settled state. The block decks now take the same seed, with the `xdut.` prefix dropped so that the names match blocks placed at the top level; ngspice ignores the seeds of blocks that a deck leaves out. The model bench then gave 0.03% at fast_hot and 0.28% at tt (`signoff sim signoff/leira_drive.toml model`, output stage extracted).
+
+## Bias cell start-up with IREF present
+
+The chain_start ramps, judged like iref_zero (largest Vce of any npn13G2 while it carries over 10% of its nominal current), gave 2.03 to 2.69 V in the bias cell. In the 10 ns ramp no bias current flows until VCC is full, because IREF charges the 4 pF Cnb at 100 uA and NB only starts at about 35 ns. Every current then rises 40 to 130 ns after VCC, and a device whose collector load is a resistor reaches 10% of its current with nearly the whole supply across it. Three parts of the cell were changed for this.
+
+- The helper follower's collector (hcol) hung on 8 kohm, which drops nothing at the 12 to 16 uA it carries when it starts. It now sits on a 1.5 Vbe multiplier (Qhmult) fed by 2.8 kohm, at 1.14 to 1.32 V.
+- The reference cascode xbias.xqrcas had Mref on from NB while VBN was still held low, so rdrain fell to VSS with cref near VCAS. A 1.5 Vbe clamp (Qrcl) now sits across it. Its current still ends in Mref, so zref does not move. In normal use its divider (94 kohm) takes 8 to 11 uA from Qrcas, and the clamp leaks a little when hot, so rdrain sits 1 to 17 mV higher than before (17 mV at fast_hot) and VBN moves by at most 2 mV.
+- VBT stays near VCC until the output tail comes up, while Qkill2 releases the sink's cascode line within a few ns. The four legs now share one upper cascode (Qvbttop, 16 units) with its base at 0.81 VCC from a divider. Its emitter node needed a 100 fF wiring estimate, because without it the bias_start bench's fast ramp stopped with "timestep too small" at fast_hot, 0.2 ps into the run, with the node floating between two off devices. A 100 kohm leak in its place did not cure it.
+
+| Device | Before | After |
+|---|---|---|
+| xbias.xqhelp | 2.02 to 2.38 V | 0.95 to 1.17 V |
+| xbias.xqrcas | 2.20 to 2.69 V | 0.98 to 1.21 V |
+| xbias.xqvbtc1 to 4 | 2.32 to 2.57 V | 1.01 to 1.56 V (fast_hot) |
+| xbias.xqvbttop (new) | | 1.15 to 1.48 V |
+
+These are the chain_start bench at the five corners (`signoff sim signoff/leira_drive.toml chain_start`, measured with `python3 -m measure.post ramp`, schematic blocks with the extracted output stage), both ramps. The rows that the bias cell touches held at every corner they were run at. The table gives the worst corner of each, from the same kind of run (ratings with IREF at 90, 100 and 110 uA, prbs at tt, slow_cold, fast_cold and fast_hot).
+
+| Row | Before | After |
+|---|---|---|
+| bias_startup | 0.271 us | 0.286 us (fast_hot) |
+| bias_stability | 75.0 deg | 75.6 deg (fast_hot) |
+| mos_bias_start, mos_chain_start | 1.016 V, 1.241 V | 1.016 V, 1.241 V |
+| mos_iswing_zero, mos_iref_zero | 1.003 V, 1.255 V | 1.003 V, 1.255 V |
+| vce_iref_zero | 1.033 V | 1.345 V (slow_cold) |
+| vce_static | 1.569 V | 1.569 V (slow_cold) |
+| settled_vce | 0.541 V | 0.541 V (fast_hot) |
+| rppd_density | 1.055 mA/um | 1.054 mA/um (fast_cold) |
+| prbs swing, vce | 0.660 V, 1.554 V | 0.660 V, 1.554 V |
+| power at tt | 200.9 mW | 203.3 mW |
+
+vce_iref_zero is now the multiplier Qhmult, which runs without IREF with its Vce equal to the line voltage.
+
+What is left, all in the 10 ns ramp unless stated:
+
+- The replica xbias.xqrep reads 2.06 to 2.54 V. Its collector sits at VCAS less 2.6 kohm times its current, which is 0.13 V below VCAS at 10% of 0.5 mA whatever the speed of the start. No cascode fits, because zrep is only 0.25 V above VBN at slow_cold. A clamp across it has no window: it must conduct by 1.5 V at -40 C but stay off at fast_hot, where the replica's own Vce is 1.1 V, and any divider current adds to the sensed replica current and moves every VBN current.
+- xbias.xqtail2 (1.64 to 2.04 V) and xbias.xqamp1b (1.70 to 1.87 V) carry about 10% while the first stage's outputs are near VCC. Qkill lets VBN go when NB is about 0.45 V, the amplifier's tails have no current then (vbnf is held down with VBN), and the line driver takes VBN from 0.3 V to 1.38 V in about 3 ns.
+- VBN sinks in the other blocks read 1.63 to 1.89 V (xmid.xqsp and xqsn, xservo.xqit and xqt, and the output stage's four follower sinks). The input stage's sinks are left to that stage's own change. With VBN's wiring load raised to 1 nF on an earlier form of these changes, so that VBN took about 400 ns to rise, these gave the same figures (xmid.xqsp 1.635 V against 1.624 V at tt, 1.843 V against 1.847 V at fast_hot). At 10% of their current the stages above them have dropped almost nothing, so a slower VBN from the bias cell cannot bring them under 1.6 V.
+- In the 10 us ramp at slow_cold, xbias.xqmillb reads 1.76 V (VCC about 2.03 V) and xbias.xqmcas 1.61 V.
+
+Two further attempts were not kept (chain_start at the five corners, each in a scratch copy of the chain deck run with ngspice). Running the amplifier's tail cascodes from their own VBN-like line, up with VCC, left the release as it was, because NB was still only 0.47 V when kb fell and the tails carried little. xbias.xqrep stayed at 2.11 to 2.53 V and xbias.xqmcas rose to 1.95 V at slow_cold. With that line in place, a pull-down on crep (one unit, base fed from kb through 10 kohm) brought xbias.xqrep under 1.6 V at four corners but left 1.71 V at slow_cold, and the pull-down itself then read 1.79 V on its leakage with crep high.
 
