@@ -1,6 +1,6 @@
 # LEIRA-DRIVE build, simulation and sign-off
 
-CELLS := input_stage mid_limiter xshift_pair offset_servo output_stage bias_cell
+CELLS := input_stage mid_limiter xshift_pair offset_servo output_stage bias_cell output_stage_hv
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)

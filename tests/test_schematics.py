@@ -34,7 +34,7 @@ def subcircuit_pins(cell, folder):
 
 def test_every_block_is_drawn():
     assert CELLS == ["bias_cell", "input_stage", "mid_limiter", "offset_servo", "output_stage",
-                     "xshift_pair"]
+                     "output_stage_hv", "xshift_pair"]
     assert not list((ROOT / "cells").glob("*.cir"))
 
 
