@@ -133,7 +133,7 @@ $(HV_NODESET): spice/leira_drive_hv.spice $(HV_NETLISTS) benches/fixture_hv.inc 
 	$(PYTHON) tools/nodeset.py --top spice/leira_drive_hv.spice --fixture benches/fixture_hv.inc \
 	  --config signoff/leira_drive_hv.toml --out $@ $(HV_NETLISTS)
 
-build/benches/hv/%.sp: benches/%.sp
+build/benches/hv/%.sp: benches/%.sp Makefile
 	@mkdir -p $(@D)
 	sed -e 's|^LEIRA-DRIVE |LEIRA-DRIVE-HV |' -e 's|spice/leira_drive\.spice|spice/leira_drive_hv.spice|' \
 	  -e 's|benches/fixture\.inc|benches/fixture_hv.inc|' -e 's|nodeset/leira_drive\.inc|nodeset/leira_drive_hv.inc|' \
