@@ -115,7 +115,7 @@ HV_NODESET := build/nodeset/leira_drive_hv.inc
 # operating-point seed and probe lists swapped in. A deck that saves the VCC supply saves
 # VCCO too, so that its power counts both. The fixture itself saves nothing, because one
 # .save line there would drop every other vector from the decks that save all by default.
-HV_BENCHES := prbs crossing ac swing_temp ratings s22 vce_dc iswing_zero chain_start iref_zero
+HV_BENCHES := prbs crossing ac swing_temp swing_iswing ratings s22 vce_dc iswing_zero chain_start iref_zero
 HV_DECKS := $(HV_BENCHES:%=build/benches/hv/%.sp)
 
 hv: $(HV_PROBES) $(HV_NODESET) $(HV_DECKS)
@@ -168,15 +168,20 @@ crossed: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so that the last slow runs of one overlap the
+# other's. Each log is printed whole once all have ended.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
-	  cat build/$$(basename $$config .toml).signoff.log; \
-	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	@configs="$(filter-out %.limits.toml,$(CONFIGS))"; \
+	for config in $$configs; do \
+	  log=build/$$(basename $$config .toml).signoff.log; rm -f $$log.code; \
+	  ( signoff run $$config > $$log 2>&1; echo $$? > $$log.code ) & \
+	done; wait; \
+	status=0; for config in $$configs; do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config"; cat $$log; \
+	  last=$$(tail -n 1 $$log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ "$$(cat $$log.code 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:
