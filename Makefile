@@ -223,14 +223,26 @@ DATASHEET_CORNERS_prbs := tt,slow_hot
 DATASHEET_CORNERS_ac := tt,slow_hot,fast_cold
 DATASHEET_CORNERS_swing_temp := tt,slow_cold,slow_hot,fast_cold,fast_hot
 DATASHEET_CORNERS_s22 := tt,slow_hot,fast_cold
+DATASHEET_CORNERS_swing_iswing := slow_cold,tt,fast_cold
 DATASHEET_INPUTS := $(NETLISTS) $(CHAIN_NETLISTS) $(PROBES) $(NODESET) benches/prbs7_source.inc \
   spice/leira_drive.spice benches/fixture.inc signoff/leira_drive.toml
 DATASHEET_PLOTS := doc/datasheet_eye_tt.png doc/datasheet_eye_slow_hot.png doc/datasheet_ac.png \
-  doc/datasheet_s22.png doc/datasheet_swing_temp.png
+  doc/datasheet_s22.png doc/datasheet_swing_temp.png doc/datasheet_swing_iswing.png
 
-datasheet: $(DATASHEET_PLOTS) layout-plot model-records
+# the variant's curves: its eye at tt and at its slowest corner, and its swing against ISWING
+HV_DATASHEET_VALUES := build/signoff/leira_drive_hv/spec/values.csv
+HV_DATASHEET_CORNERS_prbs := tt,slow_hot
+HV_DATASHEET_CORNERS_swing_iswing := slow_cold,tt,fast_cold
+HV_DATASHEET_INPUTS := $(HV_NETLISTS) $(HV_PROBES) $(HV_NODESET) benches/prbs7_source.inc \
+  spice/leira_drive_hv.spice benches/fixture_hv.inc signoff/leira_drive_hv.toml
+HV_DATASHEET_PLOTS := doc/datasheet_hv_eye_tt.png doc/datasheet_hv_eye_slow_hot.png \
+  doc/datasheet_hv_swing_iswing.png
+
+datasheet: $(DATASHEET_PLOTS) $(HV_DATASHEET_PLOTS) layout-plot model-records
 	@test -s $(DATASHEET_VALUES) || { echo "datasheet: no $(DATASHEET_VALUES), run make signoff first"; exit 1; }
+	@test -s $(HV_DATASHEET_VALUES) || { echo "datasheet: no $(HV_DATASHEET_VALUES), run make signoff first"; exit 1; }
 	$(PYTHON) tools/datasheet.py --values $(DATASHEET_VALUES)
+	$(PYTHON) tools/datasheet.py --values $(HV_DATASHEET_VALUES) --config signoff/leira_drive_hv.toml --product hv
 
 # A missed row still leaves its runs to plot, so signoff sim's status only warns here.
 # The plots fail on a run that gave no figures.
@@ -248,6 +260,31 @@ build/datasheet/%/done: benches/%.sp $(DATASHEET_INPUTS)
 build/datasheet/ac/done: | build/datasheet/prbs/done
 build/datasheet/s22/done: | build/datasheet/ac/done
 build/datasheet/swing_temp/done: | build/datasheet/s22/done
+build/datasheet/swing_iswing/done: | build/datasheet/swing_temp/done
+
+build/datasheet_hv/%/done: build/benches/hv/%.sp $(HV_DATASHEET_INPUTS) | build/datasheet/swing_iswing/done
+	@mkdir -p build/datasheet_hv
+	@rm -f $@
+	@echo "signoff sim $* of the variant at $(HV_DATASHEET_CORNERS_$*), output in build/datasheet_hv/$*.log"
+	@signoff sim signoff/leira_drive_hv.toml $* --corner $(HV_DATASHEET_CORNERS_$*) --samples 0 \
+	  -j $(DATASHEET_JOBS) --out $(@D) > build/datasheet_hv/$*.log 2>&1 \
+	  || echo "datasheet: signoff sim $* of the variant ended with a failed run or a missed row, see build/datasheet_hv/$*.log"
+	@grep -v '^Not a sign-off' build/datasheet_hv/$*.log || true
+	@touch $@
+
+build/datasheet_hv/swing_iswing/done: | build/datasheet_hv/prbs/done
+
+doc/datasheet_hv_eye_%.png: build/datasheet_hv/prbs/done tools/plot_datasheet.py tools/datasheet.py tools/plot_eye.py
+	$(PYTHON) tools/plot_datasheet.py --config signoff/leira_drive_hv.toml eye build/datasheet_hv/prbs \
+	  --corner $* --out $@
+
+doc/datasheet_hv_swing_iswing.png: build/datasheet_hv/swing_iswing/done tools/plot_datasheet.py tools/datasheet.py
+	$(PYTHON) tools/plot_datasheet.py --config signoff/leira_drive_hv.toml swing-iswing build/datasheet_hv/swing_iswing \
+	  --corners $(HV_DATASHEET_CORNERS_swing_iswing) --out $@
+
+doc/datasheet_swing_iswing.png: build/datasheet/swing_iswing/done tools/plot_datasheet.py tools/datasheet.py
+	$(PYTHON) tools/plot_datasheet.py swing-iswing build/datasheet/swing_iswing \
+	  --corners $(DATASHEET_CORNERS_swing_iswing) --out $@
 
 doc/datasheet_eye_%.png: build/datasheet/prbs/done tools/plot_datasheet.py tools/datasheet.py tools/plot_eye.py
 	$(PYTHON) tools/plot_datasheet.py eye build/datasheet/prbs --corner $* --out $@
