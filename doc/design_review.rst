@@ -612,3 +612,78 @@ caught. Its faulty copy still fails ``bias_startup`` at four corners, but at
 fast_cold its slow ramp stops in ngspice, so the row has no value there. The
 fault stays planted and is listed as a miss in ``signoff/pending``, and the hold
 down that the repair added has a slip of its own that is caught at every corner.
+
+Review of the high-swing plan
+-----------------------------
+
+The plan's section on the high-swing variant was read by one reviewer who had no
+part in it, working cases by hand from the plan, the corners and the model card.
+Each of the five findings was fixed in the plan before the variant was drawn,
+and each has its run here. Figures are from the variant's schematic (every
+block, estimated wire loads), from ``signoff sim signoff/leira_drive_hv.toml``
+at single corners while the output stage was designed, unless a row names
+``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 33 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - VCC at 2.375 V with VCCO at 3.465 V at -40 C is legal with independent
+       rails, and no locked corner pairs it. With the back-terminations' common
+       node held near VCCO the pair's Vce at its 10% point would be 1.66 to
+       1.72 V.
+     - a rating broken in normal operation, at no gating corner
+     - VBTH is decoupled to VCCO and carries no DC sink, so the off side sits
+       S/2 and the on side 3S/2 below VCCO. At slow_cold with VCCO at 3.465 V
+       the pair's Vce at its 10% point is 1.38 V at nominal ISWING and 1.54 V
+       at 0.40 mA, with the tail at 0.39 V (prbs and ratings benches, first
+       cut of the stage).
+     - rows ``vce_vcco``, ``swing_hv_vcco``, ``settled_vce_vcco`` and
+       ``vce_static_vcco``, both VCCO ends at every corner
+   * - A fixed-base cascode swings its Vce by the whole swing, and with the
+       tail sized at the fast resistor corner the slow one gives 1.10 V per
+       side, 1.27 V at the top of ISWING.
+     - the 1.0 V target and the rules cannot both be met
+     - Target 0.9 Vpp per side with a stretch row at 1.0 V, settled Vce of at
+       least 0.5 V as the rule. The tail takes a share of its reference from
+       an rppd to VCC, which moves the swing against the resistor corner
+       (0.905 V at slow_cold to 0.995 V at fast_cold), and VCASH follows VBTH,
+       so the cascode's emitter tracks the swing. The cap at 1.0 V is not
+       built: at ISWING = 0.60 mA the swing reaches 1.061 V static at the fast
+       corners, and the settled cascode and pair still hold 0.528 V and
+       0.522 V there (ratings bench).
+     - rows ``settled_vce``, ``settled_vce_vcco``, ``settled_vce_mismatch``,
+       ``swing_hv`` and ``swing_hv_stretch``; ratings bench at both ISWING
+       ends
+   * - A cascoded lv tail at 42 mA has 0.29 V at slow_cold's crossing for two
+       devices.
+     - the tail leaves saturation at every crossing
+     - One device deep, 80 units mirrored from ISWING. A level shift of 150 ohm
+       with 4 pF across it, whose sink reads the filtered tail node, holds the
+       pair's emitters at 0.38 to 0.43 V settled at every corner, which also
+       gives the pair its room at fast_hot with VCCO at 3.135 V (0.553 V
+       settled, against 0.342 V with the driver's levels).
+     - prbs and crossing benches at slow_cold; ``settled_vce`` at fast_hot
+   * - With VCC up and VCCO still at zero, the cascodes are off and the tail's
+       current enters through the pair's bases, 5.2 mA per follower unit. With
+       IREF at zero, VCASH can rise while ISWING still runs the tail.
+     - a current rating broken in a legal supply order
+     - A kill device shunts ISWING unless VCASH, NB and VBN are all up, and
+       the VCASH sinks are mirrored from ISWING. With VCCO at zero the tail
+       stays off (largest current per unit in the stage 1.15 mA), and with
+       IREF at zero no device of the stage passes 10% of its current.
+     - rows ``vce_vcc_first``, ``current_vcc_first``, ``mos_vcc_first``,
+       ``vce_vcco_first``, ``current_vcco_first``, ``vce_iref_zero``,
+       ``current_iref_zero`` and ``mos_iref_zero``
+   * - The output pole at 300 fF into 26.2 ohm is 19.5 GHz, which takes the
+       chain to 13.7 to 14.1 GHz at slow_hot before the signal path is drawn.
+     - the locked bandwidth row is lost
+     - 21 pair and 21 cascode units per side, 10 um back-terminations and a
+       30 fF wire estimate on each output: 240 to 247 fF in all at tt with the
+       150 fF of pad and segment (impedance bench of the stage, first cut). The
+       chain reaches 26.5 GHz at slow_hot.
+     - row ``bandwidth`` of the variant (ac bench)

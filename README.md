@@ -98,6 +98,35 @@ Rows not met, and parts not built, stand in `signoff/pending`, which `make test`
 
 ngspice needs help to find this chain's operating point. 10 Gohm from every node to ground (`rshunt`, in the configuration's SPICE options) moved the outputs by 0.16 mV at tt when it was added (op of the prbs deck, before the cascoded tail), and every bench of the chain seeds its operating point with the node voltages of the chain settled after a supply ramp (`build/nodeset/leira_drive.inc`, written by `tools/nodeset.py`). The reasons are in `doc/failures.md`.
 
+## LEIRA-DRIVE-HV, the high-swing variant
+
+The second product is the same chain with a cascoded output stage (`cells/output_stage_hv.sch`) whose loads and back-terminations return to a second supply, VCCO, for at least 0.9 Vpp per side. On the 2.5 V supply a cascode buys nothing, because its Vbe comes straight out of the swing. VCCO is independent of VCC, and every other block stays on VCC and is shared with the driver. The variant's top level is `spice/leira_drive_hv.spice` and its sign-off configuration is `signoff/leira_drive_hv.toml`, which includes the same locked limits and adds the variant's own rows.
+
+```
+ MOUTP/MOUTN ─► followers (VCC) ─► level shift ─► pair ─► npn cascodes ─► OUTP/OUTN
+   from the      10 units,          150 ohm with    21 units   21 units a side,   50 ohm rppd back-terminations
+   middle        VBN sinks          4 pF, sink      a side     bases on VCASH     to VBTH (decoupled, no DC sink)
+   limiter                          reads the tail      │                         load 50 ohm to VCCO, 50 + 100 fF
+                                                        └─ lv tail, 80 units mirrored from ISWING, about 37 mA,
+                                                           held off unless VCASH, NB and VBN are up
+ VBTH ──► follower, 110 ohm and a diode ──► VCASH (follows VCCO less the swing)
+```
+
+| Port | Direction | Nominal | Notes |
+|---|---|---|---|
+| VCC, VSS | supply | 2.5 V, 0 | 2.375 to 2.625 V, every block but the output loads |
+| VCCO | supply | 3.3 V | 3.135 to 3.465 V, independent of VCC; loads, back-terminations and VCASH |
+| INP, INN | in | 300 mVppd at the pins | as the driver |
+| OUTP, OUTN | out | at least 0.9 Vpp per side | open collectors of the cascodes, 50 ohm rppd back-terminations to VBTH; 50 ohm to VCCO in the benches |
+| ISWING | in | 0.52 mA into the pin | tail about 70 times ISWING plus the share that an rppd from VCC adds to the mirror's master |
+| IREF | in | 100 uA into the pin | as the driver; with IREF missing the tail and VCASH are off |
+| XCP, XCN | in | both VCC - 0.7 V at neutral | as the driver |
+
+VBTH has no DC path but the two back-terminations, so it sits at the outputs' mean: the off side is S/2 and the on side 3S/2 below VCCO, and the swing per side is S = I_tail x (50 ohm || R_bt). The pair's collector then sits one Vbe under VCASH, which follows VBTH, so the pair takes up the difference between the rails (0.51 to 1.09 V). Either supply may come up first, and IREF may be missing. The tail runs only when VCASH (from VCCO), NB and VBN are all up, so with VCCO at zero no current enters through the pair's bases.
+
+<!-- hv results table, generated -->
+<!-- end of hv results table -->
+
 ## Matching and the offset servo
 
 The kit draws npn13G2 mismatch once per instance, as a 10% sigma on emitter area whatever Nx. In the first cut the input pair's offset (22 mV sigma at its output) set the crossing, which spread over 31.4 to 57.2% in 30 samples at tt (prbs bench, schematic, first cut). The input pair, the middle limiter's followers and the middle pair are now separate Nx=1 instances (two, two and four per side) with the same total emitter area as before.

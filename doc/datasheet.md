@@ -173,6 +173,35 @@ The eyes, the small-signal curves and the swing against temperature are from the
 
 *Drawn layout of the output stage, the GDS that `make layout` writes, drawn by `make layout-plot`. Its extraction is what every chain bench simulates. The floorplan is described in `output_stage_layout.md`.*
 
+## High-swing variant
+
+LEIRA-DRIVE-HV is the same chain with a cascoded output stage whose loads and back-terminations return to a second supply, VCCO, for at least 0.9 Vpp per side. Its pins are the driver's with VCCO added, and OUTP and OUTN sit below VCCO instead of VCC.
+
+| Condition | Value | Notes |
+|---|---|---|
+| VCC | 2.375 to 2.625 V | every block but the output loads, as the driver |
+| VCCO | 3.135 to 3.465 V, 3.3 V nominal | independent of VCC: any VCC with any VCCO in range. The corners of the table carry VCCO at 3.3 V (tt), 3.135 V (slow) and 3.465 V (fast), and the Vce, swing and settled-Vce rows also run at the other VCCO end at every corner |
+| Supply order | either supply first, each ramped in 10 ns or 10 us, and IREF missing | the tail is held off until VCASH (from VCCO), NB and VBN are all up |
+| Load, each output | 50 ohm to VCCO, 50 fF of pad and 100 fF of modulator segment | |
+| Power | counts both supplies | the locked row's figure is VCC x I(VCC) + VCCO x I(VCCO) at tt |
+
+The ratings of the driver hold in the variant too, and the table below gives each row of its own `signoff run`. The settled-Vce rule covers the cascodes as well as the pair units. The supply-order rows judge each npn13G2 through both ramps and the start-up after them (current at most 3.5 mA per emitter unit, Vce at most 1.6 V above 10% of its nominal current) and each lv device (at most 1.32 V).
+
+<!-- hv datasheet table, generated -->
+<!-- end of hv datasheet table -->
+
+![Variant, differential eye and outputs at tt](datasheet_hv_eye_tt.png)
+
+*Differential eye over one PRBS7 period and the first nanosecond of both outputs of the variant, prbs bench at tt. Transistors, every block schematic (`make datasheet`).*
+
+![Variant, differential eye and outputs at slow_hot](datasheet_hv_eye_slow_hot.png)
+
+*The same at slow_hot, the variant's slowest corner. Transistors, every block schematic (`make datasheet`).*
+
+![Variant, swing against ISWING](datasheet_hv_swing_iswing.png)
+
+*DC swing per side of the variant against ISWING, swing_iswing bench at slow_cold, tt and fast_cold, which span the resistor corners. Transistors, every block schematic (`make datasheet`).*
+
 ## Not characterised
 
 - Noise is not run. The testbenches' devices are silent in transient, so the jitter in the table is deterministic jitter only.
