@@ -245,3 +245,15 @@ Two further attempts were not kept (chain_start at the five corners, each in a s
 ## Input tail Vce after the VTERM cut
 
 VTERM now sits 0.2 V under VCC from a 4 mA sink, in place of 0.4 V and 8 mA, which takes 4 mA off VCC at tt. Raising VTERM by 0.2 V raised the input tail's Vce by as much, to 1.574 V at fast_hot with 600 mVppd at the pins (prbs bench, `signoff sim` at input_scale = 2), from 1.391 V, which made it the worst conducting npn13G2 of the chain. A 67 ohm resistor in the tail's collector now drops 0.2 V at 3 mA and the tail is back at 1.394 V. At 600 mVppd the input pair's base-collector junction is forward by up to 0.34 V (0.12 V before), and its Vce at half current falls to 0.53 V hot, which leaves no room for a smaller VTERM drop.
+
+## High-swing stage: the pair's room at fast_hot
+
+With the driver's follower levels the variant's tail sat at 0.92 V at fast_hot, which with VCCO at 3.135 V and the on side 1.5 S below it left 0.655 V for the pair and the cascode together at the top of ISWING (0.342 V and 0.313 V settled, ratings bench of the variant, first cut of the stage). A fixed shift lower would have taken the tail's room at slow_cold. A 150 ohm level shift with 4 pF across it now sits between each follower and its pair, and its sink reads the tail node through 20 kohm and 2 pF, so the shift grows until the tail sits at 0.38 to 0.43 V settled at every corner: about 0.45 V of shift at fast_hot and almost none at slow_cold. The pair then keeps 0.553 V and the cascode 0.528 V at fast_hot (`signoff sim signoff/leira_drive_hv.toml ratings`, schematic).
+
+## High-swing stage: the cascode's window
+
+A VCASH made from VCCO less a resistor copy of the tail current put the cascodes' emitters 0.1 to 0.2 V too high at the fast corners, where they settled at 0.31 to 0.40 V of Vce. VCASH now follows VBTH, which sits exactly one swing below VCCO whatever the resistor corner, through a follower, 110 ohm and a diode. A copy of the level-shift sink's current through the 110 ohm takes out the 0.15 V drift of the cascode's Vbe over temperature, and the settled cascode holds 0.53 to 0.60 V at the top of ISWING (ratings bench of the variant, schematic).
+
+## High-swing stage: the tail's kill
+
+The first kill device on ISWING (2 um, with a weak pull-down stack) left its gate at 0.45 to 0.6 V, so it took about 8% of the mirror's reference in normal operation and never held the tail off in a ramp. It is now 20 um by 0.13 um, and its gate stack sinks 0.5 mA against 95 uA. A saturated npn13G2 in that stack stopped ngspice at the first time point twice, so the stack is lv NMOS only, and VBN, which reaches 1.39 V in a 10 ns ramp, reaches it through a 10 k / 40 k divider. With the mirror's master at 0.74 mA in one 20 um unit, the ISWING line sat low enough that the bias cell's VBT sink cascodes reached 1.63 to 1.78 V at fast_hot; a 28.4 um master restores the driver's line level.
