@@ -11,7 +11,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 PROBES := build/probes/leira_drive_npn.inc build/probes/leira_drive_rppd.inc \
   build/probes/bias_cell_npn.inc
 NODESET := build/nodeset/leira_drive.inc
-BIAS_INSTANCE := xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt bias_cell
+BIAS_INSTANCE := xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt vcccell bias_cell
 
 .PHONY: all hv model netlists layout layout-plot sim test pytest signoff pending ladder crossed plots datasheet model-records schematic-match clean
 .DELETE_ON_ERROR:

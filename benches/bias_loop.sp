@@ -7,7 +7,7 @@ biref vcc iref i = 100u * min(1, max(0, v(vcc, iref) / 0.3))
 * Both loops are broken at their driver pins by Middlebrook's method: a series
 * voltage and a shunt current injection, both zero in DC, so the operating point
 * is the closed-loop one.
-xbias vcccell 0 iref iswing nb nbdrv vbn vbndrv vcas vbt bias_cell
+xbias vcccell 0 iref iswing nb nbdrv vbn vbndrv vcas vbt vcccell bias_cell
 vinjnb nb nbdrv dc 0 ac 0
 iinjnb 0 nb dc 0 ac 0
 vinjvbn vbn vbndrv dc 0 ac 0

@@ -6,7 +6,7 @@ vcell vcc vcccell 0
 * IREF from a bench mirror that needs 0.3 V of headroom, so it ramps with VCC
 biref vcc iref i = 100u * min(1, max(0, v(vcc, iref) / 0.3))
 
-xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt bias_cell
+xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt vcccell bias_cell
 .include $ROOT/benches/bias_load.inc
 
 * the sinks' collectors come up with the supply to a 1.2 V rail

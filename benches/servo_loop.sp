@@ -7,7 +7,7 @@ xmid VCC VSS IOUTP IOUTN MOUTP MOUTN VBN NB VCAS MFP MFN mid_limiter
 xxs VCC VSS XCP XCN MOUTP MOUTN VBN VCAS xshift_pair
 xservo VCC VSS SENP SENN IOUTP IOUTN VBN offset_servo
 xout VCC VSS MOUTP MOUTN OUTP OUTN VBT ISWING NB VBN output_stage
-xbias VCC VSS IREF ISWING NB NB VBN VBN VCAS VBT bias_cell
+xbias VCC VSS IREF ISWING NB NB VBN VBN VCAS VBT VCC bias_cell
 .ends servo_chain
 
 vcc vcc 0 {vdd}

@@ -46,6 +46,7 @@ C {iopin.sym} 0 -700 0 1 {name=p7 lab=VBN}
 C {iopin.sym} 5600 -720 0 0 {name=p8 lab=VBNDRV}
 C {iopin.sym} 5600 -460 0 0 {name=p9 lab=VCAS}
 C {iopin.sym} 3900 200 0 0 {name=p10 lab=VBT}
+C {iopin.sym} 0 160 0 1 {name=p11 lab=VBTON}
 
 N 0 -760 400 -760 {lab=IREF}
 N 400 -760 1200 -760 {lab=IREF}
@@ -408,7 +409,6 @@ T {cascode base line, 1.5 Vbe} 2120 40 0 0 0.3 0.3 {}
 T {VBT sink, four cascoded legs of 4 units} 2700 40 0 0 0.3 0.3 {}
 C {lab_pin.sym} 100 100 0 0 {name=l27 sig_type=std_logic lab=VCC}
 N 100 100 300 100 {lab=VCC}
-N 300 100 2200 100 {lab=VCC}
 C {lab_pin.sym} 100 1000 0 0 {name=l28 sig_type=std_logic lab=VSS}
 N 100 1000 300 1000 {lab=VSS}
 N 300 1000 560 1000 {lab=VSS}
@@ -501,7 +501,6 @@ N 1440 690 1440 1000 {lab=VSS}
 N 1200 450 1440 450 {lab=vbtg}
 N 1440 450 1600 450 {lab=vbtg}
 N 1600 450 1900 450 {lab=vbtg}
-N 1900 450 2640 450 {lab=vbtg}
 
 N 1600 260 1600 340 {lab=vtc}
 C {sg13g2_pr/rppd.sym} 1600 370 0 0 {name=Rtg model=rppd spiceprefix=X body=VSS w=4e-6 l=4.57e-6 b=0 m=1}
@@ -537,7 +536,8 @@ it took the swing change at a
 control extreme from 8.8 to 5.8 % at tt} 1990 760 0 0 0.2 0.2 {}
 N 1800 790 1800 1000 {lab=VSS}
 
-N 2200 100 2200 130 {lab=VCC}
+N 2200 100 2200 130 {lab=VBTON}
+C {lab_pin.sym} 2200 100 0 0 {name=l151 sig_type=std_logic lab=VBTON}
 C {sg13g2_pr/rppd.sym} 2200 160 0 0 {name=Rcbf model=rppd spiceprefix=X body=VSS w=2e-6 l=7.31e-6 b=0 m=1}
 T {1 kohm feed,
 about 1 mA} 2060 130 0 1 0.2 0.2 {}
@@ -574,17 +574,18 @@ N 3240 340 3240 280 {lab=vcb}
 N 3240 280 3260 280 {lab=vcb}
 N 3540 340 3540 280 {lab=vcb}
 N 3540 280 3560 280 {lab=vcb}
-N 2640 450 2640 400 {lab=vbtg}
-N 2640 400 2660 400 {lab=vbtg}
-N 2640 450 2940 450 {lab=vbtg}
-N 2940 450 3240 450 {lab=vbtg}
-N 3240 450 3540 450 {lab=vbtg}
-N 2940 450 2940 400 {lab=vbtg}
-N 2940 400 2960 400 {lab=vbtg}
-N 3240 450 3240 400 {lab=vbtg}
-N 3240 400 3260 400 {lab=vbtg}
-N 3540 450 3540 400 {lab=vbtg}
-N 3540 400 3560 400 {lab=vbtg}
+N 2640 450 2640 400 {lab=legbase}
+N 2640 400 2660 400 {lab=legbase}
+N 2640 450 2940 450 {lab=legbase}
+C {lab_pin.sym} 2640 450 0 0 {name=l152 sig_type=std_logic lab=legbase}
+N 2940 450 3240 450 {lab=legbase}
+N 3240 450 3540 450 {lab=legbase}
+N 2940 450 2940 400 {lab=legbase}
+N 2940 400 2960 400 {lab=legbase}
+N 3240 450 3240 400 {lab=legbase}
+N 3240 400 3260 400 {lab=legbase}
+N 3540 450 3540 400 {lab=legbase}
+N 3540 400 3560 400 {lab=legbase}
 N 2700 200 3000 200 {lab=vbtcas}
 N 3000 200 3300 200 {lab=vbtcas}
 N 3300 200 3450 200 {lab=vbtcas}
@@ -776,7 +777,7 @@ C {lab_pin.sym} 5860 -930 0 0 {name=l116 sig_type=std_logic lab=kb}
 T {200 fF lifts kb with a fast
 supply ramp, before Rkill can} 5640 -1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3800 140 0 0 {name=Rpu model=rppd spiceprefix=X body=VSS w=4e-6 l=4.5e-6 b=0 m=1}
-C {lab_pin.sym} 3800 110 0 0 {name=l117 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 3800 110 0 0 {name=l117 sig_type=std_logic lab=VBTON}
 T {Rpu, 310 ohm from VCC: feeds VBT about
 2 to 3 mA and acts as a conductance on it,
 so H_out can sit below the tail's own
@@ -785,8 +786,8 @@ Vce at least 0.5 V) and its spread over
 process is compressed by about 14%.
 4 um wide for 1.2 mA/um} 3840 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 4400 60 0 0 {name=Qpd model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 4420 30 0 1 {name=l118 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 4380 60 0 0 {name=l119 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 4420 30 0 1 {name=l118 sig_type=std_logic lab=VBTON}
+C {lab_pin.sym} 4380 60 0 0 {name=l119 sig_type=std_logic lab=VBTON}
 C {lab_pin.sym} 4420 60 0 1 {name=l120 sig_type=std_logic lab=VSS}
 N 4420 90 4420 110 {lab=vpd}
 C {sg13g2_pr/rppd.sym} 4420 140 0 0 {name=Rpd model=rppd spiceprefix=X body=VSS w=4e-6 l=0.8e-6 b=0 m=1}
@@ -868,11 +869,60 @@ and under the 1.5 Vbe line alone the leg
 cascodes reached 2.3 to 2.6 V Vce at 10%
 of their current. Now the two share it.} 4060 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4200 260 0 0 {name=Rvbtcb1 model=rppd spiceprefix=X body=VSS w=1e-6 l=3.0e-6 b=0 m=1}
-C {lab_pin.sym} 4200 230 0 1 {name=l147 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 4200 230 0 1 {name=l147 sig_type=std_logic lab=VBTON}
 N 4200 290 4200 330 {lab=vbtcb}
 C {lab_wire.sym} 4200 310 0 1 {name=l148 sig_type=std_logic lab=vbtcb}
-C {sg13g2_pr/rppd.sym} 4200 360 0 0 {name=Rvbtcb2 model=rppd spiceprefix=X body=VSS w=1e-6 l=13.9e-6 b=0 m=1}
-C {lab_pin.sym} 4200 390 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 4200 360 0 0 {name=Rvbtcb2 model=rppd spiceprefix=X body=VSS w=1e-6 l=6.09e-6 b=0 m=1}
+N 4200 390 4200 430 {lab=sinkon}
+C {lab_wire.sym} 4200 410 0 1 {name=l149 sig_type=std_logic lab=sinkon}
+C {sg13g2_pr/rppd.sym} 4200 460 0 0 {name=Rvbtcb3 model=rppd spiceprefix=X body=VSS w=1e-6 l=7.58e-6 b=0 m=1}
+C {lab_pin.sym} 4200 490 0 1 {name=l168 sig_type=std_logic lab=VSS}
+T {3.7 kohm in two, with sinkon at
+0.45 VCC between them} 4240 450 0 0 0.2 0.2 {}
 T {845 ohm over 3.7 kohm, 0.81 VCC:
 0.55 mA keeps the tap stiff against
 the base current as the sink starts} 4240 230 0 0 0.2 0.2 {}
+
+T {VBT sink on or off} 4800 220 0 0 0.3 0.3 {}
+T {VBTON feeds Rpu, Qpd, the cascode line (Rcbf) and the upper
+cascode's divider. The driver ties it to VCC. The high-swing
+variant ties it to VSS, because its back-terminations have their
+own return, and then VBT, the cascode lines and the legs' bases
+all sit at VSS, so every sink device carries nothing.} 4800 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 500 0 0 {name=Mbase model=sg13_lv_pmos spiceprefix=X w=800u l=0.13u ng=80 m=1}
+C {lab_pin.sym} 4920 470 0 1 {name=l153 sig_type=std_logic lab=vbtg}
+C {lab_pin.sym} 4920 500 0 1 {name=l154 sig_type=std_logic lab=vbtg}
+C {lab_pin.sym} 4920 530 0 1 {name=l155 sig_type=std_logic lab=legbase}
+C {lab_pin.sym} 4880 500 0 0 {name=l156 sig_type=std_logic lab=sinkoff}
+T {passes the legs' base current with
+under 0.1 mV of drop. Off, its drain
+is at VSS and its well at vbtg, which
+reaches 1.30 V in a fast ramp at
+slow_cold against the 1.32 V rating} 4960 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 500 0 0 {name=Mbaseoff model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 5320 470 0 1 {name=l157 sig_type=std_logic lab=legbase}
+C {lab_pin.sym} 5280 500 0 0 {name=l158 sig_type=std_logic lab=sinkoff}
+C {lab_pin.sym} 5320 500 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5320 530 0 1 {name=l160 sig_type=std_logic lab=VSS}
+T {holds the legs' bases at
+their emitters' level} 5360 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 500 0 0 {name=Moff model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 5720 470 0 1 {name=l161 sig_type=std_logic lab=sinkoff}
+C {lab_pin.sym} 5680 500 0 0 {name=l162 sig_type=std_logic lab=sinkon}
+C {lab_pin.sym} 5720 500 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5720 530 0 1 {name=l164 sig_type=std_logic lab=VSS}
+T {sinkon rises with VCC from the
+start of a ramp, so the driver's
+sink starts as it did before the
+switch; Qkill2 alone holds it off
+without IREF} 5760 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6100 440 0 0 {name=Roffhigh model=rppd spiceprefix=X body=VSS w=1e-6 l=640e-6 b=0 m=1}
+C {lab_pin.sym} 6100 410 0 0 {name=l165 sig_type=std_logic lab=VCC}
+N 6100 470 6100 510 {lab=sinkoff}
+C {lab_wire.sym} 6100 490 0 0 {name=l166 sig_type=std_logic lab=sinkoff}
+C {sg13g2_pr/rppd.sym} 6100 540 0 0 {name=Rofflow model=rppd spiceprefix=X body=VSS w=1e-6 l=520e-6 b=0 m=1}
+C {lab_pin.sym} 6100 570 0 0 {name=l167 sig_type=std_logic lab=VSS}
+T {165 kohm over 134 kohm: sinkoff
+at 0.45 VCC, at most 1.18 V, when
+the sink is off, and 15 uA from
+VCC while Moff holds it down} 6140 420 0 0 0.2 0.2 {}

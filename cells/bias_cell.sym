@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 220 {}
+B 4 -100 -20 100 240 {}
 T {bias_cell} -90 -40 0 0 0.3 0.3 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VCC dir=inout}
@@ -39,3 +39,6 @@ T {VCAS} -95 154 0 0 0.2 0.2 {}
 L 4 -120 180 -100 180 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=VBT dir=inout}
 T {VBT} -95 174 0 0 0.2 0.2 {}
+L 4 -120 200 -100 200 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=VBTON dir=inout}
+T {VBTON} -95 194 0 0 0.2 0.2 {}

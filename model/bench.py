@@ -32,12 +32,13 @@ class BenchError(Exception):
 
 
 # What differs between the two products: the output stage, the rail that the output loads
-# return to, the chain's prbs deck and its operating-point seed
+# return to, the VBT sink's tie, the chain's prbs deck and its operating-point seed
 VARIANTS = {
     "driver": {
         "title": "LEIRA-DRIVE",
         "rail": "vcc",
         "supplies": "",
+        "sink": "vcc",
         "output": "xout vcc 0 moutp moutn outp outn vbt iswing nb vbn output_stage",
         "chain": "benches/prbs.sp",
         "seed": "build/nodeset/leira_drive.inc",
@@ -46,6 +47,7 @@ VARIANTS = {
         "title": "LEIRA-DRIVE-HV",
         "rail": "vcco",
         "supplies": "vcco vcco 0 {vcco}",
+        "sink": "0",
         "output": "xout vcc vcco 0 moutp moutn outp outn iswing nb vbn output_stage_hv",
         "chain": "build/benches/hv/prbs.sp",
         "seed": "build/nodeset/leira_drive_hv.inc",
@@ -101,7 +103,7 @@ vcc vcc 0 {{vdd}}
 biref vcc iref i = 100u * min(1, max(0, v(vcc, iref) / 0.3))
 biswing vcc iswing i = {NOMINAL_ISWING_MA}m * v(iswing_scale) * min(1, max(0, v(vcc, iswing) / 0.3))
 vswingscale iswing_scale 0 dc 1
-xbias vcc 0 iref iswing nb nb vbn vbn vcas vbt bias_cell
+xbias vcc 0 iref iswing nb nb vbn vbn vcas vbt {variant['sink']} bias_cell
 
 * crossing control about VCC - 0.7 V
 bxcm xcm 0 v = max(0, v(vcc) - 0.7)

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from match_netlists import instances  # noqa: E402
 
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
-KIT_DEVICES = {"npn13g2", "sg13_lv_nmos", "rppd", "cap_cmim"}
+KIT_DEVICES = {"npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 
 
 def netlist(cell, folder):
