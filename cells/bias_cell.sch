@@ -872,13 +872,13 @@ C {sg13g2_pr/rppd.sym} 4200 260 0 0 {name=Rvbtcb1 model=rppd spiceprefix=X body=
 C {lab_pin.sym} 4200 230 0 1 {name=l147 sig_type=std_logic lab=VBTON}
 N 4200 290 4200 330 {lab=vbtcb}
 C {lab_wire.sym} 4200 310 0 1 {name=l148 sig_type=std_logic lab=vbtcb}
-C {sg13g2_pr/rppd.sym} 4200 360 0 0 {name=Rvbtcb2 model=rppd spiceprefix=X body=VSS w=1e-6 l=6.09e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 360 0 0 {name=Rvbtcb2 model=rppd spiceprefix=X body=VSS w=1e-6 l=8.69e-6 b=0 m=1}
 N 4200 390 4200 430 {lab=sinkon}
 C {lab_wire.sym} 4200 410 0 1 {name=l149 sig_type=std_logic lab=sinkon}
-C {sg13g2_pr/rppd.sym} 4200 460 0 0 {name=Rvbtcb3 model=rppd spiceprefix=X body=VSS w=1e-6 l=7.58e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 460 0 0 {name=Rvbtcb3 model=rppd spiceprefix=X body=VSS w=1e-6 l=4.98e-6 b=0 m=1}
 C {lab_pin.sym} 4200 490 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {3.7 kohm in two, with sinkon at
-0.45 VCC between them} 4240 450 0 0 0.2 0.2 {}
+0.3 VCC between them} 4240 450 0 0 0.2 0.2 {}
 T {845 ohm over 3.7 kohm, 0.81 VCC:
 0.55 mA keeps the tap stiff against
 the base current as the sink starts} 4240 230 0 0 0.2 0.2 {}
@@ -906,7 +906,7 @@ C {lab_pin.sym} 5320 500 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5320 530 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {holds the legs' bases at
 their emitters' level} 5360 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 500 0 0 {name=Moff model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 500 0 0 {name=Moff model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 5720 470 0 1 {name=l161 sig_type=std_logic lab=sinkoff}
 C {lab_pin.sym} 5680 500 0 0 {name=l162 sig_type=std_logic lab=sinkon}
 C {lab_pin.sym} 5720 500 0 1 {name=l163 sig_type=std_logic lab=VSS}
@@ -915,7 +915,9 @@ T {sinkon rises with VCC from the
 start of a ramp, so the driver's
 sink starts as it did before the
 switch; Qkill2 alone holds it off
-without IREF} 5760 560 0 0 0.2 0.2 {}
+without IREF. At 0.3 VCC the gate
+stays under the cell's other lv
+voltages} 5760 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6100 440 0 0 {name=Roffhigh model=rppd spiceprefix=X body=VSS w=1e-6 l=640e-6 b=0 m=1}
 C {lab_pin.sym} 6100 410 0 0 {name=l165 sig_type=std_logic lab=VCC}
 N 6100 470 6100 510 {lab=sinkoff}
