@@ -591,14 +591,18 @@ N 3000 200 3300 200 {lab=vbtcas}
 N 3300 200 3450 200 {lab=vbtcas}
 N 3450 200 3600 200 {lab=vbtcas}
 C {lab_pin.sym} 3600 200 0 1 {name=l128 sig_type=std_logic lab=vbtcas}
-C {capa.sym} 3450 140 0 0 {name=Cwvbtcas value=100f m=1 lvs_ignore=open}
+C {capa.sym} 3450 140 0 0 {name=Cwvbtcas value=200f m=1 lvs_ignore=open}
 C {lab_pin.sym} 3450 110 0 1 {name=l150 sig_type=std_logic lab=VSS}
 N 3450 170 3450 200 {lab=vbtcas}
 T {wiring estimate over the four
 legs. Without it the node floats
 between two off devices at zero,
 and the bias cell's fast ramp
-stops at fast_hot} 3480 60 0 0 0.2 0.2 {}
+stops at fast_hot. With the base-line
+switch in place 100 fF no longer carried
+that ramp, so the layout must give the
+node 200 fF, with a cap_cmim if its
+wiring falls short} 3480 60 0 0 0.2 0.2 {}
 N 3800 200 3900 200 {lab=VBT}
 N 3800 170 3800 200 {lab=VBT}
 
