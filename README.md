@@ -116,7 +116,7 @@ The servo's sense and injection and the drawn output stage together took the cha
 
 ## The VBT sink and the crossing control
 
-The back-terminations return to VBT, and the output's idle-high level sits H_out = 25 ohm x (I_VBT + I_tail / 2) below VCC, where I_VBT is the net current drawn out of VBT. The VBT sink's base hangs from a Vbe multiplier, so its current falls with temperature, and a tap of the ISWING line pulls it down by 25 times any rise in ISWING, so that H_out does not follow ISWING. A 100 uA copy of IREF lifts the multiplier by the tap's standing drop on a resistor of the same kind, so that the tap does not move the sink with the resistor corner. At 105 C and ISWING = 0.60 mA the tail's own share is about 0.39 V, which leaves the settled conducting output pair unit too little Vce at fast_hot, so VBT is also fed from VCC: by 310 ohm, which acts as a conductance on VBT and compresses the spread of H_out over process, and by a diode with about 60 ohm, which conducts when VCC - VBT (twice H_out) passes its Vbe and so pulls H_out down hot and at the fast corners. A Widlar output in the bias cell also takes 3 to 5% of the ISWING current, more when hot, so the tail and swing are that much under 50 times ISWING and the settled unit keeps its Vce over mismatch. In the ratings bench of the `signoff run` above (output stage extracted) H_out is 0.44 to 0.48 V cold and 0.34 to 0.38 V hot over the process corners and both ISWING ends, and the settled conducting unit keeps at least 0.541 V of Vce (fast_hot, IREF at 110 uA), and 0.512 V over 30 mismatch samples there. Two 5 pF cap_cmim from VBT to VCC and a 5 kohm, 1.8 pF damper to VSS make VBT an AC ground for common mode, while its DC level still follows temperature and ISWING.
+The back-terminations return to VBT, and the output's idle-high level sits H_out = 25 ohm x (I_VBT + I_tail / 2) below VCC, where I_VBT is the net current drawn out of VBT. The VBT sink's base hangs from a Vbe multiplier, so its current falls with temperature, and a tap of the ISWING line pulls it down by 25 times any rise in ISWING, so that H_out does not follow ISWING. A 100 uA copy of IREF lifts the multiplier by the tap's standing drop on a resistor of the same kind, so that the tap does not move the sink with the resistor corner. At 105 C and ISWING = 0.60 mA the tail's own share is about 0.39 V, which leaves the settled conducting output pair unit too little Vce at fast_hot, so VBT is also fed from VCC: by 310 ohm, which acts as a conductance on VBT and compresses the spread of H_out over process, and by a diode with about 60 ohm, which conducts when VCC - VBT (twice H_out) passes its Vbe and so pulls H_out down hot and at the fast corners. A Widlar output in the bias cell also takes 3 to 5% of the ISWING current, more when hot, so the tail and swing are that much under 50 times ISWING and the settled unit keeps its Vce over mismatch. In the ratings bench of the `signoff run` above (output stage extracted) H_out is 0.44 to 0.48 V cold and 0.34 to 0.38 V hot over the process corners and both ISWING ends, and the settled conducting unit keeps at least 0.541 V of Vce (fast_hot, IREF at 110 uA), and 0.512 V over 30 mismatch samples there. Two 5 pF cap_cmim from VBT to VCC and a 5 kohm, 1.8 pF damper to VSS make VBT an AC ground for common mode, while its DC level still follows temperature and ISWING. The sink, its cascode lines and both feeds hang from the bias cell's VBTON pin, which the driver ties to VCC. The high-swing variant, whose back-terminations return inside its own output stage, ties VBTON to VSS, and a PMOS switch in the sink's base line then holds every sink device at zero current (Design failures, VBT sink in the high-swing variant).
 
 The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at full steer, through cascodes on VCAS. At an extreme the middle output's offset makes the output pair's common emitter step by about 60 mV between the two data states, and a plain lv NMOS tail followed that step by about 2% of its current (crossing deck with the output stage's schematic, settled levels at tt). The tail is therefore cascoded: 50 units of L = 0.13 um whose gate comes from one such unit on 1.2 kohm, fed through 5 kohm from VCC and held by 5 pF, so that at the crossing point the 55 tail units sit at 0.23 to 0.34 V over the cold corners and tt (`make ladder`, schematic). The headroom is least at slow_cold, where the cascode then has 0.11 V across it, so it holds the tail firmly only in the settled states, which is where the swing is judged. With the middle swing at 0.3 V per side, the output pair also stays fully switched in the state with less drive. The swing changes by at most 1.35% at the extremes at nominal ISWING and 1.54% at ISWING = 0.60 mA (slow_hot, `signoff run` above), against 4.7% before the cascoded tail. The attempts that led here are in `doc/failures.md`.
 

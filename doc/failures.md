@@ -245,3 +245,36 @@ Two further attempts were not kept (chain_start at the five corners, each in a s
 ## Input tail Vce after the VTERM cut
 
 VTERM now sits 0.2 V under VCC from a 4 mA sink, in place of 0.4 V and 8 mA, which takes 4 mA off VCC at tt. Raising VTERM by 0.2 V raised the input tail's Vce by as much, to 1.574 V at fast_hot with 600 mVppd at the pins (prbs bench, `signoff sim` at input_scale = 2), from 1.391 V, which made it the worst conducting npn13G2 of the chain. A 67 ohm resistor in the tail's collector now drops 0.2 V at 3 mA and the tail is back at 1.394 V. At 600 mVppd the input pair's base-collector junction is forward by up to 0.34 V (0.12 V before), and its Vce at half current falls to 0.53 V hot, which leaves no room for a smaller VTERM drop.
+
+## VBT sink in the high-swing variant
+
+The variant's back-terminations return to VBTH inside its own output stage, so nothing draws current out of VBT there, and the bias cell's VBT line first sat on the cell's own feeds. The sink then ran from VCC through Rpu and through Qpd and Rpd, and with its cascode lines it took 8.2 mA at tt for nothing. The variant drew 255.7 mW at tt against the 250 mW limit (123.4 mW from VCC and 132.3 mW from VCCO, prbs bench, schematic blocks, `signoff sim` in a scratch copy). The whole sink current also passed Rpd, which carried 1.75 to 1.80 mA/um at fast_cold and slow_cold against 1.2 (ratings bench of the variant). A scratch copy with only the legs' emitter links left open stopped the current, but the dead cascodes then sat near 1.6 V with nA flowing, and a dead device's nominal current is near zero, so the ramp benches count any current in it as conducting.
+
+The sink now has an off state chosen by a new pin, VBTON. Rpu, Qpd, the cascode line's feed (Rcbf) and the upper cascode's divider hang from VBTON in place of VCC. The driver ties it to VCC, which leaves them as they were, and the variant ties it to VSS. The legs' bases reach vbtg through an lv PMOS switch (Mbase, 800 um), and Mbaseoff holds them at VSS while the switch is off. The switch's gate (sinkoff) sits at 0.45 VCC on a divider of its own, and Moff pulls it to VSS whenever the upper cascode's divider is fed, from a tap at 0.3 VCC on that divider. With VBTON on VSS every sink device has its base at its emitter or nothing on its collector, and Rpu, Qpd and Rpd carry nothing. In the driver the switch drops 0.01 to 0.08 mV of base current, VBT moves by 0.03 to 0.09 mV, and the cell takes 11 to 15 uA more from VCC for the divider (bias cell operating point with the bias_loop bench's loads at the five corners, scratch runs).
+
+We did not put the switch under the legs' emitter resistors. There its on-resistance adds to the legs' 12.5 ohm of ballast, where 0.25 ohm would move the sink by about 1.5%, and its gate could not take the cascode line, which reaches 1.38 V at slow_cold. In the base line it carries only the base current.
+
+Four things were met on the way, each in the benches named (schematic blocks, `signoff sim` in scratch copies).
+
+1. Moff first took its gate from the cascode multiplier's base (cbb). Qkill2 holds that line down until IREF is up, so the driver's sink would have started from a switched-off base line, with the switch holding vbtg across it during every start. The tap on the upper cascode's divider rises with VCC from the start of a ramp instead.
+2. With the tap at 0.45 VCC, Moff's own gate set the driver's static lv figure at 1.12 to 1.18 V (ratings bench). At 0.3 VCC it is 0.71 to 0.79 V.
+3. With the switch in place the bias_start bench's fast ramp stopped with "timestep too small" at fast_hot, 99 ns into the run in xbias.xqvbttop, as the cascode line was released. A pmos of 200 or 400 um, or a smaller pull-down, stopped at the same point. With 200 fF on the upper cascode's emitter node (vbtcas) in place of 100 fF the run settles in 0.286 us, as before the switch. This is a wiring estimate, so the layout must give the node that much.
+4. In a fast ramp the legs' bases first rise with vbtg to about 0.5 V, because sinkoff at 0.45 VCC trails vbtg until VCC passes about 1 V, while the pull-down is still off. A sinkoff that followed VCC from the start (a diode-connected unit under a divider) left the peak at 0.52 V, so it was not kept. The legs then carry at most 58 nA per emitter unit, with 0.20 V of Vce (vcc_first bench of the variant at tt).
+
+The results below are from `signoff sim` at the five corners in scratch copies, before the pin and with the circuit kept. The driver's benches run the extracted output stage with schematic blocks, the variant's run every block as its schematic, and bias_start and bias_loop run the bias cell's schematic alone.
+
+| Figure | Before | After |
+|---|---|---|
+| Variant power at tt, VCC and VCCO (prbs) | 123.44 and 132.28 mW, 255.71 mW in all | 102.88 and 132.28 mW, 235.16 mW in all |
+| Variant swing and largest Vce at tt (prbs) | 0.9562 V, 1.4449 V | 0.9562 V, 1.4449 V |
+| Driver back-termination current (ratings, IREF at 90, 100 and 110 uA) | 6.950 to 10.545 mA | the same within 2 uA |
+| Driver settled Vce (ratings) | 0.5411 V at least | the same within 0.03 mV |
+| Driver rppd density and static Vce (ratings) | 1.0545 mA/um, 1.5744 V at most | unchanged |
+| Driver static lv voltage (ratings) | 1.003 V at most (slow_cold) | 1.115 V at most (slow_cold, xbias.xmbaseoff) |
+| bias_startup, bias_stability | 0.126 to 0.286 us, 75.65 deg at least | the same (0.286 us at fast_hot) |
+| lv voltage in bias_start | 0.90 to 1.02 V | 1.00 to 1.25 V (xbias.xmbaseoff) |
+| lv voltage in the driver's chain_start | 0.98 to 1.02 V | 1.00 to 1.25 V (xbias.xmbaseoff) |
+| Variant's switched-off sink devices in vcc_first (tt, slow_cold, fast_cold) | | at most 0.12 uA per emitter unit, at most 0.23 V of Vce |
+| Variant's largest lv voltage in vcc_first | | 1.17 to 1.30 V (xbias.xmbase) |
+
+Two points stay open. The lv devices on the legs' base line see vbtg whenever the switch is off or the line is pulled down, and vbtg climbs to about 1.25 V during a start before the ISWING tap comes up, so the driver's lv figures rose by up to 0.23 V, and the variant's switch reaches 1.30 V in the fast ramp at slow_cold, 20 mV under the 1.32 V rating. A pull-down that puts no lv pair across vbtg would restore the margin. The variant's vcc_first bench still stops with "timestep too small" at slow_hot and fast_hot in xbias.xqvbttop, as it did before the pin (at 1.01 us and 3.3 ns), and its chain_start and iref_zero benches stop in the output stage's cascode (xout.xqca1) within 2 ps of the start, before and after.
