@@ -267,13 +267,15 @@ The results below are from `signoff sim` at the five corners in scratch copies, 
 |---|---|---|
 | Variant power at tt, VCC and VCCO (prbs) | 123.44 and 132.28 mW, 255.71 mW in all | 102.88 and 132.28 mW, 235.16 mW in all |
 | Variant swing and largest Vce at tt (prbs) | 0.9562 V, 1.4449 V | 0.9562 V, 1.4449 V |
-| Driver back-termination current (ratings, IREF at 90, 100 and 110 uA) | 6.950 to 10.545 mA | the same within 2 uA |
+| Driver swing, largest Vce and power at tt (prbs) | 0.6648 V, 1.447 V, 193.12 mW | 0.6648 V, 1.447 V, 193.16 mW |
+| Driver back-termination current (ratings, IREF at 90, 100 and 110 uA) | 6.822 to 10.545 mA | the same within 2 uA |
 | Driver settled Vce (ratings) | 0.5411 V at least | the same within 0.03 mV |
 | Driver rppd density and static Vce (ratings) | 1.0545 mA/um, 1.5744 V at most | unchanged |
 | Driver static lv voltage (ratings) | 1.003 V at most (slow_cold) | 1.115 V at most (slow_cold, xbias.xmbaseoff) |
 | bias_startup, bias_stability | 0.126 to 0.286 us, 75.65 deg at least | the same (0.286 us at fast_hot) |
 | lv voltage in bias_start | 0.90 to 1.02 V | 1.00 to 1.25 V (xbias.xmbaseoff) |
-| lv voltage in the driver's chain_start | 0.98 to 1.02 V | 1.00 to 1.25 V (xbias.xmbaseoff) |
+| lv voltage in the driver's chain_start | 0.98 to 1.24 V | 1.00 to 1.25 V, up by 0.15 to 0.23 V at tt, slow_cold and fast_cold (xbias.xmbaseoff) |
+| Largest Vce in the driver's chain_start (a pending row) | 2.19 to 2.54 V | 2.19 to 2.53 V, 2.49 V against 2.45 V at fast_hot |
 | Variant's switched-off sink devices in vcc_first (tt, slow_cold, fast_cold) | | at most 0.12 uA per emitter unit, at most 0.23 V of Vce |
 | Variant's largest lv voltage in vcc_first | | 1.17 to 1.30 V (xbias.xmbase) |
 
