@@ -248,7 +248,7 @@ VTERM now sits 0.2 V under VCC from a 4 mA sink, in place of 0.4 V and 8 mA, whi
 
 ## VBT sink in the high-swing variant
 
-The variant's back-terminations return to VBTH inside its own output stage, so nothing draws current out of VBT there, and the bias cell's VBT line first sat on the cell's own feeds. The sink then ran from VCC through Rpu and through Qpd and Rpd, and with its cascode lines it took 8.2 mA at tt for nothing. The variant drew 255.7 mW at tt against the 250 mW limit (123.4 mW from VCC and 132.3 mW from VCCO, prbs bench, schematic blocks, `signoff sim` in a scratch copy). The whole sink current also passed Rpd, which carried 1.75 to 1.80 mA/um at fast_cold and slow_cold against 1.2 (ratings bench of the variant). A scratch copy with only the legs' emitter links left open stopped the current, but the dead cascodes then sat near 1.6 V with nA flowing, and a dead device's nominal current is near zero, so the ramp benches count any current in it as conducting.
+The variant's back-terminations return to VBTH inside its own output stage, so nothing draws current out of VBT there, and the bias cell's VBT line first sat on the cell's own feeds. The sink then ran from VCC through Rpu and through Qpd and Rpd, and with its cascode lines it took 8.2 mA at tt for nothing. The variant drew 255.7 mW at tt against the 250 mW limit (123.4 mW from VCC and 132.3 mW from VCCO, prbs bench, schematic blocks, `signoff sim` in a scratch copy). The whole sink current also passed Rpd, which carried 1.75 mA/um at fast_cold against 1.2, and 2.07 mA/um with IREF at 110 uA (ratings bench of the variant). A scratch copy with only the legs' emitter links left open stopped the current, but the dead cascodes then sat near 1.6 V with nA flowing, and a dead device's nominal current is near zero, so the ramp benches count any current in it as conducting.
 
 The sink now has an off state chosen by a new pin, VBTON. Rpu, Qpd, the cascode line's feed (Rcbf) and the upper cascode's divider hang from VBTON in place of VCC. The driver ties it to VCC, which leaves them as they were, and the variant ties it to VSS. The legs' bases reach vbtg through an lv PMOS switch (Mbase, 800 um), and Mbaseoff holds them at VSS while the switch is off. The switch's gate (sinkoff) sits at 0.45 VCC on a divider of its own, and Moff pulls it to VSS whenever the upper cascode's divider is fed, from a tap at 0.3 VCC on that divider. With VBTON on VSS every sink device has its base at its emitter or nothing on its collector, and Rpu, Qpd and Rpd carry nothing. In the driver the switch drops 0.01 to 0.08 mV of base current, VBT moves by 0.03 to 0.09 mV, and the cell takes 11 to 15 uA more from VCC for the divider (bias cell operating point with the bias_loop bench's loads at the five corners, scratch runs).
 
@@ -267,6 +267,7 @@ The results below are from `signoff sim` at the five corners in scratch copies, 
 |---|---|---|
 | Variant power at tt, VCC and VCCO (prbs) | 123.44 and 132.28 mW, 255.71 mW in all | 102.88 and 132.28 mW, 235.16 mW in all |
 | Variant swing and largest Vce at tt (prbs) | 0.9562 V, 1.4449 V | 0.9562 V, 1.4449 V |
+| Variant's largest rppd density (ratings) | 2.07 mA/um in xbias.xrpd at fast_cold | 1.028 mA/um in xout.xrtp at tt, with Rpd and Rpu carrying nothing (fast_cold not run) |
 | Driver swing, largest Vce and power at tt (prbs) | 0.6648 V, 1.447 V, 193.12 mW | 0.6648 V, 1.447 V, 193.16 mW |
 | Driver back-termination current (ratings, IREF at 90, 100 and 110 uA) | 6.822 to 10.545 mA | the same within 2 uA |
 | Driver settled Vce (ratings) | 0.5411 V at least | the same within 0.03 mV |
