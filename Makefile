@@ -118,6 +118,11 @@ HV_NODESET := build/nodeset/leira_drive_hv.inc
 HV_BENCHES := prbs crossing ac swing_temp ratings s22 vce_dc iswing_zero chain_start iref_zero
 HV_DECKS := $(HV_BENCHES:%=build/benches/hv/%.sp)
 
+# A deck that starts from all nodes at zero (uic) ramps VCCO in its first nanosecond. A
+# step there charges every capacitor on VCCO in one time point, and ngspice stops on a
+# too-small timestep in the output cascodes at 2 ps.
+UIC_BENCHES := chain_start iref_zero
+
 hv: $(HV_PROBES) $(HV_NODESET) $(HV_DECKS)
 
 build/probes/leira_drive_hv_npn.inc: spice/leira_drive_hv.spice $(HV_NETLISTS) tools/probes.py
@@ -138,6 +143,7 @@ build/benches/hv/%.sp: benches/%.sp Makefile
 	sed -e 's|^LEIRA-DRIVE |LEIRA-DRIVE-HV |' -e 's|spice/leira_drive\.spice|spice/leira_drive_hv.spice|' \
 	  -e 's|benches/fixture\.inc|benches/fixture_hv.inc|' -e 's|nodeset/leira_drive\.inc|nodeset/leira_drive_hv.inc|' \
 	  -e 's|probes/leira_drive_|probes/leira_drive_hv_|' -e 's|^\(\.save .*v(vcc) i(vcc)\)|\1 v(vcco) i(vcco)|' \
+	  $(if $(filter $(UIC_BENCHES),$*),-e 's|^option method=gear|alterparam vcco_delay=0\nreset\n&|') \
 	  $< > $@
 
 benches/prbs7_source.inc: benches/prbs7.py measure/prbs.py

@@ -133,10 +133,13 @@ the filtered tail, so this sink
 regulates the pair's emitters to
 about 0.45 V when VCC or the
 temperature is high} -1770 200 0 0 0.2 0.2 {}
-T {npn cascodes on VCASH, 21 separate units a side} -1200 -860 0 0 0.3 0.3 {}
+T {npn cascodes on VCASH, seven Nx=3 devices a side} -1200 -860 0 0 0.3 0.3 {}
+T {The pair sets the current, so the cascodes' mismatch hardly matters and
+fewer model instances save simulation time. Three Nx=7 devices a side lost
+the operating point at tt.} -1200 -820 0 0 0.2 0.2 {}
 T {switching pair, 21 separate units a side, 1.7 mA each} -1200 360 0 0 0.3 0.3 {}
 T {each unit its own instance, because the kit draws mismatch once per instance} -1200 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -1300 -600 0 0 {name=QCA1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -1300 -600 0 0 {name=QCA1 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} -1280 -600 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1320 -600 0 0 {name=l44 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -1300 200 0 0 {name=QPA1 model=npn13G2 spiceprefix=X Nx=1}
@@ -145,7 +148,7 @@ C {lab_pin.sym} -1320 200 0 0 {name=l46 sig_type=std_logic lab=PBP}
 N -1280 -630 -1280 -700 {lab=OUTN}
 N -1280 -570 -1280 170 {lab=CA}
 N -1280 230 -1280 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -1220 -600 0 0 {name=QCA2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -1220 -600 0 0 {name=QCA2 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} -1200 -600 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1240 -600 0 0 {name=l48 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -1220 200 0 0 {name=QPA2 model=npn13G2 spiceprefix=X Nx=1}
@@ -154,7 +157,7 @@ C {lab_pin.sym} -1240 200 0 0 {name=l50 sig_type=std_logic lab=PBP}
 N -1200 -630 -1200 -700 {lab=OUTN}
 N -1200 -570 -1200 170 {lab=CA}
 N -1200 230 -1200 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -1140 -600 0 0 {name=QCA3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -1140 -600 0 0 {name=QCA3 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} -1120 -600 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1160 -600 0 0 {name=l52 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -1140 200 0 0 {name=QPA3 model=npn13G2 spiceprefix=X Nx=1}
@@ -163,7 +166,7 @@ C {lab_pin.sym} -1160 200 0 0 {name=l54 sig_type=std_logic lab=PBP}
 N -1120 -630 -1120 -700 {lab=OUTN}
 N -1120 -570 -1120 170 {lab=CA}
 N -1120 230 -1120 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -1060 -600 0 0 {name=QCA4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -1060 -600 0 0 {name=QCA4 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} -1040 -600 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1080 -600 0 0 {name=l56 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -1060 200 0 0 {name=QPA4 model=npn13G2 spiceprefix=X Nx=1}
@@ -172,7 +175,7 @@ C {lab_pin.sym} -1080 200 0 0 {name=l58 sig_type=std_logic lab=PBP}
 N -1040 -630 -1040 -700 {lab=OUTN}
 N -1040 -570 -1040 170 {lab=CA}
 N -1040 230 -1040 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -980 -600 0 0 {name=QCA5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -980 -600 0 0 {name=QCA5 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} -960 -600 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1000 -600 0 0 {name=l60 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -980 200 0 0 {name=QPA5 model=npn13G2 spiceprefix=X Nx=1}
@@ -181,7 +184,7 @@ C {lab_pin.sym} -1000 200 0 0 {name=l62 sig_type=std_logic lab=PBP}
 N -960 -630 -960 -700 {lab=OUTN}
 N -960 -570 -960 170 {lab=CA}
 N -960 230 -960 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -900 -600 0 0 {name=QCA6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -900 -600 0 0 {name=QCA6 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} -880 -600 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -920 -600 0 0 {name=l64 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -900 200 0 0 {name=QPA6 model=npn13G2 spiceprefix=X Nx=1}
@@ -190,7 +193,7 @@ C {lab_pin.sym} -920 200 0 0 {name=l66 sig_type=std_logic lab=PBP}
 N -880 -630 -880 -700 {lab=OUTN}
 N -880 -570 -880 170 {lab=CA}
 N -880 230 -880 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -820 -600 0 0 {name=QCA7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -820 -600 0 0 {name=QCA7 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} -800 -600 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -840 -600 0 0 {name=l68 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -820 200 0 0 {name=QPA7 model=npn13G2 spiceprefix=X Nx=1}
@@ -199,130 +202,74 @@ C {lab_pin.sym} -840 200 0 0 {name=l70 sig_type=std_logic lab=PBP}
 N -800 -630 -800 -700 {lab=OUTN}
 N -800 -570 -800 170 {lab=CA}
 N -800 230 -800 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -740 -600 0 0 {name=QCA8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -720 -600 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -760 -600 0 0 {name=l72 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -740 200 0 0 {name=QPA8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -720 200 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -760 200 0 0 {name=l74 sig_type=std_logic lab=PBP}
-N -720 -630 -720 -700 {lab=OUTN}
 N -720 -570 -720 170 {lab=CA}
 N -720 230 -720 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -660 -600 0 0 {name=QCA9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -640 -600 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -680 -600 0 0 {name=l76 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -660 200 0 0 {name=QPA9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -640 200 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -680 200 0 0 {name=l78 sig_type=std_logic lab=PBP}
-N -640 -630 -640 -700 {lab=OUTN}
 N -640 -570 -640 170 {lab=CA}
 N -640 230 -640 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -580 -600 0 0 {name=QCA10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -560 -600 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -600 -600 0 0 {name=l80 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -580 200 0 0 {name=QPA10 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -560 200 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -600 200 0 0 {name=l82 sig_type=std_logic lab=PBP}
-N -560 -630 -560 -700 {lab=OUTN}
 N -560 -570 -560 170 {lab=CA}
 N -560 230 -560 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -500 -600 0 0 {name=QCA11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -480 -600 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -520 -600 0 0 {name=l84 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -500 200 0 0 {name=QPA11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -480 200 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -520 200 0 0 {name=l86 sig_type=std_logic lab=PBP}
-N -480 -630 -480 -700 {lab=OUTN}
 N -480 -570 -480 170 {lab=CA}
 N -480 230 -480 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -420 -600 0 0 {name=QCA12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -400 -600 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -440 -600 0 0 {name=l88 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -420 200 0 0 {name=QPA12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -400 200 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -440 200 0 0 {name=l90 sig_type=std_logic lab=PBP}
-N -400 -630 -400 -700 {lab=OUTN}
 N -400 -570 -400 170 {lab=CA}
 N -400 230 -400 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -340 -600 0 0 {name=QCA13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -320 -600 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -360 -600 0 0 {name=l92 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -340 200 0 0 {name=QPA13 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -320 200 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -360 200 0 0 {name=l94 sig_type=std_logic lab=PBP}
-N -320 -630 -320 -700 {lab=OUTN}
 N -320 -570 -320 170 {lab=CA}
 N -320 230 -320 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -260 -600 0 0 {name=QCA14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -240 -600 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -280 -600 0 0 {name=l96 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -260 200 0 0 {name=QPA14 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -240 200 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -280 200 0 0 {name=l98 sig_type=std_logic lab=PBP}
-N -240 -630 -240 -700 {lab=OUTN}
 N -240 -570 -240 170 {lab=CA}
 N -240 230 -240 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -180 -600 0 0 {name=QCA15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -160 -600 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -200 -600 0 0 {name=l100 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -180 200 0 0 {name=QPA15 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -160 200 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -200 200 0 0 {name=l102 sig_type=std_logic lab=PBP}
-N -160 -630 -160 -700 {lab=OUTN}
 N -160 -570 -160 170 {lab=CA}
 N -160 230 -160 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -100 -600 0 0 {name=QCA16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -80 -600 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -120 -600 0 0 {name=l104 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -100 200 0 0 {name=QPA16 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -80 200 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -120 200 0 0 {name=l106 sig_type=std_logic lab=PBP}
-N -80 -630 -80 -700 {lab=OUTN}
 N -80 -570 -80 170 {lab=CA}
 N -80 230 -80 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} -20 -600 0 0 {name=QCA17 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 0 -600 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -40 -600 0 0 {name=l108 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} -20 200 0 0 {name=QPA17 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 0 200 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 200 0 0 {name=l110 sig_type=std_logic lab=PBP}
-N 0 -630 0 -700 {lab=OUTN}
 N 0 -570 0 170 {lab=CA}
 N 0 230 0 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 60 -600 0 0 {name=QCA18 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 80 -600 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 40 -600 0 0 {name=l112 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 60 200 0 0 {name=QPA18 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 80 200 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 40 200 0 0 {name=l114 sig_type=std_logic lab=PBP}
-N 80 -630 80 -700 {lab=OUTN}
 N 80 -570 80 170 {lab=CA}
 N 80 230 80 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 140 -600 0 0 {name=QCA19 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 160 -600 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 -600 0 0 {name=l116 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 140 200 0 0 {name=QPA19 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 160 200 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 200 0 0 {name=l118 sig_type=std_logic lab=PBP}
-N 160 -630 160 -700 {lab=OUTN}
 N 160 -570 160 170 {lab=CA}
 N 160 230 160 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 220 -600 0 0 {name=QCA20 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 240 -600 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 200 -600 0 0 {name=l120 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 220 200 0 0 {name=QPA20 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 240 200 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 200 0 0 {name=l122 sig_type=std_logic lab=PBP}
-N 240 -630 240 -700 {lab=OUTN}
 N 240 -570 240 170 {lab=CA}
 N 240 230 240 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 300 -600 0 0 {name=QCA21 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 -600 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 -600 0 0 {name=l124 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 300 200 0 0 {name=QPA21 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 200 0 1 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 200 0 0 {name=l126 sig_type=std_logic lab=PBP}
-N 320 -630 320 -700 {lab=OUTN}
 N 320 -570 320 170 {lab=CA}
 N 320 230 320 300 {lab=TAIL}
 N -1280 -700 -1200 -700 {lab=OUTN}
@@ -388,7 +335,7 @@ N 240 300 320 300 {lab=TAIL}
 C {lab_pin.sym} 320 -700 0 1 {name=l127 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 320 -100 0 1 {name=l128 sig_type=std_logic lab=CA}
 C {lab_pin.sym} 320 300 0 1 {name=l129 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 600 -600 0 0 {name=QCB1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 -600 0 0 {name=QCB1 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 620 -600 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -600 0 0 {name=l131 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 600 200 0 0 {name=QPB1 model=npn13G2 spiceprefix=X Nx=1}
@@ -397,7 +344,7 @@ C {lab_pin.sym} 580 200 0 0 {name=l133 sig_type=std_logic lab=PBN}
 N 620 -630 620 -700 {lab=OUTP}
 N 620 -570 620 170 {lab=CB}
 N 620 230 620 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 680 -600 0 0 {name=QCB2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 680 -600 0 0 {name=QCB2 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 700 -600 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 -600 0 0 {name=l135 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 680 200 0 0 {name=QPB2 model=npn13G2 spiceprefix=X Nx=1}
@@ -406,7 +353,7 @@ C {lab_pin.sym} 660 200 0 0 {name=l137 sig_type=std_logic lab=PBN}
 N 700 -630 700 -700 {lab=OUTP}
 N 700 -570 700 170 {lab=CB}
 N 700 230 700 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 760 -600 0 0 {name=QCB3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 760 -600 0 0 {name=QCB3 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 780 -600 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 -600 0 0 {name=l139 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 760 200 0 0 {name=QPB3 model=npn13G2 spiceprefix=X Nx=1}
@@ -415,7 +362,7 @@ C {lab_pin.sym} 740 200 0 0 {name=l141 sig_type=std_logic lab=PBN}
 N 780 -630 780 -700 {lab=OUTP}
 N 780 -570 780 170 {lab=CB}
 N 780 230 780 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 840 -600 0 0 {name=QCB4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 840 -600 0 0 {name=QCB4 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 860 -600 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -600 0 0 {name=l143 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 840 200 0 0 {name=QPB4 model=npn13G2 spiceprefix=X Nx=1}
@@ -424,7 +371,7 @@ C {lab_pin.sym} 820 200 0 0 {name=l145 sig_type=std_logic lab=PBN}
 N 860 -630 860 -700 {lab=OUTP}
 N 860 -570 860 170 {lab=CB}
 N 860 230 860 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 920 -600 0 0 {name=QCB5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 920 -600 0 0 {name=QCB5 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 940 -600 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 -600 0 0 {name=l147 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 920 200 0 0 {name=QPB5 model=npn13G2 spiceprefix=X Nx=1}
@@ -433,7 +380,7 @@ C {lab_pin.sym} 900 200 0 0 {name=l149 sig_type=std_logic lab=PBN}
 N 940 -630 940 -700 {lab=OUTP}
 N 940 -570 940 170 {lab=CB}
 N 940 230 940 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1000 -600 0 0 {name=QCB6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 -600 0 0 {name=QCB6 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1020 -600 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 -600 0 0 {name=l151 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1000 200 0 0 {name=QPB6 model=npn13G2 spiceprefix=X Nx=1}
@@ -442,7 +389,7 @@ C {lab_pin.sym} 980 200 0 0 {name=l153 sig_type=std_logic lab=PBN}
 N 1020 -630 1020 -700 {lab=OUTP}
 N 1020 -570 1020 170 {lab=CB}
 N 1020 230 1020 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1080 -600 0 0 {name=QCB7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1080 -600 0 0 {name=QCB7 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1100 -600 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 -600 0 0 {name=l155 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1080 200 0 0 {name=QPB7 model=npn13G2 spiceprefix=X Nx=1}
@@ -451,130 +398,74 @@ C {lab_pin.sym} 1060 200 0 0 {name=l157 sig_type=std_logic lab=PBN}
 N 1100 -630 1100 -700 {lab=OUTP}
 N 1100 -570 1100 170 {lab=CB}
 N 1100 230 1100 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1160 -600 0 0 {name=QCB8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1180 -600 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1140 -600 0 0 {name=l159 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1160 200 0 0 {name=QPB8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1180 200 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1140 200 0 0 {name=l161 sig_type=std_logic lab=PBN}
-N 1180 -630 1180 -700 {lab=OUTP}
 N 1180 -570 1180 170 {lab=CB}
 N 1180 230 1180 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1240 -600 0 0 {name=QCB9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1260 -600 0 1 {name=l162 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 -600 0 0 {name=l163 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1240 200 0 0 {name=QPB9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1260 200 0 1 {name=l164 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l165 sig_type=std_logic lab=PBN}
-N 1260 -630 1260 -700 {lab=OUTP}
 N 1260 -570 1260 170 {lab=CB}
 N 1260 230 1260 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1320 -600 0 0 {name=QCB10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1340 -600 0 1 {name=l166 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1300 -600 0 0 {name=l167 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1320 200 0 0 {name=QPB10 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1340 200 0 1 {name=l168 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 200 0 0 {name=l169 sig_type=std_logic lab=PBN}
-N 1340 -630 1340 -700 {lab=OUTP}
 N 1340 -570 1340 170 {lab=CB}
 N 1340 230 1340 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1400 -600 0 0 {name=QCB11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 -600 0 1 {name=l170 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 -600 0 0 {name=l171 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1400 200 0 0 {name=QPB11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 200 0 1 {name=l172 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 200 0 0 {name=l173 sig_type=std_logic lab=PBN}
-N 1420 -630 1420 -700 {lab=OUTP}
 N 1420 -570 1420 170 {lab=CB}
 N 1420 230 1420 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1480 -600 0 0 {name=QCB12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1500 -600 0 1 {name=l174 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 -600 0 0 {name=l175 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1480 200 0 0 {name=QPB12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1500 200 0 1 {name=l176 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 200 0 0 {name=l177 sig_type=std_logic lab=PBN}
-N 1500 -630 1500 -700 {lab=OUTP}
 N 1500 -570 1500 170 {lab=CB}
 N 1500 230 1500 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1560 -600 0 0 {name=QCB13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1580 -600 0 1 {name=l178 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1540 -600 0 0 {name=l179 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1560 200 0 0 {name=QPB13 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1580 200 0 1 {name=l180 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 200 0 0 {name=l181 sig_type=std_logic lab=PBN}
-N 1580 -630 1580 -700 {lab=OUTP}
 N 1580 -570 1580 170 {lab=CB}
 N 1580 230 1580 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1640 -600 0 0 {name=QCB14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1660 -600 0 1 {name=l182 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 -600 0 0 {name=l183 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1640 200 0 0 {name=QPB14 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1660 200 0 1 {name=l184 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 200 0 0 {name=l185 sig_type=std_logic lab=PBN}
-N 1660 -630 1660 -700 {lab=OUTP}
 N 1660 -570 1660 170 {lab=CB}
 N 1660 230 1660 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1720 -600 0 0 {name=QCB15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1740 -600 0 1 {name=l186 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 -600 0 0 {name=l187 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1720 200 0 0 {name=QPB15 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1740 200 0 1 {name=l188 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 200 0 0 {name=l189 sig_type=std_logic lab=PBN}
-N 1740 -630 1740 -700 {lab=OUTP}
 N 1740 -570 1740 170 {lab=CB}
 N 1740 230 1740 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1800 -600 0 0 {name=QCB16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 -600 0 1 {name=l190 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 -600 0 0 {name=l191 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1800 200 0 0 {name=QPB16 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 200 0 1 {name=l192 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 200 0 0 {name=l193 sig_type=std_logic lab=PBN}
-N 1820 -630 1820 -700 {lab=OUTP}
 N 1820 -570 1820 170 {lab=CB}
 N 1820 230 1820 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1880 -600 0 0 {name=QCB17 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1900 -600 0 1 {name=l194 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1860 -600 0 0 {name=l195 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1880 200 0 0 {name=QPB17 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1900 200 0 1 {name=l196 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 200 0 0 {name=l197 sig_type=std_logic lab=PBN}
-N 1900 -630 1900 -700 {lab=OUTP}
 N 1900 -570 1900 170 {lab=CB}
 N 1900 230 1900 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 1960 -600 0 0 {name=QCB18 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1980 -600 0 1 {name=l198 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 -600 0 0 {name=l199 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 1960 200 0 0 {name=QPB18 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1980 200 0 1 {name=l200 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 200 0 0 {name=l201 sig_type=std_logic lab=PBN}
-N 1980 -630 1980 -700 {lab=OUTP}
 N 1980 -570 1980 170 {lab=CB}
 N 1980 230 1980 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 2040 -600 0 0 {name=QCB19 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2060 -600 0 1 {name=l202 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 -600 0 0 {name=l203 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 2040 200 0 0 {name=QPB19 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2060 200 0 1 {name=l204 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 200 0 0 {name=l205 sig_type=std_logic lab=PBN}
-N 2060 -630 2060 -700 {lab=OUTP}
 N 2060 -570 2060 170 {lab=CB}
 N 2060 230 2060 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 2120 -600 0 0 {name=QCB20 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2140 -600 0 1 {name=l206 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2100 -600 0 0 {name=l207 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 2120 200 0 0 {name=QPB20 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2140 200 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2100 200 0 0 {name=l209 sig_type=std_logic lab=PBN}
-N 2140 -630 2140 -700 {lab=OUTP}
 N 2140 -570 2140 170 {lab=CB}
 N 2140 230 2140 300 {lab=TAIL}
-C {sg13g2_pr/npn13G2.sym} 2200 -600 0 0 {name=QCB21 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2220 -600 0 1 {name=l210 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 -600 0 0 {name=l211 sig_type=std_logic lab=VCASH}
 C {sg13g2_pr/npn13G2.sym} 2200 200 0 0 {name=QPB21 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2220 200 0 1 {name=l212 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 200 0 0 {name=l213 sig_type=std_logic lab=PBN}
-N 2220 -630 2220 -700 {lab=OUTP}
 N 2220 -570 2220 170 {lab=CB}
 N 2220 230 2220 300 {lab=TAIL}
 N 620 -700 700 -700 {lab=OUTP}
@@ -825,6 +716,14 @@ master's current. The swing then moves 10% rather
 than 15% from 0.52 to 0.60 mA of ISWING, and the
 added part rises at the low-resistance corner,
 where the back-terminations give less swing per mA} -1000 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 640 0 0 {name=RTD model=rppd spiceprefix=X body=VSS w=1e-6 l=7.6e-6 b=0 m=1}
+N 100 610 100 580 {lab=TAIL}
+C {lab_pin.sym} 100 580 3 0 {name=l338 sig_type=std_logic lab=TAIL}
+N 100 670 100 700 {lab=VSS}
+C {lab_pin.sym} 100 700 1 0 {name=l339 sig_type=std_logic lab=VSS}
+T {2 kohm: with the tail off, TAIL
+would float to 1.33 V at fast_hot,
+over MST's lv rating} 60 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 640 0 0 {name=RTF model=rppd spiceprefix=X body=VSS w=1e-6 l=76.65e-6 b=0 m=1}
 N 300 610 300 580 {lab=TAIL}
 C {lab_pin.sym} 300 580 3 0 {name=l273 sig_type=std_logic lab=TAIL}
