@@ -245,3 +245,35 @@ Two further attempts were not kept (chain_start at the five corners, each in a s
 ## Input tail Vce after the VTERM cut
 
 VTERM now sits 0.2 V under VCC from a 4 mA sink, in place of 0.4 V and 8 mA, which takes 4 mA off VCC at tt. Raising VTERM by 0.2 V raised the input tail's Vce by as much, to 1.574 V at fast_hot with 600 mVppd at the pins (prbs bench, `signoff sim` at input_scale = 2), from 1.391 V, which made it the worst conducting npn13G2 of the chain. A 67 ohm resistor in the tail's collector now drops 0.2 V at 3 mA and the tail is back at 1.394 V. At 600 mVppd the input pair's base-collector junction is forward by up to 0.34 V (0.12 V before), and its Vce at half current falls to 0.53 V hot, which leaves no room for a smaller VTERM drop.
+
+## Variant's uic benches with VCCO full at zero time
+
+The variant's chain_start bench stopped 2 ps into its 10 ns ramp at every corner ("timestep too small" in the output cascodes), so vce_vcco_first and its neighbours had no value. The bench holds VCCO full from the first time point while every node starts at zero (`uic`), so that point had to charge VBTH's 10 pF and every other capacitor on VCCO at once. The variant's copies of chain_start and iref_zero now ramp VCCO in their first nanosecond, still well ahead of VCC's 10 ns ramp, and the driver's decks are unchanged. A scratch copy of the tt deck ran through both ramps that way.
+
+Once iref_zero ran through, it showed the tail device xout.xmst at 1.333 V at fast_hot. With IREF missing the tail is off and TAIL floats one tiny Vbe under the pair's bases, which sit at 1.91 V there. A 2 kohm rppd from TAIL to VSS brings it to 1.268 V (iref_zero deck at fast_hot, scratch run, schematic) and takes 0.2 mA, about 0.55% of the tail, in normal operation.
+
+## Variant start-up with VCCO up
+
+vce_vcco_first still misses in the output stage's own devices, and no gate on VCC or on the follower level can mend it. These are the stage's worst conducting devices, from `signoff sim signoff/leira_drive_hv.toml chain_start` at the five corners on the schematic:
+
+| Corner | Pair unit, 10 ns ramp (VCC full) | Pair unit, 10 us ramp | VCASH sink QFX, 10 us ramp | VCASH sink QXC, 10 ns ramp | Whole chain outside the stage |
+|---|---|---|---|---|---|
+| tt | 2.04 V | 2.38 V | 2.37 V | 2.51 V | 2.37 V (xbias.xqrep) |
+| fast_cold | 2.20 V | 2.47 V | 2.49 V | 2.75 V | 2.52 V (xbias.xqrep) |
+| fast_hot | 2.13 V | 2.64 V | 2.62 V | 2.69 V | 2.48 V (xbias.xqrep) |
+| slow_cold | 1.82 V | 2.16 V | 2.16 V | 2.58 V | 2.23 V (xbias.xqrep) |
+| slow_hot | 1.88 V | 2.29 V | 2.29 V | 2.42 V | 2.18 V (xbias.xqrep) |
+
+The first column decides it. The pair units break 1.6 V 40 to 80 ns after VCC is full, when the kill device lets go, so holding the tail until VCC or the followers are up only moves the fault to the moment the gate opens. Nothing in the stage drops voltage from VCCO until the tail runs. VBTH sits below VCCO by the tail's share of the swing, so at 10% of the tail (the row's threshold) it is only 0.09 V down, VCASH follows it 0.1 to 0.3 V lower, and the pair's Vce is about VCASH minus the pair's base. With VCC full and the bases at the follower level (1.39 V at tt) that would be about 1.6 V at tt, and 0.17 V more where VCCO is 3.465 V. As run it is 2.0 V, because TF charged to 0.45 V while the tail was held off and floated high, so the level-shift sinks pull the bases a further 0.55 V down just as the tail starts. QXC (its MOS reads TF too) conducts while the tail is still held off, with its collector one Vbe under VCCO. The vcc_first bench meets the same thing when VCCO ramps in 10 ns under a biased chain: QXC 2.08 V, QFX 1.97 V and the pair 1.87 V at tt, and QXC 2.05 V at fast_cold (`signoff sim signoff/leira_drive_hv.toml vcc_first`, schematic).
+
+A fix has to drop voltage from VCCO before the tail current does. One way is to take VCASH from a fixed drop below VCCO, set by a bias current, until the tail has about half its current, and hand over to the VBTH follower above that. TF would also be held at zero while the kill is on, so that the level-shift and VCASH sinks start from zero. At VCCO = 3.465 V the pair and cascode then share about 3.0 V at the 10% point, so the hand-over level must split it within about 0.1 V at every corner. That is a new circuit with its own window.
+
+One attempt, not kept, tested the first half in scratch runs of the chain_start deck at the five corners (schematic). A follower off a 10k/40k rppd divider from VCCO, with a diode from VCASH to its emitter, held VCASH at or below 0.8 VCCO, and a small NMOS on K held TF at zero while the kill was on. Normal operation did not move (VCASH 2.242 V at tt and 2.330 V at fast_cold, as before). In the 10 ns ramp the pair units fell to 1.33 V at tt and under 1.52 V at fast_cold, slow_cold and slow_hot, but fast_hot still gave 1.76 V. Three things were left. In the 10 us ramp the tail still starts with VCC near 1.6 V (pair 1.67 to 2.09 V), so a gate on the follower level is needed as well. The VCASH sinks QFX and QXC stayed at 1.67 to 2.65 V, because they draw through ER, which the VBTH follower holds one Vbe under VCCO however low VCASH is, so the ceiling belongs on that follower's base. The level-shift and follower sinks read 1.52 to 1.78 V while VBN overshoots to 1.47 V.
+
+## vcc_first stopping in the bias cell
+
+The vcc_first bench stops with "timestep too small" in xbias.xqvbttop, the VBT sink's upper cascode, at fast_hot (3.3 ns, VCC still ramping and VCCO at zero) and at slow_hot (54 ns; 1.01 us, as VCCO starts, before the tail bleed). Earlier runs also stopped at fast_cold (49 ns). The time point moves with small changes of the netlist. With the output stage taken out of the chain (a diagnosis only), fast_hot still stops at 3.3 ns in the same device, so the bias cell does it alone there. The slow_hot deck of that time ran through without the stage, so there the stage at least sets the moment. Feeding the tail's gate through 3 kohm and shunting it there instead of at ISWING, so that the bias cell's xqsh no longer sees ISWING pulled to VSS, changed neither stop. In the variant the VBT sink's collector has only its pull-ups, and the bench should be run again once that sink can be switched off.
+
+## Output cascodes as multi-emitter devices
+
+The pair sets the current, so the cascodes' mismatch hardly matters, and they no longer need one instance per unit. With three Nx=7 devices a side, the prbs bench's operating point at tt failed after gmin stepping, source stepping and the transient operating point, even with a regenerated seed. Seven Nx=3 devices a side solved, as the 21 units had. With seven a side, the prbs deck at tt took 45.4 s against 52.1 s, with both decks run side by side on the same machine load (6,868 time points each). Its figures held: swing 0.95618 V both ways, largest Vce 1.445 against 1.4449 V, rise 9.89 against 10.03 ps (`signoff sim signoff/leira_drive_hv.toml prbs --corner tt`, schematic).
