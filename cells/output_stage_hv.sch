@@ -535,17 +535,18 @@ T {CA, the A units' collectors, sit one
 Vbe under VCASH, so the pair takes
 what VCC and VCCO leave between them} -1300 -80 0 0 0.2 0.2 {}
 T {back-terminations to VBTH, which has no DC sink} 900 -1220 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2600 -1000 0 0 {name=RTP model=rppd spiceprefix=X body=VSS w=10e-6 l=1.655e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 -1000 0 0 {name=RTP model=rppd spiceprefix=X body=VSS w=11e-6 l=1.847e-6 b=0 m=1}
 N 2600 -1030 2600 -1060 {lab=VBTH}
 C {lab_pin.sym} 2600 -1060 3 0 {name=l217 sig_type=std_logic lab=VBTH}
 N 2600 -970 2600 -940 {lab=OUTP}
 C {lab_pin.sym} 2600 -940 1 0 {name=l218 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/rppd.sym} 2800 -1000 0 0 {name=RTN model=rppd spiceprefix=X body=VSS w=10e-6 l=1.655e-6 b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -1000 0 0 {name=RTN model=rppd spiceprefix=X body=VSS w=11e-6 l=1.847e-6 b=0 m=1}
 N 2800 -1030 2800 -1060 {lab=VBTH}
 C {lab_pin.sym} 2800 -1060 3 0 {name=l219 sig_type=std_logic lab=VBTH}
 N 2800 -970 2800 -940 {lab=OUTN}
 C {lab_pin.sym} 2800 -940 1 0 {name=l220 sig_type=std_logic lab=OUTN}
-T {50 ohm, 10 um wide} 2640 -1040 0 0 0.2 0.2 {}
+T {50 ohm, 11 um wide: 11.7 mA at fast_cold,
+ISWING 0.60 mA, is 1.06 mA/um} 2640 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 -1000 0 0 {name=CB1 model=cap_cmim spiceprefix=X w=57.7e-6 l=57.7e-6 m=1}
 N 3000 -1030 3000 -1060 {lab=VCCO}
 C {lab_pin.sym} 3000 -1060 3 0 {name=l221 sig_type=std_logic lab=VCCO}
