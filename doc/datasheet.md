@@ -157,6 +157,10 @@ The eyes, the small-signal curves and the swing against temperature are from the
 
 *DC swing per side (the worse side) from -40 to 105 C at fixed ISWING, swing_temp bench at the five corners. Transistors, output stage extracted, other blocks schematic (`make datasheet`). The bench sets each temperature itself, so two corners that differ only in temperature give one curve, which is labelled with both.*
 
+![Swing against ISWING](datasheet_swing_iswing.png)
+
+*DC swing per side (the worse side) against ISWING from 0.30 to 0.70 mA, swing_iswing bench at slow_cold, tt and fast_cold, which span the resistor corners. Transistors, output stage extracted, other blocks schematic (`make datasheet`).*
+
 ![Output swing against ISWING, model](model_swing_iswing.png)
 
 *Output swing per side against ISWING on the model, PRBS7 at tt (`make model-records`, with the parameters that the model bench fitted at tt from its block runs). The swing line is fitted from output stage runs at 0.40, 0.52 and 0.60 mA, so the points outside the stated range are extrapolated. Model, not transistors.*
