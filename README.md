@@ -30,9 +30,9 @@ The output stage is drawn in Magic from the kit's PCells, and every bench of the
 
 ## Results
 
-The figures below come from `signoff run signoff/leira_drive.toml` on this design (18 minutes on 8 cores with the planted faults), and `.ci/run` on a clean clone repeats it. It ends in SIGNOFF OPEN: every row holds at every corner, at both ends of the ISWING and IREF ranges and in every mismatch sample that it runs, and three of the four planted circuit faults are caught. The fourth is a listed miss (below). In every bench of the chain the output stage is its extracted layout, with its parallel MOS fingers merged (`tools/merge_parallel.py`), and the other blocks are schematics with estimated wire loads. The bias_start and bias_loop benches hold the bias cell's schematic alone. `signoff` labels every row "on the schematic", because its header lists the schematic cells only. The model_swing row compares the real-number model with the chain on transistors (see The model below).
+The figures below come from `signoff run signoff/leira_drive.toml` in `.ci/run` on a clean clone of this design, which signs off the driver and the variant side by side. It ends in SIGNOFF OPEN: every row but one holds at every corner, at both ends of the ISWING and IREF ranges and in every mismatch sample that it runs, and three of the four planted circuit faults are caught. The row that fails is the Vce of the bias cell's devices while the chain starts up, and the fourth fault is a listed miss (both below). In every bench of the chain the output stage is its extracted layout, with its parallel MOS fingers merged (`tools/merge_parallel.py`), and the other blocks are schematics with estimated wire loads. The bias_start and bias_loop benches hold the bias cell's schematic alone. `signoff` labels every row "on the schematic", because its header lists the schematic cells only. The model_swing row compares the real-number model with the chain on transistors (see The model below).
 
-`signoff/pending` holds what is open. The variant with a cascoded output stage on its own supply, and the drawing of the rest of the signal path, are not built yet. The stretch crossing range gates nothing and is missed, and three recorded attempts show it out of reach with this output stage (`doc/failures.md`, Crossing range). The planted swap of the bias cell's VBN amplifier inputs still fails the start-up row at four corners, but at fast_cold its faulty copy stops ngspice in the slow supply ramp, so the fault check counts no catch; it stays planted as a listed miss (`doc/failures.md`, Planted fault in the bias cell after its repair).
+`signoff/pending` holds what is open. The drawing of the rest of the signal path is not built yet. Judged through the supply ramps and the start-up after them, the bias cell breaks the 1.6 V Vce rating at every corner (row `vce_chain_start`): its replica xbias.xqrep reaches 2.06 to 2.54 V 40 to 130 ns after VCC is full, when its current passes 10% with its collector resistor still dropping almost nothing, and the VBN sinks of the other blocks reach 1.63 to 1.89 V as VBN comes up. Three recorded attempts cleared the helper, the reference cascode and the VBT sink, which had been worse, but not these (`doc/failures.md`, Bias cell start-up with IREF present). The stretch crossing range gates nothing and is missed, and three recorded attempts show it out of reach with this output stage (`doc/failures.md`, Crossing range). The planted swap of the bias cell's VBN amplifier inputs still fails the start-up row at four corners, but at fast_cold its faulty copy stops ngspice in the slow supply ramp, so the fault check counts no catch; it stays planted as a listed miss (`doc/failures.md`, Planted fault in the bias cell after its repair).
 
 The table is written by `tools/datasheet.py` from that run's `values.csv` (`make datasheet`), as is the fuller one in `doc/datasheet.md`, so the two agree. Worst is the figure nearest its limit over the corners, and over the fixed-seed samples at tt for the mismatch rows. Where several corners tie, all are named.
 
@@ -41,55 +41,57 @@ The table is written by `tools/datasheet.py` from that run's `values.csv` (`make
 |---|---|---|---|---|
 | PRBS7 bits received wrong at the output, typical corner | at most 0 | 0 | tt | met |
 | PRBS7 bits received wrong at the output | at most 0 | 0 | every corner | met |
-| Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 V | 0.6538 V | slow_hot | met |
+| Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 V | 0.6537 V | slow_hot | met |
 | Output rise time, 20 to 80 percent | at most 16 ps | 11.35 ps | slow_hot | met |
-| Output fall time, 80 to 20 percent | at most 16 ps | 7.166 ps | slow_hot | met |
-| Deterministic jitter, peak to peak, noiseless devices | at most 6 ps | 0.4244 ps | slow_hot | met |
-| Deterministic jitter with device mismatch, typical corner | at most 6 ps | 1.332 ps | tt sample 3 | met |
-| Differential small-signal bandwidth, -3 dB | at least 14 GHz | 21.74 GHz | slow_hot | met |
-| Input return loss up to 12.5 GHz | at least 10 dB | 10.93 dB | slow_cold | met |
-| Swing change from -40 to 105 C at a fixed control current | -10 to 10 % | -1.37 % | slow_cold and slow_hot | met |
-| Power at 2.5 V, 27 C, typical corner | at most 250 mW | 200.9 mW | tt | met |
-| Largest Vce of any conducting npn13G2 | at most 1.6 V | 1.554 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 V | 1.576 V | fast_hot | met |
-| Bias cell settling after the supply ramp | at most 1 us | 0.2714 us | fast_hot | met |
-| Phase margin of the bias cell loop | at least 45 deg | 75.04 deg | fast_hot | met |
-| Model against transistors, output swing | at most 5 % | 0.6038 % | slow_hot | met |
-| Output swing per side, stretch | at least 0.6 V | 0.6538 V | slow_hot | met (stretch) |
-| Lowest eye crossing over the control range | at most 35 % | 40.07 % | slow_hot | missed (stretch) |
-| Highest eye crossing over the control range | at least 65 % | 59.66 % | slow_hot | missed (stretch) |
-| Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 V | 1.016 V | fast_cold | met |
-| Largest voltage across any lv device of the whole driver during the 10 ns and 10 us supply ramps | at most 1.32 V | 1.241 V | fast_hot | met |
-| Largest voltage across any lv device with ISWING at zero | at most 1.32 V | 1.003 V | slow_cold | met |
+| Output fall time, 80 to 20 percent | at most 16 ps | 7.165 ps | slow_hot | met |
+| Deterministic jitter, peak to peak, noiseless devices | at most 6 ps | 0.4068 ps | slow_hot | met |
+| Deterministic jitter with device mismatch, typical corner | at most 6 ps | 1.286 ps | tt sample 4 | met |
+| Differential small-signal bandwidth, -3 dB | at least 14 GHz | 21.66 GHz | slow_hot | met |
+| Input return loss up to 12.5 GHz | at least 10 dB | 10.95 dB | slow_cold | met |
+| Swing change from -40 to 105 C at a fixed control current | -10 to 10 % | -1.369 % | slow_cold and slow_hot | met |
+| Power at 2.5 V, 27 C, typical corner | at most 250 mW | 193.2 mW | tt | met |
+| Largest Vce of any conducting npn13G2 | at most 1.6 V | 1.553 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 V | 1.573 V | fast_hot | met |
+| Bias cell settling after the supply ramp | at most 1 us | 0.2859 us | fast_hot | met |
+| Phase margin of the bias cell loop | at least 45 deg | 75.65 deg | fast_hot | met |
+| Model against transistors, output swing | at most 5 % | 0.5401 % | slow_cold | met |
+| Output swing per side, stretch | at least 0.6 V | 0.6537 V | slow_hot | met (stretch) |
+| Lowest eye crossing over the control range | at most 35 % | 40.1 % | slow_hot | missed (stretch) |
+| Highest eye crossing over the control range | at least 65 % | 59.69 % | slow_hot | missed (stretch) |
+| Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 V | 1.246 V | slow_cold | met |
+| Largest voltage across any lv device of the whole driver during the 10 ns and 10 us supply ramps | at most 1.32 V | 1.245 V | slow_cold | met |
+| Largest voltage across any lv device with ISWING at zero | at most 1.32 V | 1.25 V | slow_cold | met |
+| Largest Vce of any npn13G2 above 10% of its nominal current through the 10 ns and 10 us supply ramps and the start-up after them | at most 1.6 V | 2.534 V | fast_cold | missed, pending: not met, in the shared bias cell and the VBN sinks of the other blocks: best 2.06 to 2.54 V over the corners (xbias.xqrep in the 10 ns ramp, 40 to 130 ns after VCC is full; chain_start bench, schematic blocks with the extracted output stage, scratch runs of the repaired cell), limit 1.6 V. |
+| Largest current per emitter unit of any npn13G2 through the 10 ns and 10 us supply ramps and the start-up after them | at most 3.5 mA | 2.948 mA | fast_cold | met |
 | Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 V | 1.542 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 V | 1.533 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 V | 1.549 V | slow_cold | met |
-| Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 V | 1.574 V | fast_hot sample 3 | met |
-| Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 mA/um | 1.055 mA/um | fast_cold iref_scale=1.1 | met |
-| Largest current in either back-termination, against the rating of its drawn vias and metal at 105 C | at most 19.8 mA | 10.55 mA | fast_cold iref_scale=1.1 | met |
-| Smallest Vce of a settled conducting output pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 V | 0.5409 V | fast_hot iref_scale=1.1 | met |
-| Largest Vce of any conducting npn13G2 in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.6 V | 1.569 V | slow_cold iref_scale=1.1 | met |
-| Largest voltage across any lv device in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.32 V | 1.003 V | slow_cold iref_scale=0.9 and slow_cold iref_scale=1 and slow_cold iref_scale=1.1 | met |
-| Largest current per um of width in any rppd, 30 mismatch samples with IREF at 110 uA | at most 1.2 mA/um | 1.113 mA/um | slow_hot iref_scale=1.1 sample 12 | met |
-| Largest current in either back-termination, 30 mismatch samples with IREF at 110 uA | at most 19.8 mA | 10.94 mA | fast_cold iref_scale=1.1 sample 7 | met |
-| Smallest Vce of a settled conducting output pair unit, 30 mismatch samples with IREF at 110 uA | at least 0.5 V | 0.5116 V | fast_hot iref_scale=1.1 sample 7 | met |
-| Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 V | 1.582 V | slow_cold iref_scale=1.1 | met |
+| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 V | 1.534 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 V | 1.541 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 V | 1.575 V | fast_hot sample 3 | met |
+| Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 mA/um | 1.054 mA/um | fast_cold iref_scale=1.1 | met |
+| Largest current in either back-termination, against the rating of its drawn vias and metal at 105 C | at most 19.8 mA | 10.54 mA | fast_cold iref_scale=1.1 | met |
+| Smallest Vce of a settled conducting output pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 V | 0.5411 V | fast_hot iref_scale=1.1 | met |
+| Largest Vce of any conducting npn13G2 in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.6 V | 1.574 V | slow_cold iref_scale=1.1 | met |
+| Largest voltage across any lv device in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.32 V | 1.115 V | slow_cold iref_scale=1.1 | met |
+| Largest current per um of width in any rppd, 30 mismatch samples with IREF at 110 uA | at most 1.2 mA/um | 1.111 mA/um | fast_cold iref_scale=1.1 sample 28 | met |
+| Largest current in either back-termination, 30 mismatch samples with IREF at 110 uA | at most 19.8 mA | 11.11 mA | fast_cold iref_scale=1.1 sample 28 | met |
+| Smallest Vce of a settled conducting output pair unit, 30 mismatch samples with IREF at 110 uA | at least 0.5 V | 0.5046 V | fast_hot iref_scale=1.1 sample 20 | met |
+| Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 V | 1.587 V | slow_cold iref_scale=1.1 | met |
 | Output swing per side under PRBS7, IREF at 90 and 110 uA | at least 0.5 V | 0.6497 V | slow_hot iref_scale=0.9 | met |
-| Largest Vce of any npn13G2 above 10% of its nominal current, 10 ns and 10 us supply ramps with IREF at zero | at most 1.6 V | 1.033 V | slow_cold | met |
+| Largest Vce of any npn13G2 above 10% of its nominal current, 10 ns and 10 us supply ramps with IREF at zero | at most 1.6 V | 1.345 V | slow_cold | met |
 | Largest voltage across any lv device, 10 ns and 10 us supply ramps with IREF at zero | at most 1.32 V | 1.255 V | fast_hot | met |
 | PRBS7 bits received wrong at the output, input at 200 and 600 mVppd | at most 0 | 0 | every corner | met |
 | Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 V | 1.564 V | slow_cold input_scale=0.6667 | met |
-| Common-mode output return loss from 1 to 12.5 GHz | at least 6 dB | 7.319 dB | slow_cold | met |
-| Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 dB | 0.7225 dB | slow_hot | met |
-| Each output's own eye crossing, the side farther from 50 percent | 40 to 60 % | 59.93 % | slow_hot | met |
-| Swing change per side with the crossing control at either extreme, against neutral | at most 2 % | 1.349 % | slow_hot | met |
-| Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 % | 1.539 % | slow_hot iswing_scale=1.1538 | met |
-| Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 % | 45.57 % | tt sample 3 | met |
-| Deterministic jitter, every one of 30 mismatch samples | at most 6 ps | 1.332 ps | tt sample 3 | met |
-| Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 deg | 78.49 deg | fast_cold | met |
-| Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.752 | slow_hot | met |
-| Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 mV | 1.51 mV | slow_hot | met |
-| High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 MHz | 0.7381 MHz | fast_cold | met |
+| Common-mode output return loss from 1 to 12.5 GHz | at least 6 dB | 7.324 dB | slow_cold | met |
+| Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 dB | 0.7161 dB | slow_hot | met |
+| Each output's own eye crossing, the side farther from 50 percent | 40 to 60 % | 59.91 % | slow_hot | met |
+| Swing change per side with the crossing control at either extreme, against neutral | at most 2 % | 1.35 % | slow_hot | met |
+| Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 % | 1.54 % | slow_hot iswing_scale=1.1538 | met |
+| Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 % | 56.11 % | tt sample 17 | met |
+| Deterministic jitter, every one of 30 mismatch samples | at most 6 ps | 1.68 ps | tt sample 17 | met |
+| Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 deg | 78.45 deg | fast_cold | met |
+| Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.756 | slow_hot | met |
+| Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 mV | 1.504 mV | slow_hot | met |
+| High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 MHz | 0.7398 MHz | fast_cold | met |
 <!-- end of results table -->
 
 Three planted circuit faults were caught: `servo_injection_swapped` fails the servo gain row, `vbn_hold_down_dead` (the hold-down's feed resistor on VSS) the IREF-at-zero Vce row at every corner, and the top-level wiring slip `output_floor_on_vbn` the model's swing row (11.0 to 24.5% over the corners). `vbn_amplifier_inputs_swapped` is the listed miss above. `signoff run signoff/output_stage.toml` passed on the drawn stage: zero DRC errors, LVS match, stage swing at least 0.674 V at slow_cold against 0.5 V, and the via-slip fault fails LVS.
@@ -124,7 +126,72 @@ The second product is the same chain with a cascoded output stage (`cells/output
 
 VBTH has no DC path but the two back-terminations, so it sits at the outputs' mean: the off side is S/2 and the on side 3S/2 below VCCO, and the swing per side is S = I_tail x (50 ohm || R_bt). The pair's collector then sits one Vbe under VCASH, which follows VBTH, so the pair takes up the difference between the rails (0.51 to 1.09 V). Either supply may come up first, and IREF may be missing. The tail runs only when VCASH (from VCCO), NB and VBN are all up, so with VCCO at zero no current enters through the pair's bases.
 
-<!-- hv results table, generated -->
+The table comes from `signoff run signoff/leira_drive_hv.toml` in the same clean-clone `.ci/run` (every block schematic, estimated wire loads). That run ends in SIGNOFF FAIL. Several supply-order rows have no value at slow_hot or fast_hot, because the 10 ns ramp stops in the switched-off VBT sink of the bias cell, and model_swing has no value at slow_cold. Those rows were added to `signoff/pending` after the run, and no run has been made since. The rows that are not met are in `signoff/pending` with their figures:
+- the start-up Vce in both supply orders (2.4 to 2.75 V in the stage's VCASH sinks and pair, and the bias cell's own 2.06 to 2.54 V);
+- the swing change at the crossing control's extremes (2.44 to 2.84%), because the tail is one device deep;
+- the common-mode output passivity at 10 MHz (-0.014 dB at fast_cold).
+The planted fault `cascode_base_on_vcc` is caught.
+
+<!-- hv results table, generated by tools/datasheet.py from build/signoff/leira_drive_hv/spec/values.csv, signoff/leira_drive.limits.toml and signoff/leira_drive_hv.toml; edit the tool, not this table -->
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| PRBS7 bits received wrong at the output, typical corner | at most 0 | 0 | tt | met |
+| PRBS7 bits received wrong at the output | at most 0 | 0 | every corner | met |
+| Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 V | 0.91 V | slow_cold | met |
+| Output rise time, 20 to 80 percent | at most 16 ps | 11.71 ps | slow_hot | met |
+| Output fall time, 80 to 20 percent | at most 16 ps | 6.293 ps | slow_hot | met |
+| Deterministic jitter, peak to peak, noiseless devices | at most 6 ps | 0.4438 ps | slow_hot | met |
+| Deterministic jitter with device mismatch, typical corner | at most 6 ps | 1.234 ps | tt sample 3 | met |
+| Differential small-signal bandwidth, -3 dB | at least 14 GHz | 26.57 GHz | slow_hot | met |
+| Input return loss up to 12.5 GHz | at least 10 dB | 10.95 dB | slow_cold | met |
+| Swing change from -40 to 105 C at a fixed control current | -10 to 10 % | 0.7588 % | slow_cold and slow_hot | met |
+| Power at 2.5 V, 27 C, typical corner | at most 250 mW | 235.9 mW | tt | met |
+| Largest Vce of any conducting npn13G2 | at most 1.6 V | 1.517 V | fast_cold | met |
+| Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 V | 1.517 V | fast_cold | met |
+| Bias cell settling after the supply ramp | at most 1 us | 0.2859 us | fast_hot | met |
+| Phase margin of the bias cell loop | at least 45 deg | 75.65 deg | fast_hot | met |
+| Model against transistors, output swing | at most 5 % | not run | – | not run, pending: no value at slow_cold: the model bench's chain run of the variant completes, but ngspice prints "singular matrix" at xout.xqvc while gmin stepping finds its operating point, and the bench's runner counts that word as a failed run (clean-clone CI run); 2.05 to 2.88 % at the other four corners, limit 5 % |
+| Output swing per side, stretch | at least 0.6 V | 0.91 V | slow_cold | met (stretch) |
+| Lowest eye crossing over the control range | at most 35 % | 38.48 % | slow_hot | missed (stretch) |
+| Highest eye crossing over the control range | at least 65 % | 61.29 % | slow_hot | missed (stretch) |
+| Output swing per side of the high-swing variant, settled levels of 25 Gb/s PRBS7 | at least 0.9 V | 0.91 V | slow_cold | met |
+| Output swing per side of the high-swing variant, VCCO at 3.135 and 3.465 V | at least 0.9 V | 0.91 V | slow_cold vcco=3.135 | met |
+| Output swing per side of the high-swing variant, stretch | at least 1 V | 0.91 V | slow_cold | missed (stretch) |
+| Largest Vce of any conducting npn13G2 under PRBS7, VCCO at 3.135 and 3.465 V | at most 1.6 V | 1.517 V | fast_cold vcco=3.465 | met |
+| Smallest Vce of a settled conducting output cascode or pair unit, VCCO at 3.135 and 3.465 V, IREF at 90 and 110 uA | at least 0.5 V | 0.5161 V | fast_cold iref_scale=1.1 vcco=3.135 | met |
+| Largest Vce of any conducting npn13G2 in the static data states, VCCO at 3.135 and 3.465 V, IREF at 90 and 110 uA | at most 1.6 V | 1.558 V | slow_cold iref_scale=1.1 vcco=3.135 and slow_cold iref_scale=1.1 vcco=3.465 | met |
+| Largest Vce of any npn13G2 above 10% of its nominal current, VCC ramped first and VCCO after it, in 10 ns and 10 us | at most 1.6 V | not run | – | not run, pending: not met: 2.18 to 2.31 V where it runs (xbias.xqrep and xbias.xqamp1b, the shared bias cell's start-up; the stage's own worst is xout.xqxc at 2.08 V when VCCO ramps), limit 1.6 V, and at slow_hot ngspice stops with "timestep too small" in xbias.xqvbttop 4.3 ns into the fast ramp, so the row has no value there (vcc_first bench, schematic, signoff sim at each corner). |
+| Largest collector current per emitter unit of any npn13G2, VCC ramped first and VCCO after it, in 10 ns and 10 us | at most 3.5 mA | not run | – | not run, pending: no value at slow_hot: the vcc_first bench stops in xbias.xqvbttop (see vce_vcc_first); 2.06 to 2.94 mA per emitter unit where it runs, limit 3.5 mA |
+| Largest voltage across any lv device, VCC ramped first and VCCO after it, in 10 ns and 10 us | at most 1.32 V | not run | – | not run, pending: no value at slow_hot: the vcc_first bench stops in xbias.xqvbttop (see vce_vcc_first); at most 1.24 V where it runs, limit 1.32 V |
+| Largest Vce of any npn13G2 above 10% of its nominal current, VCC ramped in 10 ns and 10 us with VCCO up | at most 1.6 V | not run | – | not run, pending: not met: 2.42 to 2.75 V over the corners (xout.xqxc, a VCASH sink, and the pair units at 1.82 to 2.64 V; chain_start bench of the variant, VCC ramped with VCCO up, schematic, signoff sim at each corner), limit 1.6 V. |
+| Largest collector current per emitter unit of any npn13G2, VCC ramped in 10 ns and 10 us with VCCO up | at most 3.5 mA | not run | – | not run, pending: no value at slow_hot or fast_hot: the variant's 10 ns ramp stops with "timestep too small" in xbias.xqvbttop, the upper cascode of the bias cell's VBT sink, which the variant switches off (clean-clone CI run); met at the other corners. |
+| Largest voltage across any lv device of the whole variant, VCC ramped in 10 ns and 10 us with VCCO up | at most 1.32 V | not run | – | not run, pending: no value at slow_hot or fast_hot: the variant's 10 ns ramp stops with "timestep too small" in xbias.xqvbttop, the upper cascode of the bias cell's VBT sink, which the variant switches off (clean-clone CI run); met at the other corners. |
+| Largest Vce of any npn13G2 above 10% of its nominal current, 10 ns and 10 us VCC ramps with VCCO up and IREF at zero | at most 1.6 V | not run | – | not run, pending: no value at slow_hot or fast_hot: the variant's 10 ns ramp stops with "timestep too small" in xbias.xqvbttop, the upper cascode of the bias cell's VBT sink, which the variant switches off (clean-clone CI run); met at the other corners. |
+| Largest collector current per emitter unit of any npn13G2, 10 ns and 10 us VCC ramps with VCCO up and IREF at zero | at most 3.5 mA | not run | – | not run, pending: no value at slow_hot or fast_hot: the variant's 10 ns ramp stops with "timestep too small" in xbias.xqvbttop, the upper cascode of the bias cell's VBT sink, which the variant switches off (clean-clone CI run); met at the other corners. |
+| Largest voltage across any lv device, 10 ns and 10 us VCC ramps with VCCO up and IREF at zero | at most 1.32 V | not run | – | not run, pending: no value at slow_hot or fast_hot: the variant's 10 ns ramp stops with "timestep too small" in xbias.xqvbttop, the upper cascode of the bias cell's VBT sink, which the variant switches off (clean-clone CI run); met at the other corners. |
+| Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 V | 1.246 V | slow_cold | met |
+| Largest voltage across any lv device with ISWING at zero | at most 1.32 V | 1.234 V | slow_cold | met |
+| Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 V | 1.52 V | fast_cold | met |
+| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 V | 1.506 V | fast_cold | met |
+| Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 V | 1.506 V | fast_cold | met |
+| Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 V | 1.536 V | fast_cold sample 30 | met |
+| Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 mA/um | 1.061 mA/um | fast_cold iref_scale=0.9 | met |
+| Largest current in either back-termination, against the rating of the driver's drawn vias and metal at 105 C | at most 19.8 mA | 11.67 mA | fast_cold iref_scale=0.9 | met |
+| Smallest Vce of a settled conducting output cascode or pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 V | 0.5236 V | fast_hot iref_scale=0.9 | met |
+| Largest Vce of any conducting npn13G2 in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.6 V | 1.558 V | slow_cold iref_scale=1.1 | met |
+| Largest voltage across any lv device in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.32 V | 1.177 V | fast_cold iref_scale=0.9 and fast_cold iref_scale=1 and fast_cold iref_scale=1.1 | met |
+| Largest current per um of width in any rppd, 30 mismatch samples with IREF at 110 uA | at most 1.2 mA/um | 1.078 mA/um | fast_cold iref_scale=1.1 sample 6 | met |
+| Largest current in either back-termination, 30 mismatch samples with IREF at 110 uA | at most 19.8 mA | 11.86 mA | fast_cold iref_scale=1.1 sample 6 | met |
+| Smallest Vce of a settled conducting output cascode or pair unit, 30 mismatch samples with IREF at 110 uA | at least 0.5 V | 0.5205 V | fast_hot iref_scale=1.1 sample 28 | met |
+| Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 V | 1.569 V | slow_cold iref_scale=1.1 | met |
+| Output swing per side of the high-swing variant under PRBS7, IREF at 90 and 110 uA | at least 0.9 V | 0.9091 V | slow_cold iref_scale=1.1 | met |
+| PRBS7 bits received wrong at the output, input at 200 and 600 mVppd | at most 0 | 0 | every corner | met |
+| Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 V | 1.52 V | fast_cold input_scale=2 | met |
+| Common-mode output return loss from 1 to 12.5 GHz | at least 6 dB | 6.974 dB | slow_hot | met |
+| Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 dB | -0.0145 dB | fast_cold | missed, pending: not met: Scc22 of the variant reaches 1.0004 (-0.004 dB of return loss) at 10 MHz at tt and falls under 1 by 11 MHz (s22 bench of the variant, schematic, signoff sim at tt), limit 0 dB from 10 MHz to 40 GHz. |
+| Each output's own eye crossing, the side farther from 50 percent | 40 to 60 % | 58.03 % | slow_hot | met |
+| Swing change per side with the crossing control at either extreme, against neutral | at most 2 % | 2.752 % | fast_hot | missed, pending: not met: 2.44 to 2.75 % over the corners (crossing bench of the variant, schematic, signoff sim at each corner), limit 2 %. |
+| Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 % | 2.841 % | fast_cold iswing_scale=0.7692 | missed, pending: not met: 2.52 to 2.84 % (crossing bench at ISWING 0.40 and 0.60 mA), limit 2 %, for the same reason as crossing_swing; no attempt made yet |
 <!-- end of hv results table -->
 
 ## Matching and the offset servo
@@ -204,7 +271,7 @@ make schematic-match  # the drawn cells against the generated schematics they re
 
 ![Differential eye and outputs at tt, prbs bench](doc/eye_tt.png)
 
-The project needs `signoff`, its sign-off command, together with ngspice, xschem, Magic, Icarus Verilog (`iverilog`, installed by `.ci/run`), KLayout's Python module (in `$PYTHON_EXE`) and the IHP SG13G2 kit under `PDK_ROOT`. `make schematic-match` also needs netgen, and the plots need matplotlib. `signoff run` judges every bench against the locked limits at every corner and prints a verdict as its last line. Only `SIGNOFF PASS` there is signed off. The last `signoff run` of this design ends in `SIGNOFF OPEN`, which means that everything that failed is on the pending list: here the one planted fault that is not caught.
+The project needs `signoff`, its sign-off command, together with ngspice, xschem, Magic, Icarus Verilog (`iverilog`, installed by `.ci/run`), KLayout's Python module (in `$PYTHON_EXE`) and the IHP SG13G2 kit under `PDK_ROOT`. `make schematic-match` also needs netgen, and the plots need matplotlib. `signoff run` judges every bench against the locked limits at every corner and prints a verdict as its last line. Only `SIGNOFF PASS` there is signed off. The last `signoff run` of the driver ends in `SIGNOFF OPEN`, which means that everything that failed is on the pending list: here the start-up Vce row and the one planted fault that is not caught. The variant's verdict is in its own section.
 
 ## Layout of the repository
 

@@ -82,55 +82,57 @@ Every figure is from `signoff run signoff/leira_drive.toml`, in the bench named 
 |---|---|---|---|---|---|---|---|---|---|---|
 | `function_tt` | PRBS7 bits received wrong at the output, typical corner | at most 0 | 0 | 0 | 0 | – |  | met | transistors, output stage extracted | prbs |
 | `function` | PRBS7 bits received wrong at the output | at most 0 | 0 | 0 | 0 | – |  | met | transistors, output stage extracted | prbs |
-| `swing` | Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 | 0.6538 | 0.6649 | 0.6649 | – | V | met | transistors, output stage extracted | prbs |
-| `rise` | Output rise time, 20 to 80 percent | at most 16 | 8.824 | 9.898 | 11.35 | – | ps | met | transistors, output stage extracted | prbs |
-| `fall` | Output fall time, 80 to 20 percent | at most 16 | 4.586 | 5.72 | 7.166 | – | ps | met | transistors, output stage extracted | prbs |
-| `dj` | Deterministic jitter, peak to peak, noiseless devices | at most 6 | 0.1944 | 0.2817 | 0.4244 | – | ps | met | transistors, output stage extracted | prbs |
-| `dj_mismatch` | Deterministic jitter with device mismatch, typical corner | at most 6 | – | – | – | 0.3797 to 1.332 (10 samples) | ps | met | transistors, output stage extracted | prbs |
-| `bandwidth` | Differential small-signal bandwidth, -3 dB | at least 14 | 21.74 | 26.42 | 31.9 | – | GHz | met | transistors, output stage extracted | ac |
-| `return_loss` | Input return loss up to 12.5 GHz | at least 10 | 10.93 | 12.04 | 13.46 | – | dB | met | transistors, output stage extracted | ac |
-| `swing_temp` | Swing change from -40 to 105 C at a fixed control current | -10 to 10 | -1.37 | -0.3509 | -0.3509 | – | % | met | transistors, output stage extracted | swing_temp |
-| `power` | Power at 2.5 V, 27 C, typical corner | at most 250 | 200.9 | 200.9 | 200.9 | – | mW | met | transistors, output stage extracted | prbs |
-| `vce` | Largest Vce of any conducting npn13G2 | at most 1.6 | 1.437 | 1.447 | 1.554 | – | V | met | transistors, output stage extracted | prbs |
-| `vce_crossing` | Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 | 1.447 | 1.45 | 1.576 | – | V | met | transistors, output stage extracted | crossing |
-| `bias_startup` | Bias cell settling after the supply ramp | at most 1 | 0.1264 | 0.1486 | 0.2714 | – | us | met | transistors, schematic | bias_start |
-| `bias_stability` | Phase margin of the bias cell loop | at least 45 | 75.04 | 77.2 | 78.66 | – | deg | met | transistors, schematic | bias_loop |
-| `model_swing` | Model against transistors, output swing | at most 5 | 0.05219 | 0.2469 | 0.6038 | – | % | met | model | model |
-| `swing_stretch` | Output swing per side, stretch | at least 0.6 | 0.6538 | 0.6649 | 0.6649 | – | V | met (stretch) | transistors, output stage extracted | prbs |
-| `crossing_low` | Lowest eye crossing over the control range | at most 35 | 38.31 | 39.2 | 40.07 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
-| `crossing_high` | Highest eye crossing over the control range | at least 65 | 59.66 | 60.44 | 61.33 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
-| `mos_bias_start` | Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 | 0.8984 | 0.9664 | 1.016 | – | V | met | transistors, schematic | bias_start |
-| `mos_chain_start` | Largest voltage across any lv device of the whole driver during the 10 ns and 10 us supply ramps | at most 1.32 | 0.9763 | 0.9763 | 1.241 | – | V | met | transistors, output stage extracted | chain_start |
-| `mos_iswing_zero` | Largest voltage across any lv device with ISWING at zero | at most 1.32 | 0.9461 | 0.9746 | 1.003 | – | V | met | transistors, output stage extracted | iswing_zero |
-| `vce_temperature` | Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 | 1.479 | 1.479 | 1.542 | – | V | met | transistors, output stage extracted | vce_dc |
-| `vce_iswing_low` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 | 1.42 | 1.43 | 1.533 | – | V | met | transistors, output stage extracted | vce_dc |
-| `vce_iswing_high` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 | 1.427 | 1.429 | 1.549 | – | V | met | transistors, output stage extracted | vce_dc |
-| `vce_mismatch` | Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 | – | – | – | 1.427 to 1.574 (90 samples) | V | met | transistors, output stage extracted | prbs |
-| `rppd_density` | Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 | 0.8305 | 0.8497 to 0.9985 | 1.055 | – | mA/um | met | transistors, output stage extracted | ratings |
-| `bt_current` | Largest current in either back-termination, against the rating of its drawn vias and metal at 105 C | at most 19.8 | 6.819 | 7.867 to 8.752 | 10.55 | – | mA | met | transistors, output stage extracted | ratings |
-| `settled_vce` | Smallest Vce of a settled conducting output pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 | 0.5409 | 0.6618 to 0.6882 | 0.8097 | – | V | met | transistors, output stage extracted | ratings |
-| `vce_static` | Largest Vce of any conducting npn13G2 in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.6 | 1.235 | 1.312 to 1.365 | 1.569 | – | V | met | transistors, output stage extracted | ratings |
-| `mos_static` | Largest voltage across any lv device in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.32 | 0.9461 | 0.9746 to 0.9746 | 1.003 | – | V | met | transistors, output stage extracted | ratings |
-| `rppd_density_mismatch` | Largest current per um of width in any rppd, 30 mismatch samples with IREF at 110 uA | at most 1.2 | – | – | – | 1.004 to 1.113 (90 samples) | mA/um | met | transistors, output stage extracted | ratings |
-| `bt_current_mismatch` | Largest current in either back-termination, 30 mismatch samples with IREF at 110 uA | at most 19.8 | – | – | – | 6.77 to 10.94 (90 samples) | mA | met | transistors, output stage extracted | ratings |
-| `settled_vce_mismatch` | Smallest Vce of a settled conducting output pair unit, 30 mismatch samples with IREF at 110 uA | at least 0.5 | – | – | – | 0.5116 to 0.7134 (90 samples) | V | met | transistors, output stage extracted | ratings |
-| `vce_iref` | Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 | 1.423 | 1.443 to 1.449 | 1.582 | – | V | met | transistors, output stage extracted | prbs |
-| `swing_iref` | Output swing per side under PRBS7, IREF at 90 and 110 uA | at least 0.5 | 0.6497 | 0.6622 to 0.6673 | 0.6673 | – | V | met | transistors, output stage extracted | prbs |
-| `vce_iref_zero` | Largest Vce of any npn13G2 above 10% of its nominal current, 10 ns and 10 us supply ramps with IREF at zero | at most 1.6 | 0.833 | 0.9428 | 1.033 | – | V | met | transistors, output stage extracted | iref_zero |
+| `swing` | Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 | 0.6537 | 0.6648 | 0.6648 | – | V | met | transistors, output stage extracted | prbs |
+| `rise` | Output rise time, 20 to 80 percent | at most 16 | 8.822 | 9.894 | 11.35 | – | ps | met | transistors, output stage extracted | prbs |
+| `fall` | Output fall time, 80 to 20 percent | at most 16 | 4.585 | 5.722 | 7.165 | – | ps | met | transistors, output stage extracted | prbs |
+| `dj` | Deterministic jitter, peak to peak, noiseless devices | at most 6 | 0.1804 | 0.264 | 0.4068 | – | ps | met | transistors, output stage extracted | prbs |
+| `dj_mismatch` | Deterministic jitter with device mismatch, typical corner | at most 6 | – | – | – | 0.435 to 1.286 (10 samples) | ps | met | transistors, output stage extracted | prbs |
+| `bandwidth` | Differential small-signal bandwidth, -3 dB | at least 14 | 21.66 | 26.34 | 31.83 | – | GHz | met | transistors, output stage extracted | ac |
+| `return_loss` | Input return loss up to 12.5 GHz | at least 10 | 10.95 | 12.06 | 13.49 | – | dB | met | transistors, output stage extracted | ac |
+| `swing_temp` | Swing change from -40 to 105 C at a fixed control current | -10 to 10 | -1.369 | -0.3497 | -0.3497 | – | % | met | transistors, output stage extracted | swing_temp |
+| `power` | Power at 2.5 V, 27 C, typical corner | at most 250 | 193.2 | 193.2 | 193.2 | – | mW | met | transistors, output stage extracted | prbs |
+| `vce` | Largest Vce of any conducting npn13G2 | at most 1.6 | 1.436 | 1.447 | 1.553 | – | V | met | transistors, output stage extracted | prbs |
+| `vce_crossing` | Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 | 1.447 | 1.451 | 1.573 | – | V | met | transistors, output stage extracted | crossing |
+| `bias_startup` | Bias cell settling after the supply ramp | at most 1 | 0.1258 | 0.1479 | 0.2859 | – | us | met | transistors, schematic | bias_start |
+| `bias_stability` | Phase margin of the bias cell loop | at least 45 | 75.65 | 77.11 | 78.6 | – | deg | met | transistors, schematic | bias_loop |
+| `model_swing` | Model against transistors, output swing | at most 5 | 0.1342 | 0.2978 | 0.5401 | – | % | met | model | model |
+| `swing_stretch` | Output swing per side, stretch | at least 0.6 | 0.6537 | 0.6648 | 0.6648 | – | V | met (stretch) | transistors, output stage extracted | prbs |
+| `crossing_low` | Lowest eye crossing over the control range | at most 35 | 38.34 | 39.23 | 40.1 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
+| `crossing_high` | Highest eye crossing over the control range | at least 65 | 59.69 | 60.48 | 61.37 | – | % | missed (stretch) | transistors, output stage extracted | crossing |
+| `mos_bias_start` | Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 | 1.003 | 1.133 | 1.246 | – | V | met | transistors, schematic | bias_start |
+| `mos_chain_start` | Largest voltage across any lv device of the whole driver during the 10 ns and 10 us supply ramps | at most 1.32 | 0.9955 | 1.13 | 1.245 | – | V | met | transistors, output stage extracted | chain_start |
+| `mos_iswing_zero` | Largest voltage across any lv device with ISWING at zero | at most 1.32 | 0.9998 | 1.147 | 1.25 | – | V | met | transistors, output stage extracted | iswing_zero |
+| `vce_chain_start` | Largest Vce of any npn13G2 above 10% of its nominal current through the 10 ns and 10 us supply ramps and the start-up after them | at most 1.6 | 2.19 | 2.365 | 2.534 | – | V | missed, pending: not met, in the shared bias cell and the VBN sinks of the other blocks: best 2.06 to 2.54 V over the corners (xbias.xqrep in the 10 ns ramp, 40 to 130 ns after VCC is full; chain_start bench, schematic blocks with the extracted output stage, scratch runs of the repaired cell), limit 1.6 V. | transistors, output stage extracted | chain_start |
+| `current_chain_start` | Largest current per emitter unit of any npn13G2 through the 10 ns and 10 us supply ramps and the start-up after them | at most 3.5 | 1.927 | 2.456 | 2.948 | – | mA | met | transistors, output stage extracted | chain_start |
+| `vce_temperature` | Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 | 1.476 | 1.476 | 1.542 | – | V | met | transistors, output stage extracted | vce_dc |
+| `vce_iswing_low` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 | 1.416 | 1.429 | 1.534 | – | V | met | transistors, output stage extracted | vce_dc |
+| `vce_iswing_high` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 | 1.429 | 1.429 | 1.541 | – | V | met | transistors, output stage extracted | vce_dc |
+| `vce_mismatch` | Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 | – | – | – | 1.424 to 1.575 (90 samples) | V | met | transistors, output stage extracted | prbs |
+| `rppd_density` | Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 | 0.83 | 0.8497 to 0.9993 | 1.054 | – | mA/um | met | transistors, output stage extracted | ratings |
+| `bt_current` | Largest current in either back-termination, against the rating of its drawn vias and metal at 105 C | at most 19.8 | 6.823 | 7.863 to 8.746 | 10.54 | – | mA | met | transistors, output stage extracted | ratings |
+| `settled_vce` | Smallest Vce of a settled conducting output pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 | 0.5411 | 0.662 to 0.6884 | 0.8099 | – | V | met | transistors, output stage extracted | ratings |
+| `vce_static` | Largest Vce of any conducting npn13G2 in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.6 | 1.235 | 1.312 to 1.364 | 1.574 | – | V | met | transistors, output stage extracted | ratings |
+| `mos_static` | Largest voltage across any lv device in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.32 | 0.9461 | 0.9746 to 1 | 1.115 | – | V | met | transistors, output stage extracted | ratings |
+| `rppd_density_mismatch` | Largest current per um of width in any rppd, 30 mismatch samples with IREF at 110 uA | at most 1.2 | – | – | – | 0.9757 to 1.111 (90 samples) | mA/um | met | transistors, output stage extracted | ratings |
+| `bt_current_mismatch` | Largest current in either back-termination, 30 mismatch samples with IREF at 110 uA | at most 19.8 | – | – | – | 6.782 to 11.11 (90 samples) | mA | met | transistors, output stage extracted | ratings |
+| `settled_vce_mismatch` | Smallest Vce of a settled conducting output pair unit, 30 mismatch samples with IREF at 110 uA | at least 0.5 | – | – | – | 0.5046 to 0.7269 (90 samples) | V | met | transistors, output stage extracted | ratings |
+| `vce_iref` | Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 | 1.423 | 1.443 to 1.45 | 1.587 | – | V | met | transistors, output stage extracted | prbs |
+| `swing_iref` | Output swing per side under PRBS7, IREF at 90 and 110 uA | at least 0.5 | 0.6497 | 0.6621 to 0.6673 | 0.6673 | – | V | met | transistors, output stage extracted | prbs |
+| `vce_iref_zero` | Largest Vce of any npn13G2 above 10% of its nominal current, 10 ns and 10 us supply ramps with IREF at zero | at most 1.6 | 1.166 | 1.266 | 1.345 | – | V | met | transistors, output stage extracted | iref_zero |
 | `mos_iref_zero` | Largest voltage across any lv device, 10 ns and 10 us supply ramps with IREF at zero | at most 1.32 | 0.9749 | 0.9749 | 1.255 | – | V | met | transistors, output stage extracted | iref_zero |
 | `function_input_range` | PRBS7 bits received wrong at the output, input at 200 and 600 mVppd | at most 0 | 0 | 0 to 0 | 0 | – |  | met | transistors, output stage extracted | prbs |
-| `vce_input_range` | Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 | 1.434 | 1.441 to 1.459 | 1.564 | – | V | met | transistors, output stage extracted | prbs |
-| `cm_return_loss` | Common-mode output return loss from 1 to 12.5 GHz | at least 6 | 7.319 | 7.974 | 8.358 | – | dB | met | transistors, output stage extracted | s22 |
-| `output_passive` | Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 | 0.7225 | 0.7832 | 1.181 | – | dB | met | transistors, output stage extracted | s22 |
-| `side_crossing` | Each output's own eye crossing, the side farther from 50 percent | 40 to 60 | 58.87 | 59.52 | 59.93 | – | % | met | transistors, output stage extracted | prbs |
-| `crossing_swing` | Swing change per side with the crossing control at either extreme, against neutral | at most 2 | 0.7889 | 0.8895 | 1.349 | – | % | met | transistors, output stage extracted | crossing |
-| `crossing_swing_iswing` | Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 | 0.7427 | 0.9103 to 0.9305 | 1.539 | – | % | met | transistors, output stage extracted | crossing |
-| `crossing_mismatch` | Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 | – | – | – | 45.57 to 54.27 (30 samples) | % | met | transistors, output stage extracted | prbs |
-| `dj_mismatch_30` | Deterministic jitter, every one of 30 mismatch samples | at most 6 | – | – | – | 0.2333 to 1.332 (30 samples) | ps | met | transistors, output stage extracted | prbs |
-| `servo_stability` | Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 | 78.49 | 88.71 | 100.2 | – | deg | met | transistors, output stage extracted | servo_loop |
-| `servo_gain` | Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.752 | 11.49 | 21.82 | – |  | met | transistors, output stage extracted | servo_loop |
-| `servo_settle` | Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 | 1.444e-05 | 0.07558 | 1.51 | – | mV | met | transistors, output stage extracted | servo_loop |
-| `servo_corner` | High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 | 0.1373 | 0.3477 | 0.7381 | – | MHz | met | transistors, output stage extracted | servo_loop |
+| `vce_input_range` | Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 | 1.435 | 1.441 to 1.458 | 1.564 | – | V | met | transistors, output stage extracted | prbs |
+| `cm_return_loss` | Common-mode output return loss from 1 to 12.5 GHz | at least 6 | 7.324 | 7.981 | 8.368 | – | dB | met | transistors, output stage extracted | s22 |
+| `output_passive` | Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 | 0.7161 | 0.7875 | 1.181 | – | dB | met | transistors, output stage extracted | s22 |
+| `side_crossing` | Each output's own eye crossing, the side farther from 50 percent | 40 to 60 | 58.85 | 59.47 | 59.91 | – | % | met | transistors, output stage extracted | prbs |
+| `crossing_swing` | Swing change per side with the crossing control at either extreme, against neutral | at most 2 | 0.7864 | 0.8894 | 1.35 | – | % | met | transistors, output stage extracted | crossing |
+| `crossing_swing_iswing` | Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 | 0.7408 | 0.9095 to 0.9309 | 1.54 | – | % | met | transistors, output stage extracted | crossing |
+| `crossing_mismatch` | Eye crossing with the control at neutral, every one of 30 mismatch samples | 40 to 60 | – | – | – | 45.78 to 56.11 (30 samples) | % | met | transistors, output stage extracted | prbs |
+| `dj_mismatch_30` | Deterministic jitter, every one of 30 mismatch samples | at most 6 | – | – | – | 0.2656 to 1.68 (30 samples) | ps | met | transistors, output stage extracted | prbs |
+| `servo_stability` | Phase margin of the offset servo loop, broken at the servo's sense inputs | at least 45 | 78.45 | 88.69 | 100.2 | – | deg | met | transistors, output stage extracted | servo_loop |
+| `servo_gain` | Return ratio of the offset servo loop at 1 kHz, signed, so a reversed servo fails | at least 4 | 4.756 | 11.51 | 21.88 | – |  | met | transistors, output stage extracted | servo_loop |
+| `servo_settle` | Sense capacitor voltage left 4 us after a 50 mV preset, static input | at most 2 | 1.5e-05 | 0.07425 | 1.504 | – | mV | met | transistors, output stage extracted | servo_loop |
+| `servo_corner` | High-pass corner of the signal path that the servo makes, taken as the loop's unity-gain frequency | at most 1 | 0.1375 | 0.3483 | 0.7398 | – | MHz | met | transistors, output stage extracted | servo_loop |
 <!-- end of datasheet table -->
 
 ## Curves
@@ -191,7 +193,68 @@ LEIRA-DRIVE-HV is the same chain with a cascoded output stage whose loads and ba
 
 The ratings of the driver hold in the variant too, and the table below gives each row of its own `signoff run`. The settled-Vce rule covers the cascodes as well as the pair units. The supply-order rows judge each npn13G2 through both ramps and the start-up after them (current at most 3.5 mA per emitter unit, Vce at most 1.6 V above 10% of its nominal current) and each lv device (at most 1.32 V).
 
-<!-- hv datasheet table, generated -->
+<!-- hv datasheet table, generated by tools/datasheet.py from build/signoff/leira_drive_hv/spec/values.csv, signoff/leira_drive.limits.toml and signoff/leira_drive_hv.toml; edit the tool, not this table -->
+Every figure is from `signoff run signoff/leira_drive_hv.toml`, in the bench named on its line.
+
+| Row | What it is | Limit | Min | Typ (tt) | Max | Mismatch samples | Unit | Met | Source | Bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `function_tt` | PRBS7 bits received wrong at the output, typical corner | at most 0 | 0 | 0 | 0 | – |  | met | transistors, schematic | prbs |
+| `function` | PRBS7 bits received wrong at the output | at most 0 | 0 | 0 | 0 | – |  | met | transistors, schematic | prbs |
+| `swing` | Output swing per side, settled levels of 25 Gb/s PRBS7 | at least 0.5 | 0.91 | 0.9616 | 0.9993 | – | V | met | transistors, schematic | prbs |
+| `rise` | Output rise time, 20 to 80 percent | at most 16 | 8.634 | 9.896 | 11.71 | – | ps | met | transistors, schematic | prbs |
+| `fall` | Output fall time, 80 to 20 percent | at most 16 | 3.972 | 4.859 | 6.293 | – | ps | met | transistors, schematic | prbs |
+| `dj` | Deterministic jitter, peak to peak, noiseless devices | at most 6 | 0.2171 | 0.2678 | 0.4438 | – | ps | met | transistors, schematic | prbs |
+| `dj_mismatch` | Deterministic jitter with device mismatch, typical corner | at most 6 | – | – | – | 0.2381 to 1.234 (10 samples) | ps | met | transistors, schematic | prbs |
+| `bandwidth` | Differential small-signal bandwidth, -3 dB | at least 14 | 26.57 | 31.33 | 37.27 | – | GHz | met | transistors, schematic | ac |
+| `return_loss` | Input return loss up to 12.5 GHz | at least 10 | 10.95 | 12.06 | 13.49 | – | dB | met | transistors, schematic | ac |
+| `swing_temp` | Swing change from -40 to 105 C at a fixed control current | -10 to 10 | -0.4627 | -0.4627 | 0.7588 | – | % | met | transistors, schematic | swing_temp |
+| `power` | Power at 2.5 V, 27 C, typical corner | at most 250 | 235.9 | 235.9 | 235.9 | – | mW | met | transistors, schematic | prbs |
+| `vce` | Largest Vce of any conducting npn13G2 | at most 1.6 | 1.39 | 1.447 | 1.517 | – | V | met | transistors, schematic | prbs |
+| `vce_crossing` | Largest Vce of any conducting npn13G2, crossing control at its extremes | at most 1.6 | 1.399 | 1.45 | 1.517 | – | V | met | transistors, schematic | crossing |
+| `bias_startup` | Bias cell settling after the supply ramp | at most 1 | 0.1258 | 0.1479 | 0.2859 | – | us | met | transistors, schematic | bias_start |
+| `bias_stability` | Phase margin of the bias cell loop | at least 45 | 75.65 | 77.11 | 78.6 | – | deg | met | transistors, schematic | bias_loop |
+| `model_swing` | Model against transistors, output swing | at most 5 | – | – | – | – | % | not run, pending: no value at slow_cold: the model bench's chain run of the variant completes, but ngspice prints "singular matrix" at xout.xqvc while gmin stepping finds its operating point, and the bench's runner counts that word as a failed run (clean-clone CI run); 2.05 to 2.88 % at the other four corners, limit 5 % | model | model |
+| `swing_stretch` | Output swing per side, stretch | at least 0.6 | 0.91 | 0.9616 | 0.9993 | – | V | met (stretch) | transistors, schematic | prbs |
+| `crossing_low` | Lowest eye crossing over the control range | at most 35 | 37.05 | 37.93 | 38.48 | – | % | missed (stretch) | transistors, schematic | crossing |
+| `crossing_high` | Highest eye crossing over the control range | at least 65 | 61.29 | 61.64 | 62.58 | – | % | missed (stretch) | transistors, schematic | crossing |
+| `swing_hv` | Output swing per side of the high-swing variant, settled levels of 25 Gb/s PRBS7 | at least 0.9 | 0.91 | 0.9616 | 0.9993 | – | V | met | transistors, schematic | prbs |
+| `swing_hv_vcco` | Output swing per side of the high-swing variant, VCCO at 3.135 and 3.465 V | at least 0.9 | 0.91 | 0.9616 to 0.9617 | 0.9993 | – | V | met | transistors, schematic | prbs |
+| `swing_hv_stretch` | Output swing per side of the high-swing variant, stretch | at least 1 | 0.91 | 0.9616 | 0.9993 | – | V | missed (stretch) | transistors, schematic | prbs |
+| `vce_vcco` | Largest Vce of any conducting npn13G2 under PRBS7, VCCO at 3.135 and 3.465 V | at most 1.6 | 1.39 | 1.445 to 1.448 | 1.517 | – | V | met | transistors, schematic | prbs |
+| `settled_vce_vcco` | Smallest Vce of a settled conducting output cascode or pair unit, VCCO at 3.135 and 3.465 V, IREF at 90 and 110 uA | at least 0.5 | 0.5161 | 0.5539 to 0.5691 | 0.5957 | – | V | met | transistors, schematic | ratings |
+| `vce_static_vcco` | Largest Vce of any conducting npn13G2 in the static data states, VCCO at 3.135 and 3.465 V, IREF at 90 and 110 uA | at most 1.6 | 1.152 | 1.257 to 1.364 | 1.558 | – | V | met | transistors, schematic | ratings |
+| `vce_vcc_first` | Largest Vce of any npn13G2 above 10% of its nominal current, VCC ramped first and VCCO after it, in 10 ns and 10 us | at most 1.6 | – | – | – | – | V | not run, pending: not met: 2.18 to 2.31 V where it runs (xbias.xqrep and xbias.xqamp1b, the shared bias cell's start-up; the stage's own worst is xout.xqxc at 2.08 V when VCCO ramps), limit 1.6 V, and at slow_hot ngspice stops with "timestep too small" in xbias.xqvbttop 4.3 ns into the fast ramp, so the row has no value there (vcc_first bench, schematic, signoff sim at each corner). | transistors, schematic | vcc_first |
+| `current_vcc_first` | Largest collector current per emitter unit of any npn13G2, VCC ramped first and VCCO after it, in 10 ns and 10 us | at most 3.5 | – | – | – | – | mA | not run, pending: no value at slow_hot: the vcc_first bench stops in xbias.xqvbttop (see vce_vcc_first); 2.06 to 2.94 mA per emitter unit where it runs, limit 3.5 mA | transistors, schematic | vcc_first |
+| `mos_vcc_first` | Largest voltage across any lv device, VCC ramped first and VCCO after it, in 10 ns and 10 us | at most 1.32 | – | – | – | – | V | not run, pending: no value at slow_hot: the vcc_first bench stops in xbias.xqvbttop (see vce_vcc_first); at most 1.24 V where it runs, limit 1.32 V | transistors, schematic | vcc_first |
+| `vce_vcco_first` | Largest Vce of any npn13G2 above 10% of its nominal current, VCC ramped in 10 ns and 10 us with VCCO up | at most 1.6 | – | – | – | – | V | not run, pending: not met: 2.42 to 2.75 V over the corners (xout.xqxc, a VCASH sink, and the pair units at 1.82 to 2.64 V; chain_start bench of the variant, VCC ramped with VCCO up, schematic, signoff sim at each corner), limit 1.6 V. | transistors, schematic | chain_start |
+| `current_vcco_first` | Largest collector current per emitter unit of any npn13G2, VCC ramped in 10 ns and 10 us with VCCO up | at most 3.5 | – | – | – | – | mA | not run, pending: no value at slow_hot or fast_hot: the variant's 10 ns ramp stops with "timestep too small" in xbias.xqvbttop, the upper cascode of the bias cell's VBT sink, which the variant switches off (clean-clone CI run); met at the other corners. | transistors, schematic | chain_start |
+| `mos_chain_start` | Largest voltage across any lv device of the whole variant, VCC ramped in 10 ns and 10 us with VCCO up | at most 1.32 | – | – | – | – | V | not run, pending: no value at slow_hot or fast_hot: the variant's 10 ns ramp stops with "timestep too small" in xbias.xqvbttop, the upper cascode of the bias cell's VBT sink, which the variant switches off (clean-clone CI run); met at the other corners. | transistors, schematic | chain_start |
+| `vce_iref_zero` | Largest Vce of any npn13G2 above 10% of its nominal current, 10 ns and 10 us VCC ramps with VCCO up and IREF at zero | at most 1.6 | – | – | – | – | V | not run, pending: no value at slow_hot or fast_hot: the variant's 10 ns ramp stops with "timestep too small" in xbias.xqvbttop, the upper cascode of the bias cell's VBT sink, which the variant switches off (clean-clone CI run); met at the other corners. | transistors, schematic | iref_zero |
+| `current_iref_zero` | Largest collector current per emitter unit of any npn13G2, 10 ns and 10 us VCC ramps with VCCO up and IREF at zero | at most 3.5 | – | – | – | – | mA | not run, pending: no value at slow_hot or fast_hot: the variant's 10 ns ramp stops with "timestep too small" in xbias.xqvbttop, the upper cascode of the bias cell's VBT sink, which the variant switches off (clean-clone CI run); met at the other corners. | transistors, schematic | iref_zero |
+| `mos_iref_zero` | Largest voltage across any lv device, 10 ns and 10 us VCC ramps with VCCO up and IREF at zero | at most 1.32 | – | – | – | – | V | not run, pending: no value at slow_hot or fast_hot: the variant's 10 ns ramp stops with "timestep too small" in xbias.xqvbttop, the upper cascode of the bias cell's VBT sink, which the variant switches off (clean-clone CI run); met at the other corners. | transistors, schematic | iref_zero |
+| `mos_bias_start` | Largest voltage across any lv device of the bias cell during the 10 ns and 10 us supply ramps | at most 1.32 | 1.003 | 1.133 | 1.246 | – | V | met | transistors, schematic | bias_start |
+| `mos_iswing_zero` | Largest voltage across any lv device with ISWING at zero | at most 1.32 | 1.065 | 1.121 | 1.234 | – | V | met | transistors, schematic | iswing_zero |
+| `vce_temperature` | Largest Vce of any conducting npn13G2 in DC sweeps of the input from -40 to 105 C in 15 C steps | at most 1.6 | 1.275 | 1.335 | 1.52 | – | V | met | transistors, schematic | vce_dc |
+| `vce_iswing_low` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.40 mA | at most 1.6 | 1.225 | 1.298 | 1.506 | – | V | met | transistors, schematic | vce_dc |
+| `vce_iswing_high` | Largest Vce of any conducting npn13G2 in a DC sweep of the input at ISWING = 0.60 mA | at most 1.6 | 1.308 | 1.354 | 1.506 | – | V | met | transistors, schematic | vce_dc |
+| `vce_mismatch` | Largest Vce of any conducting npn13G2, every one of 30 mismatch samples at the extreme corners | at most 1.6 | – | – | – | 1.425 to 1.536 (90 samples) | V | met | transistors, schematic | prbs |
+| `rppd_density` | Largest current per um of width in any rppd, static data states, ISWING at 0.40 and 0.60 mA, IREF at 90, 100 and 110 uA | at most 1.2 | 0.8117 | 0.9385 to 0.9391 | 1.061 | – | mA/um | met | transistors, schematic | ratings |
+| `bt_current` | Largest current in either back-termination, against the rating of the driver's drawn vias and metal at 105 C | at most 19.8 | 8.929 | 10.32 to 10.33 | 11.67 | – | mA | met | transistors, schematic | ratings |
+| `settled_vce` | Smallest Vce of a settled conducting output cascode or pair unit, static data states, ISWING at 0.40 and 0.60 mA | at least 0.5 | 0.5236 | 0.5552 to 0.5678 | 0.5942 | – | V | met | transistors, schematic | ratings |
+| `vce_static` | Largest Vce of any conducting npn13G2 in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.6 | 1.152 | 1.257 to 1.364 | 1.558 | – | V | met | transistors, schematic | ratings |
+| `mos_static` | Largest voltage across any lv device in the static data states, ISWING at 0.40 and 0.60 mA, IREF at 90 to 110 uA | at most 1.32 | 1.065 | 1.121 to 1.121 | 1.177 | – | V | met | transistors, schematic | ratings |
+| `rppd_density_mismatch` | Largest current per um of width in any rppd, 30 mismatch samples with IREF at 110 uA | at most 1.2 | – | – | – | 0.8638 to 1.078 (90 samples) | mA/um | met | transistors, schematic | ratings |
+| `bt_current_mismatch` | Largest current in either back-termination, 30 mismatch samples with IREF at 110 uA | at most 19.8 | – | – | – | 8.871 to 11.86 (90 samples) | mA | met | transistors, schematic | ratings |
+| `settled_vce_mismatch` | Smallest Vce of a settled conducting output cascode or pair unit, 30 mismatch samples with IREF at 110 uA | at least 0.5 | – | – | – | 0.5205 to 0.5999 (90 samples) | V | met | transistors, schematic | ratings |
+| `vce_iref` | Largest Vce of any conducting npn13G2 under PRBS7, IREF at 90 and 110 uA | at most 1.6 | 1.374 | 1.437 to 1.452 | 1.569 | – | V | met | transistors, schematic | prbs |
+| `swing_iref` | Output swing per side of the high-swing variant under PRBS7, IREF at 90 and 110 uA | at least 0.9 | 0.9091 | 0.9585 to 0.9641 | 1.002 | – | V | met | transistors, schematic | prbs |
+| `function_input_range` | PRBS7 bits received wrong at the output, input at 200 and 600 mVppd | at most 0 | 0 | 0 to 0 | 0 | – |  | met | transistors, schematic | prbs |
+| `vce_input_range` | Largest Vce of any conducting npn13G2 under PRBS7, input at 200 and 600 mVppd | at most 1.6 | 1.373 | 1.438 to 1.449 | 1.52 | – | V | met | transistors, schematic | prbs |
+| `cm_return_loss` | Common-mode output return loss from 1 to 12.5 GHz | at least 6 | 6.974 | 7.402 | 7.726 | – | dB | met | transistors, schematic | s22 |
+| `output_passive` | Smallest return loss of Sdd22 and Scc22 from 10 MHz to 40 GHz, so the outputs are passive | at least 0 | -0.0145 | -0.003616 | 0.007107 | – | dB | missed, pending: not met: Scc22 of the variant reaches 1.0004 (-0.004 dB of return loss) at 10 MHz at tt and falls under 1 by 11 MHz (s22 bench of the variant, schematic, signoff sim at tt), limit 0 dB from 10 MHz to 40 GHz. | transistors, schematic | s22 |
+| `side_crossing` | Each output's own eye crossing, the side farther from 50 percent | 40 to 60 | 57.07 | 57.95 | 58.03 | – | % | met | transistors, schematic | prbs |
+| `crossing_swing` | Swing change per side with the crossing control at either extreme, against neutral | at most 2 | 2.444 | 2.444 | 2.752 | – | % | missed, pending: not met: 2.44 to 2.75 % over the corners (crossing bench of the variant, schematic, signoff sim at each corner), limit 2 %. | transistors, schematic | crossing |
+| `crossing_swing_iswing` | Swing change per side with the crossing control at either extreme, ISWING at 0.40 and 0.60 mA | at most 2 | 2.43 | 2.43 to 2.524 | 2.841 | – | % | missed, pending: not met: 2.52 to 2.84 % (crossing bench at ISWING 0.40 and 0.60 mA), limit 2 %, for the same reason as crossing_swing; no attempt made yet | transistors, schematic | crossing |
 <!-- end of hv datasheet table -->
 
 ![Variant, differential eye and outputs at tt](datasheet_hv_eye_tt.png)

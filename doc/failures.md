@@ -325,3 +325,7 @@ The vcc_first bench stops with "timestep too small" in xbias.xqvbttop, the VBT s
 ## Output cascodes as multi-emitter devices
 
 The pair sets the current, so the cascodes' mismatch hardly matters, and they no longer need one instance per unit. With three Nx=7 devices a side, the prbs bench's operating point at tt failed after gmin stepping, source stepping and the transient operating point, even with a regenerated seed. Seven Nx=3 devices a side solved, as the 21 units had. With seven a side, the prbs deck at tt took 45.4 s against 52.1 s, with both decks run side by side on the same machine load (6,868 time points each). Its figures held: swing 0.95618 V both ways, largest Vce 1.445 against 1.4449 V, rise 9.89 against 10.03 ps (`signoff sim signoff/leira_drive_hv.toml prbs --corner tt`, schematic).
+
+## CI time with two products
+
+With the variant's configuration, `make test` signs off about 330 more runs, each of the variant's benches about 40% longer than the driver's (its stage has 14 more cascode devices and 42 separate pair units), and `.ci/run` took 65 minutes on 8 cores against 30 (clean clone, both configurations side by side). Attempts, each on the prbs bench at tt with `signoff sim`: KLU as the linear solver gave the same 22.6 s (device evaluation, not the matrix, takes the time); a 2 ps step limit in place of 1 ps took 18 s but moved the rise time by 0.45 ps and the largest Vce by 4 mV, so it was not kept; the ratings bench's four operating points as DC continuation took 46 s against 13 s; the variant's cascodes as seven Nx=3 devices a side in place of 21 units took 45.4 s against 52.1 s (kept). The configurations now run side by side, so that one's last slow runs overlap the other's. About half of the time is the mismatch samples of the prbs and ratings benches at three corners in each product.
