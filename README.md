@@ -25,7 +25,7 @@ The output stage is drawn in Magic from the kit's PCells, and every bench of the
 | INP, INN | in | 300 mVppd at the pins | stated range 200 to 600 mVppd; 50 ohm each to VTERM (VCC - 0.2 V), AC-coupled in the benches |
 | OUTP, OUTN | out | 0.66 Vpp per side at tt (prbs bench, `signoff run` below, output stage extracted) | open collectors with 50 ohm back-terminations to VBT, which 10 pF holds as an AC ground for common mode; OUTP is in phase with INP |
 | ISWING | in | 0.52 mA into the pin | output tail is about 50 times this plus a 1 mA floor, less the 3 to 5% of ISWING that the bias cell takes (more when hot); stated range 0.40 to 0.60 mA; the pin carries 30 pF of decoupling |
-| IREF | in | 100 uA into the pin | stated range 90 to 110 uA; with IREF missing every bias is held off; the pin sits at about 1.2 to 1.5 V, so a mirror feeding it from VCC has about 0.9 V of headroom at 2.375 V |
+| IREF | in | 100 uA into the pin | stated range 90 to 110 uA; with IREF missing the bias lines are held down, but the chain still draws supply current and the output pair units still conduct a few percent of their nominal current, at a Vce that passes 1.6 V at the cold corners with VCC at 2.625 V, so IREF missing is not a standby state; the pin sits at about 1.2 to 1.5 V, so a mirror feeding it from VCC has about 0.9 V of headroom at 2.375 V |
 | XCP, XCN | in | both VCC - 0.7 V at neutral | XCP - XCN from -0.2 to +0.2 V moves the crossing from 38.3 to 61.3% at slow_cold and 40.1 to 59.7% at slow_hot (crossing bench, `signoff run` below, output stage extracted); positive raises it |
 
 ## Results
@@ -121,7 +121,7 @@ The second product is the same chain with a cascoded output stage (`cells/output
 | INP, INN | in | 300 mVppd at the pins | as the driver |
 | OUTP, OUTN | out | at least 0.9 Vpp per side | open collectors of the cascodes, 50 ohm rppd back-terminations to VBTH; 50 ohm to VCCO in the benches |
 | ISWING | in | 0.52 mA into the pin | tail about 70 times ISWING plus the share that an rppd from VCC adds to the mirror's master |
-| IREF | in | 100 uA into the pin | as the driver; with IREF missing the tail and VCASH are off |
+| IREF | in | 100 uA into the pin | as the driver; with IREF missing the bias lines are held down, but the chain still draws supply current and the output pair units still conduct a small fraction of their nominal current, at a Vce that passes 1.6 V at the cold corners with VCC at 2.625 V, so IREF missing is not a standby state |
 | XCP, XCN | in | both VCC - 0.7 V at neutral | as the driver |
 
 VBTH has no DC path but the two back-terminations, so it sits at the outputs' mean: the off side is S/2 and the on side 3S/2 below VCCO, and the swing per side is S = I_tail x (50 ohm || R_bt). The pair's collector then sits one Vbe under VCASH, which follows VBTH, so the pair takes up the difference between the rails (0.51 to 1.09 V). Either supply may come up first, and IREF may be missing. The tail runs only when VCASH (from VCCO), NB and VBN are all up, so with VCCO at zero no current enters through the pair's bases.
@@ -218,7 +218,7 @@ The crossing-shift pair steers 1.5 mA between the 50 ohm middle loads, 75 mV at 
 
 ## Ratings in every legal state
 
-A device rating holds in every legal state, not only at the nominal corners: every corner, 30 mismatch samples at slow_cold, fast_cold and fast_hot, both static data states, both ends of ISWING (0.40 and 0.60 mA) and of IREF (90 and 110 uA), and supply ramps with IREF missing. The benches behind the rows are these.
+A device rating holds in every legal state, not only at the nominal corners: every corner, 30 mismatch samples at slow_cold, fast_cold and fast_hot, both static data states, both ends of ISWING (0.40 and 0.60 mA) and of IREF (90 and 110 uA), and supply ramps with IREF missing. The Vce rule's mismatch samples run at nominal IREF. At slow_cold with IREF at 110 uA the bias cell's Miller follower xbias.xqmillb, just under 1.6 V without mismatch, passes 1.6 V in some mismatch samples. The benches behind the rows are these.
 
 | Bench | What it runs | What it prints |
 |---|---|---|
@@ -227,7 +227,7 @@ A device rating holds in every legal state, not only at the nominal corners: eve
 | iref_zero | 10 ns and 10 us supply ramps from all nodes at zero with IREF missing | the largest Vce of any npn13G2 above 10% of its nominal current, and the largest lv device voltage |
 | s22 | each output driven through its 50 ohm load, in differential and common mode | common-mode return loss from 1 to 12.5 GHz, and the smallest return loss of Sdd22 and Scc22 up to 40 GHz |
 
-The VTERM sinks sit under diode-connected units instead of collector resistors, so their Vce does not follow their current, and over 30 samples the largest Vce is 1.573 V at slow_cold, 1.461 V at fast_cold and 1.574 V at fast_hot (1.628, 1.638 and 1.621 V before). The VBN currents still follow one IREF copy with a sigma of 2.6% (`doc/failures.md`, VBN current mismatch). With IREF missing, three hold-down transistors on one base line, which four NB units hold low whenever IREF is present, take VBN, the VBT sink's cascode line and the ISWING line down, so that the chain is off rather than half biased. The back-termination path was redrawn for 19.8 mA at 105 C, and the whole chain's worst current in it is 10.5 mA (fast_cold, IREF at 110 uA), 10.9 mA over mismatch. The densest rppd carries 1.11 mA/um over mismatch with IREF at 110 uA. Each output's own eye crosses at 58.4 to 59.9%, because the outputs' common mode rises by about 65 mV at each transition while the pair's common emitter dips (`doc/failures.md`, Each output's own crossing), and the eye is 39.5 to 40 ps wide at its centre. Every figure in this paragraph is from the `signoff run` above.
+The VTERM sinks sit under diode-connected units instead of collector resistors, so their Vce does not follow their current, and over 30 samples the largest Vce is 1.573 V at slow_cold, 1.461 V at fast_cold and 1.574 V at fast_hot (1.628, 1.638 and 1.621 V before). The VBN currents still follow one IREF copy with a sigma of 2.6% (`doc/failures.md`, VBN current mismatch). With IREF missing, three hold-down transistors on one base line, which four NB units hold low whenever IREF is present, take VBN, the VBT sink's cascode line and the ISWING line down. The chain is still not off: the middle limiter's loads pull its outputs to VCC, the output followers stay up, and the tail's bleed resistor (XRBT) keeps the output pair units conducting a few percent of their nominal current, at a Vce that passes 1.6 V at the cold corners with VCC at 2.625 V. The vce_iref_zero row counts only npn13G2 above 10% of their nominal current, so it does not count the output pair. The back-termination path was redrawn for 19.8 mA at 105 C, and the whole chain's worst current in it is 10.5 mA (fast_cold, IREF at 110 uA), 10.9 mA over mismatch. The densest rppd carries 1.11 mA/um over mismatch with IREF at 110 uA. Each output's own eye crosses at 58.4 to 59.9%, because the outputs' common mode rises by about 65 mV at each transition while the pair's common emitter dips (`doc/failures.md`, Each output's own crossing), and the eye is 39.5 to 40 ps wide at its centre. Every figure in this paragraph is from the `signoff run` above.
 
 ## The model
 

@@ -30,7 +30,7 @@ The input stage gives the first gain and sets the input match. The middle limite
 | INP, INN | input | 300 mVppd at the pins | 200 to 600 mVppd | 50 ohm each to VTERM, which sits at VCC - 0.2 V. AC-coupled in the testbenches (10 nF) |
 | OUTP, OUTN | output | swing in the table below | | open collectors with 50 ohm rppd back-terminations to VBT, which 10 pF to VCC holds as an AC ground for common mode. OUTP is in phase with INP |
 | ISWING | input, current | 0.52 mA into the pin | 0.40 to 0.60 mA | sets the output tail. The pin carries 30 pF of on-chip decoupling |
-| IREF | input, current | 100 uA into the pin | 90 to 110 uA | reference for every other bias. Without it every bias is held off. The pin sits at 1.2 to 1.5 V |
+| IREF | input, current | 100 uA into the pin | 90 to 110 uA | reference for every other bias. Without it the bias lines are held down, but the chain is not off (Operating conditions). The pin sits at 1.2 to 1.5 V |
 | XCP, XCN | input, voltage | both at VCC - 0.7 V | XCP - XCN from -0.2 to +0.2 V | crossing control. Positive raises the crossing |
 
 ## Operating conditions
@@ -40,7 +40,7 @@ The input stage gives the first gain and sets the input match. The middle limite
 | Supply | 2.375 to 2.625 V | 2.5 V nominal |
 | Temperature | -40 to 105 C | the simulator's temperature. The npn13G2 model adds its own self-heating |
 | ISWING | 0.40 to 0.60 mA, 0.52 mA nominal | output tail about 50 x ISWING plus a 1 mA floor, less 3 to 5% that the bias cell takes off ISWING (more when hot), so about 26 mA at nominal |
-| IREF | 90 to 110 uA, 100 uA nominal | fed from VCC, a mirror has about 0.9 V of headroom at 2.375 V. With IREF missing (or late in a supply ramp) the chain is held off |
+| IREF | 90 to 110 uA, 100 uA nominal | fed from VCC, a mirror has about 0.9 V of headroom at 2.375 V. With IREF missing (or late in a supply ramp) the bias lines are held down, but the chain still draws supply current and the output pair units still conduct a few percent of their nominal current, at a Vce that passes 1.6 V at the cold corners with VCC at 2.625 V. IREF missing is therefore not a standby state |
 | XCP, XCN | common level VCC - 0.7 V, difference -0.2 to +0.2 V | both at the common level for a neutral crossing |
 | Input drive | 200 to 600 mVppd at the pins, 300 mVppd nominal, from 50 ohm per side | PRBS7 at 25 Gb/s with 12 ps edges (20 to 80%), 50 fF of pad on each input |
 | Load, each output | 50 ohm to VCC, 50 fF of pad and 100 fF of modulator segment | |
@@ -57,13 +57,13 @@ The corners of the table are these five:
 
 ## Ratings and design rules
 
-The device rules protect the transistors and the metal, and each is checked by its own rows in the table below. Each holds in every legal state: at every corner, in 30 fixed-seed mismatch samples at slow_cold, fast_cold and fast_hot, in both static data states, at both ends of the ISWING and IREF ranges, at both ends of the input range and through supply ramps with IREF missing.
+The device rules protect the transistors and the metal, and each is checked by its own rows in the table below. Each holds in every legal state: at every corner, in 30 fixed-seed mismatch samples at slow_cold, fast_cold and fast_hot, in both static data states, at both ends of the ISWING and IREF ranges, at both ends of the input range and through supply ramps with IREF missing. The Vce rule's mismatch samples run at nominal IREF. At slow_cold with IREF at 110 uA the bias cell's Miller follower xbias.xqmillb, just under 1.6 V without mismatch, passes 1.6 V in some mismatch samples.
 
 - Every conducting npn13G2 (above 10% of its largest current) keeps Vce under 1.6 V (rows `vce`, `vce_crossing`, `vce_temperature`, `vce_iswing_low`, `vce_iswing_high`, `vce_mismatch`, `vce_static`, `vce_iref` and `vce_input_range`). The fast corners run at 2.625 V, so the rule is shown at the top of the supply range.
 - No sg13_lv device sees more than 1.32 V between any pair of its terminals, because the kit rates thin oxide for a 1.2 V supply (rows `mos_bias_start`, `mos_chain_start`, `mos_iswing_zero`, `mos_static` and `mos_iref_zero`).
 - No rppd carries more than 1.2 mA per um of width, and no back-termination more than its drawn path's 19.8 mA, the rating of its vias and metal at 105 C (`output_stage_layout.md`). Both are taken from the whole chain (rows `rppd_density` and `bt_current`).
 - The settled conducting output pair unit keeps at least 0.5 V of Vce, because the kit's model card is fitted from 0.4 V and its Icmax halves at 0.5 V (row `settled_vce`). Its base-collector junction is then forward by up to 0.35 V (fast_hot, ratings bench of the `signoff run`, output stage extracted). It also holds over 30 mismatch samples with IREF at 110 uA at slow_hot, fast_cold and fast_hot (row `settled_vce_mismatch`), as do the rppd and back-termination rules (`rppd_density_mismatch`, `bt_current_mismatch`).
-- With IREF missing, through 10 ns and 10 us supply ramps from every node at zero, no npn13G2 carries more than 10% of its nominal current at over 1.6 V (row `vce_iref_zero`).
+- With IREF missing, through 10 ns and 10 us supply ramps from every node at zero, no npn13G2 carries more than 10% of its nominal current at over 1.6 V (row `vce_iref_zero`). Devices under 10% of their nominal current are not counted, the output pair units among them, which conduct a few percent of their nominal current at over 1.6 V at the cold corners with VCC at 2.625 V.
 
 Apart from ISWING at zero, IREF at zero and the supply ramps, nothing outside the operating conditions has been simulated. There is no rating above 2.625 V. The cells contain no ESD protection, and ESD has not been reviewed.
 
@@ -187,7 +187,7 @@ LEIRA-DRIVE-HV is the same chain with a cascoded output stage whose loads and ba
 |---|---|---|
 | VCC | 2.375 to 2.625 V | every block but the output loads, as the driver |
 | VCCO | 3.135 to 3.465 V, 3.3 V nominal | independent of VCC: any VCC with any VCCO in range. The corners of the table carry VCCO at 3.3 V (tt), 3.135 V (slow) and 3.465 V (fast), and the Vce, swing and settled-Vce rows also run at the other VCCO end at every corner |
-| Supply order | either supply first, each ramped in 10 ns or 10 us, and IREF missing | the tail is held off until VCASH (from VCCO), NB and VBN are all up |
+| Supply order | either supply first, each ramped in 10 ns or 10 us, and IREF missing | the tail's mirror is held off until VCASH (from VCCO), NB and VBN are all up. With IREF missing the bias lines are held down, but the chain still draws supply current and the output pair units still conduct a small fraction of their nominal current, at a Vce that passes 1.6 V at the cold corners with VCC at 2.625 V, so IREF missing is not a standby state |
 | Load, each output | 50 ohm to VCCO, 50 fF of pad and 100 fF of modulator segment | |
 | Power | counts both supplies | the locked row's figure is VCC x I(VCC) + VCCO x I(VCCO) at tt |
 
