@@ -606,11 +606,11 @@ otherwise.
        VBT held as an AC ground the change is at most 1.54% at ISWING =
        0.60 mA (slow_hot) and 1.35% at nominal.
      - project row ``crossing_swing_iswing`` at both ISWING ends
-   * - With IREF missing the output pair units still conduct above 1.6 V,
-       under 10% of nominal; vce_mismatch never ran slow_cold at 110 uA.
-     - the documents claimed more
-     - The README and datasheet now say so; no circuit change.
-     - documents only
+   * - IREF missing: output pair units conduct under 10% of nominal above
+       1.6 V. vce_mismatch never ran slow_cold at IREF 110 uA.
+     - documents claimed more
+     - README and datasheet corrected; no circuit change.
+     - no row; ``vce_iref_zero`` counts only devices above 10%
 
 The bias cell's planted swap of the VBN amplifier's inputs no longer counts as
 caught. Its faulty copy still fails ``bias_startup`` at four corners, but at

@@ -227,7 +227,7 @@ A device rating holds in every legal state, not only at the nominal corners: eve
 | iref_zero | 10 ns and 10 us supply ramps from all nodes at zero with IREF missing | the largest Vce of any npn13G2 above 10% of its nominal current, and the largest lv device voltage |
 | s22 | each output driven through its 50 ohm load, in differential and common mode | common-mode return loss from 1 to 12.5 GHz, and the smallest return loss of Sdd22 and Scc22 up to 40 GHz |
 
-The VTERM sinks sit under diode-connected units instead of collector resistors, so their Vce does not follow their current, and over 30 samples the largest Vce is 1.573 V at slow_cold, 1.461 V at fast_cold and 1.574 V at fast_hot (1.628, 1.638 and 1.621 V before). The VBN currents still follow one IREF copy with a sigma of 2.6% (`doc/failures.md`, VBN current mismatch). With IREF missing, three hold-down transistors on one base line, which four NB units hold low whenever IREF is present, take VBN, the VBT sink's cascode line and the ISWING line down. The chain is still not off: the middle limiter's loads pull its outputs to VCC, the output followers stay up, and the tail's bleed resistor (XRBT) keeps the output pair units conducting a few percent of their nominal current, at a Vce that passes 1.6 V at the cold corners with VCC at 2.625 V. The vce_iref_zero row counts only npn13G2 above 10% of their nominal current, so it does not count the output pair. The back-termination path was redrawn for 19.8 mA at 105 C, and the whole chain's worst current in it is 10.5 mA (fast_cold, IREF at 110 uA), 10.9 mA over mismatch. The densest rppd carries 1.11 mA/um over mismatch with IREF at 110 uA. Each output's own eye crosses at 58.4 to 59.9%, because the outputs' common mode rises by about 65 mV at each transition while the pair's common emitter dips (`doc/failures.md`, Each output's own crossing), and the eye is 39.5 to 40 ps wide at its centre. Every figure in this paragraph is from the `signoff run` above.
+The VTERM sinks sit under diode-connected units instead of collector resistors, so their Vce does not follow their current, and over 30 samples the largest Vce is 1.573 V at slow_cold, 1.461 V at fast_cold and 1.574 V at fast_hot (1.628, 1.638 and 1.621 V before). The VBN currents still follow one IREF copy with a sigma of 2.6% (`doc/failures.md`, VBN current mismatch). With IREF missing, three hold-down transistors on one base line, which four NB units hold low whenever IREF is present, take VBN, the VBT sink's cascode line and the ISWING line down. The chain is still not off (Ports, IREF): the middle limiter's loads pull its outputs to VCC, the output followers stay up, and the tail's bleed resistor (XRBT) keeps the output pair units conducting. The vce_iref_zero row counts only npn13G2 above 10% of their nominal current, so it does not count them. The back-termination path was redrawn for 19.8 mA at 105 C, and the whole chain's worst current in it is 10.5 mA (fast_cold, IREF at 110 uA), 10.9 mA over mismatch. The densest rppd carries 1.11 mA/um over mismatch with IREF at 110 uA. Each output's own eye crosses at 58.4 to 59.9%, because the outputs' common mode rises by about 65 mV at each transition while the pair's common emitter dips (`doc/failures.md`, Each output's own crossing), and the eye is 39.5 to 40 ps wide at its centre. Every figure in this paragraph is from the `signoff run` above.
 
 ## The model
 

@@ -63,7 +63,7 @@ The device rules protect the transistors and the metal, and each is checked by i
 - No sg13_lv device sees more than 1.32 V between any pair of its terminals, because the kit rates thin oxide for a 1.2 V supply (rows `mos_bias_start`, `mos_chain_start`, `mos_iswing_zero`, `mos_static` and `mos_iref_zero`).
 - No rppd carries more than 1.2 mA per um of width, and no back-termination more than its drawn path's 19.8 mA, the rating of its vias and metal at 105 C (`output_stage_layout.md`). Both are taken from the whole chain (rows `rppd_density` and `bt_current`).
 - The settled conducting output pair unit keeps at least 0.5 V of Vce, because the kit's model card is fitted from 0.4 V and its Icmax halves at 0.5 V (row `settled_vce`). Its base-collector junction is then forward by up to 0.35 V (fast_hot, ratings bench of the `signoff run`, output stage extracted). It also holds over 30 mismatch samples with IREF at 110 uA at slow_hot, fast_cold and fast_hot (row `settled_vce_mismatch`), as do the rppd and back-termination rules (`rppd_density_mismatch`, `bt_current_mismatch`).
-- With IREF missing, through 10 ns and 10 us supply ramps from every node at zero, no npn13G2 carries more than 10% of its nominal current at over 1.6 V (row `vce_iref_zero`). Devices under 10% of their nominal current are not counted, the output pair units among them, which conduct a few percent of their nominal current at over 1.6 V at the cold corners with VCC at 2.625 V.
+- With IREF missing, through 10 ns and 10 us supply ramps from every node at zero, no npn13G2 carries more than 10% of its nominal current at over 1.6 V (row `vce_iref_zero`). Devices under 10% of their nominal current are not counted, the output pair units among them (Operating conditions, IREF).
 
 Apart from ISWING at zero, IREF at zero and the supply ramps, nothing outside the operating conditions has been simulated. There is no rating above 2.625 V. The cells contain no ESD protection, and ESD has not been reviewed.
 
