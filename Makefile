@@ -13,7 +13,7 @@ PROBES := build/probes/leira_drive_npn.inc build/probes/leira_drive_rppd.inc \
 NODESET := build/nodeset/leira_drive.inc
 BIAS_INSTANCE := xbias vcccell 0 iref iswing nb nb vbn vbn vcas vbt vcccell bias_cell
 
-.PHONY: all hv model netlists layout layout-plot sim test pytest signoff pending ladder crossed plots datasheet model-records schematic-match clean
+.PHONY: all hv model netlists layout layout-plot layout-rules sim test pytest signoff pending ladder crossed plots datasheet model-records schematic-match clean
 .DELETE_ON_ERROR:
 
 all: netlists $(PROBES) $(NODESET) hv benches/prbs7_source.inc layout model
@@ -61,6 +61,12 @@ PCELL_cmim_w23_l53 := cmim w=23u l=53u
 PCELLS := $(patsubst PCELL_%,build/layout/cells/%.gds,$(filter PCELL_%,$(.VARIABLES)))
 
 layout: build/layout/output_stage.gds
+
+# The kit's deck, as the sign-off runs it, finds no break of the wide-metal spacing
+# rules M1.e, M1.f, Mn.e and Mn.f between two lines that are both wide, so this
+# check of those rules stands in for them on the drawn stage
+layout-rules: build/layout/output_stage.gds tools/metal_space_rules.py
+	$(KLAYOUT_PYTHON) tools/metal_space_rules.py $<
 
 # picture of the drawn stage, committed with its generator
 layout-plot: build/layout/output_stage.gds tools/plot_layout.py
@@ -194,7 +200,7 @@ pending:
 	@echo "== signoff/pending: rows not yet met and parts not yet built"
 	@cat signoff/pending
 
-test: all pytest signoff pending
+test: all layout-rules pytest signoff pending
 
 clean:
 	rm -rf build

@@ -611,6 +611,17 @@ otherwise.
      - documents claimed more
      - README and datasheet corrected; no circuit change.
      - no row; ``vce_iref_zero`` counts only devices above 10%
+   * - At each of the four sink emitter resistors the emitter head's
+       Metal2 link ran 0.23 um from the VSS head's strip over 4.2 um, both
+       wider than 0.39 um, against 0.24 um in rule M2.e; the kit's deck
+       passed it. The 0.77 um strip carried the resistor's 4.65 mA, rated
+       1.54 mA.
+     - a kit rule and a metal rating broken
+     - The strip reaches the VSS line 2.75 um tall (5.5 mA), 0.25 um from
+       the link. An own check of M1.e, M1.f, Mn.e and Mn.f stands in for
+       the deck's.
+     - ``make layout-rules``; its test reports the planted slip
+       ``sink_vss_strip_close`` at the four places
 
 The bias cell's planted swap of the VBN amplifier's inputs no longer counts as
 caught. Its faulty copy still fails ``bias_startup`` at four corners, but at

@@ -226,7 +226,9 @@ foreach half {P N} {
 
         # Two Via1 rows on each head and Metal3 over the Metal2 link, so the path carries
         # the resistor's 5.4 mA. The emitter head's Metal2 stops 0.3 um short of the VSS
-        # line, so the last 0.3 um of that head has no via.
+        # line, so the last 0.3 um of that head has no via. The VSS head's Metal2 reaches
+        # the VSS line 2.75 um tall, for the same 5.4 mA at 2 mA/um, and keeps 0.25 um from
+        # the link above it, which is wider than 0.39 um (Mn.e: at least 0.24 um).
         set rx [expr {$sx + 17.2}]
         set head [expr {$y + 0.095}]
         place rppd_w4p5_l0p595 $rx [expr {$y - 0.78}] 4.5
@@ -238,7 +240,7 @@ foreach half {P N} {
 
         rect metal1 [expr {$rx + 0.05}] [expr {$y - 1.66}] [expr {$rx + 4.45}] [expr {$y - 0.91}]
         rect via1 [expr {$rx + 0.1}] [expr {$y - 1.6}] [expr {$rx + 4.4}] [expr {$y - 0.93}]
-        rect metal2 [expr {$rx + 0.05}] [expr {$y - 1.65}] -1.0 [expr {$y - 0.88}]
+        rect metal2 [expr {$rx + 0.05}] [expr {$y - 3.65}] -1.0 [expr {$y - 0.90}]
 
         # substrate contacts on the ring's right side, tied to the VSS end of the emitter resistor
         rect psc [expr {$sx + 15.7}] [expr {$y - 2.8}] [expr {$sx + 16.0}] [expr {$y + 3.25}]

@@ -329,3 +329,7 @@ The pair sets the current, so the cascodes' mismatch hardly matters, and they no
 ## CI time with two products
 
 With the variant's configuration, `make test` signs off about 330 more runs, each of the variant's benches about 40% longer than the driver's (its stage has 14 more cascode devices and 42 separate pair units), and `.ci/run` took 65 minutes on 8 cores against 30 (clean clone, both configurations side by side). Attempts, each on the prbs bench at tt with `signoff sim`: KLU as the linear solver gave the same 22.6 s (device evaluation, not the matrix, takes the time); a 2 ps step limit in place of 1 ps took 18 s but moved the rise time by 0.45 ps and the largest Vce by 4 mV, so it was not kept; the ratings bench's four operating points as DC continuation took 46 s against 13 s; the variant's cascodes as seven Nx=3 devices a side in place of 21 units took 45.4 s against 52.1 s (kept). The configurations now run side by side, so that one's last slow runs overlap the other's. About half of the time is the mismatch samples of the prbs and ratings benches at three corners in each product.
+
+## Wide Metal2 too close at the sink emitter resistors
+
+At each of the four sink emitter resistors, the Metal2 link on the emitter head reached down over the resistor body to 0.23 um from the Metal2 strip of the VSS head, and both are wider than 0.39 um and run side by side for 4.2 um, so the kit's rule M2.e (0.24 um) was broken at four places. The sign-off's DRC passed the layout, because the kit's deck checks M2.e as a separation between the metal and its own wide part, which finds nothing between two wide lines. The same strip, 0.77 um tall, carried the resistor's whole current into the VSS line, up to 4.65 mA at slow_hot with IREF at 110 uA, against 1.54 mA at 2 mA/um. The strip now reaches the VSS line 2.75 um tall, which rates it for 5.5 mA, and its top is 0.25 um below the link. `make layout-rules` checks the wide-metal spacing rules M1.e, M1.f and Mn.e and Mn.f of Metal2 to Metal5 on the drawn stage and finds none broken, and its test reports the four places on a copy drawn with the old strip (`tests/cases/sink_vss_strip_close.patch`). On the redrawn layout the extraction has 1366 fF of wiring as before, with 0.06 fF less on each sink's emitter net, and the `output_stage` bench gives 0.686 V per side at tt, as before (`signoff sim signoff/output_stage.toml output_stage --corner tt`).

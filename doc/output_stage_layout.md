@@ -85,6 +85,7 @@ For the rest of the stage:
 | Sink emitter resistor XRSP1, XRSP2, XRSN1 or XRSN2 (section 2.8) | 1.2 mA/um | 4.65 mA at slow_hot, IREF at 110 uA | 4.5 um, 5.4 mA |
 | Via1 on each head of a sink emitter resistor | 0.4 mA per via | 4.65 mA | two rows, 20 vias on the emitter head and 22 on the VSS head, 8 mA |
 | Metal2 and Metal3 from a sink's emitter plate to its resistor | 2 mA/um | 4.65 mA | 1.42 um on each layer, 5.7 mA |
+| Metal2 from the VSS head of a sink emitter resistor to the VSS line | 2 mA/um | 4.65 mA | 2.75 um, 5.5 mA |
 
 Note that the collector straps no longer carry back-termination current, because each termination has its own TopVia1 array.
 
@@ -101,7 +102,7 @@ The length was chosen for the same resistance. An operating point of the kit's r
 | 4.5 um by 0.595 um, as drawn | 49.84 ohm (-0.12%) | 49.23 ohm (+0.23%) |
 | 4.5 um by 0.6 um | 50.13 ohm (+0.45%) | 49.52 ohm (+0.82%) |
 
-The wider resistor grows to the right, towards the VSS line. Its emitter head's Metal2 therefore stops 0.3 um short of that line, and the last 0.3 um of the head has no via. One Via1 row on each head was rated for less than the resistor, and so was the 0.92 um Metal2 link from the sink's emitter plate. Each head now has two Via1 rows over Metal1 that runs out past its contact bar, and the link is 1.42 um of Metal2 with Metal3 over it, joined by Via2 along its length.
+The wider resistor grows to the right, towards the VSS line. Its emitter head's Metal2 therefore stops 0.3 um short of that line, and the last 0.3 um of the head has no via. One Via1 row on each head was rated for less than the resistor, and so was the 0.92 um Metal2 link from the sink's emitter plate. Each head now has two Via1 rows over Metal1 that runs out past its contact bar, and the link is 1.42 um of Metal2 with Metal3 over it, joined by Via2 along its length. The VSS head's Metal2 reaches the VSS line 2.75 um tall, which rates it for 5.5 mA, and its top edge stays 0.25 um below the link. Both are wider than 0.39 um and run side by side for 4.2 um, so the kit's rule M2.e asks for at least 0.24 um there.
 
 The worst current in the table is from `signoff sim signoff/leira_drive.toml ratings --corner slow_hot --samples 0` on this layout (output stage extracted, other blocks schematic, no mismatch). Its operating points give 0.8415, 0.9371 and 1.0332 mA/um in the emitter resistors at IREF 90, 100 and 110 uA. The 4.65 mA at 110 uA plus 8% is 5.0 mA, within the resistor's 5.4 mA. The same run names the offset servo's XRIA and XRIB as the densest rppd of the chain, at 0.9147, 1.0172 and 1.1200 mA/um.
 
@@ -154,13 +155,13 @@ TAIL to TS loads TAIL just as TAIL to VSS does, because TS sits at the cascode's
 
 ## Verification
 
-`signoff run signoff/output_stage.toml` runs DRC in the kit's KLayout deck, LVS in Magic and netgen, the extraction, the `output_stage` bench on the extracted netlist at tt, slow_cold and fast_hot, and the planted fault. The bench drives the stage through 62.5 ohm per side with 0.25 V per side just below VCC, as the middle limiter does, and loads each output with 50 ohm to VCC and 150 fF. ISWING is 0.52 mA, VBT sinks 4 mA, and NB and VBN come from one diode-connected unit of each line.
+`signoff run signoff/output_stage.toml` runs DRC in the kit's KLayout deck, LVS in Magic and netgen, the extraction, the `output_stage` bench on the extracted netlist at tt, slow_cold and fast_hot, and the planted fault. The kit's deck checks the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f as a separation between the metal and its own wide part, which finds nothing between two lines that are both wide. `make layout-rules` (`tools/metal_space_rules.py`, part of `make test`) checks those rules on the drawn stage in its place and finds no violation. Its test draws a copy with the planted slip `tests/cases/sink_vss_strip_close.patch`, which puts the VSS strip of each sink emitter resistor 0.23 um under the link, and the check reports M2.e at the four places. The bench drives the stage through 62.5 ohm per side with 0.25 V per side just below VCC, as the middle limiter does, and loads each output with 50 ohm to VCC and 150 fF. ISWING is 0.52 mA, VBT sinks 4 mA, and NB and VBN come from one diode-connected unit of each line.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | stage_swing, per side | at least 0.5 V | 0.686 V | 0.674 V | 0.688 V |
 
-These are from the last `signoff run signoff/output_stage.toml`, on the layout with the 4.5 um emitter resistors, which ended in SIGNOFF PASS with no DRC errors and an LVS match of 41 devices and 10 ports. The same bench on the schematic netlist, run through a copy of this configuration with no layout, gave the swing within 0.2 mV at every corner before the VBT capacitors were added. It was not repeated since.
+These are from the `signoff run signoff/output_stage.toml` on the layout with the 4.5 um emitter resistors, before their VSS strips were redrawn, which ended in SIGNOFF PASS with no DRC errors and an LVS match of 41 devices and 10 ports. On the redrawn layout, `signoff run signoff/output_stage.toml --only drc,lvs,pex` passed with the same match and 1366 fF of wiring, and `signoff sim signoff/output_stage.toml output_stage --corner tt` gave the same 0.686 V at tt; the other two corners were not run again. The same bench on the schematic netlist, run through a copy of this configuration with no layout, gave the swing within 0.2 mV at every corner before the VBT capacitors were added. It was not repeated since.
 
 The planted fault `tests/cases/output_stage_bt_via.patch` leaves out the Via1 rows on the OUTP head of XRTP. LVS then finds that OUTP lacks one rppd end and that the resistor's end is a net of its own.
 
