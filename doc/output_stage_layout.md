@@ -161,7 +161,7 @@ TAIL to TS loads TAIL just as TAIL to VSS does, because TS sits at the cascode's
 |---|---|---|---|---|
 | stage_swing, per side | at least 0.5 V | 0.686 V | 0.674 V | 0.688 V |
 
-These are from the `signoff run signoff/output_stage.toml` on the layout with the 4.5 um emitter resistors, before their VSS strips were redrawn, which ended in SIGNOFF PASS with no DRC errors and an LVS match of 41 devices and 10 ports. On the redrawn layout, `signoff run signoff/output_stage.toml --only drc,lvs,pex` passed with the same match and 1366 fF of wiring, and `signoff sim signoff/output_stage.toml output_stage --corner tt` gave the same 0.686 V at tt; the other two corners were not run again. The same bench on the schematic netlist, run through a copy of this configuration with no layout, gave the swing within 0.2 mV at every corner before the VBT capacitors were added. It was not repeated since.
+These are from the `signoff run signoff/output_stage.toml` in `.ci/run` on a clean clone of the layout with the redrawn VSS strips of the sink emitter resistors, which ended in SIGNOFF PASS with no DRC errors and an LVS match of 41 devices and 10 ports. The run before that redraw gave the same three figures. The same bench on the schematic netlist, run through a copy of this configuration with no layout, gave the swing within 0.2 mV at every corner before the VBT capacitors were added. It was not repeated since.
 
 The planted fault `tests/cases/output_stage_bt_via.patch` leaves out the Via1 rows on the OUTP head of XRTP. LVS then finds that OUTP lacks one rppd end and that the resistor's end is a net of its own.
 
