@@ -62,9 +62,8 @@ PCELLS := $(patsubst PCELL_%,build/layout/cells/%.gds,$(filter PCELL_%,$(.VARIAB
 
 layout: build/layout/output_stage.gds
 
-# The kit's deck, as the sign-off runs it, finds no break of the wide-metal spacing
-# rules M1.e, M1.f, Mn.e and Mn.f between two lines that are both wide, so this
-# check of those rules stands in for them on the drawn stage
+# wide-metal spacing rules of the drawn stage, which the kit's deck misses between
+# two wide lines (tools/metal_space_rules.py says how)
 layout-rules: build/layout/output_stage.gds tools/metal_space_rules.py
 	$(KLAYOUT_PYTHON) tools/metal_space_rules.py $<
 

@@ -615,7 +615,8 @@ otherwise.
        Metal2 link ran 0.23 um from the VSS head's strip over 4.2 um, both
        wider than 0.39 um, against 0.24 um in rule M2.e; the kit's deck
        passed it. The 0.77 um strip carried the resistor's 4.65 mA, rated
-       1.54 mA.
+       1.54 mA (ratings bench at slow_hot, IREF at 110 uA, output stage
+       extracted, ``signoff sim``).
      - a kit rule and a metal rating broken
      - The strip reaches the VSS line 2.75 um tall (5.5 mA), 0.25 um from
        the link. An own check of M1.e, M1.f, Mn.e and Mn.f stands in for

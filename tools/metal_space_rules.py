@@ -65,8 +65,7 @@ def violations(layout, cell, layer, width, run, space):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="top cell (default: the layout's only top cell)")
+    parser.add_argument("gds", help="layout with one top cell")
     args = parser.parse_args()
 
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -81,10 +80,14 @@ def main():
         print(f"metal_space_rules: no layout {args.gds}")
         return 2
     layout = db.Layout()
-    layout.read(args.gds)
-    cell = layout.cell(args.cell) if args.cell else layout.top_cell()
+    try:
+        layout.read(args.gds)
+        cell = layout.top_cell()
+    except RuntimeError as err:
+        print(f"metal_space_rules: cannot read one top cell from {args.gds}: {err}")
+        return 2
     if cell is None:
-        print(f"metal_space_rules: no cell {args.cell} in {args.gds}")
+        print(f"metal_space_rules: no cell in {args.gds}")
         return 2
 
     total = 0

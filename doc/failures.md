@@ -332,4 +332,4 @@ With the variant's configuration, `make test` signs off about 330 more runs, eac
 
 ## Wide Metal2 too close at the sink emitter resistors
 
-At each of the four sink emitter resistors, the Metal2 link on the emitter head reached down over the resistor body to 0.23 um from the Metal2 strip of the VSS head, and both are wider than 0.39 um and run side by side for 4.2 um, so the kit's rule M2.e (0.24 um) was broken at four places. The sign-off's DRC passed the layout, because the kit's deck checks M2.e as a separation between the metal and its own wide part, which finds nothing between two wide lines. The same strip, 0.77 um tall, carried the resistor's whole current into the VSS line, up to 4.65 mA at slow_hot with IREF at 110 uA, against 1.54 mA at 2 mA/um. The strip now reaches the VSS line 2.75 um tall, which rates it for 5.5 mA, and its top is 0.25 um below the link. `make layout-rules` checks the wide-metal spacing rules M1.e, M1.f and Mn.e and Mn.f of Metal2 to Metal5 on the drawn stage and finds none broken, and its test reports the four places on a copy drawn with the old strip (`tests/cases/sink_vss_strip_close.patch`). On the redrawn layout the extraction has 1366 fF of wiring as before, with 0.06 fF less on each sink's emitter net, and the `output_stage` bench gives 0.686 V per side at tt, as before (`signoff sim signoff/output_stage.toml output_stage --corner tt`).
+At each of the four sink emitter resistors, the Metal2 link on the emitter head ran 0.23 um from the VSS head's Metal2 strip over 4.2 um. Both are wider than 0.39 um, so rule M2.e asks for 0.24 um. The sign-off's DRC passed it, because the kit's deck checks M2.e as a separation between the metal and its own wide part, which finds nothing between two wide lines. The same strip, 0.77 um tall, was rated 1.54 mA and carried the resistor's whole current, up to 4.65 mA (`signoff sim signoff/leira_drive.toml ratings --corner slow_hot --samples 0`, IREF at 110 uA, output stage extracted). Fix: the strip reaches the VSS line 2.75 um tall (5.5 mA), 0.25 um below the link, and `make layout-rules` checks the wide-metal spacing rules on the drawn stage. The extraction keeps 1366 fF of wiring, and the `output_stage` bench on it gives 0.686 V per side at tt as before (`signoff sim signoff/output_stage.toml output_stage --corner tt`).
